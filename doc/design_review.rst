@@ -1,0 +1,74 @@
+Design review
+=============
+
+The architecture was reviewed before design work began. Each finding below was fixed in the plan. The last column names the test or run that covers it now, or the part of the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Views written in place under ``views/`` were compared with themselves, the Verilog ``specify`` took the previous commit's Liberty, and the block linked the previous commit's LEF.
+     - high
+     - Every stage writes under ``build/``. ``[[rebuilt]]`` pairs ``views/*`` with ``build/views/*``, and ``make views-update`` (never run by CI) copies them. Verilog is written after the Liberty and the block after every LEF and GDS of the same build.
+     - ``signoff run`` check ``rebuilt`` for LEF and Verilog. The test that a changed Liberty delay shows in the rebuilt Verilog is not yet covered (characterisation issue).
+   * - R2
+     - Hysteresis models that start at X kept every register, completion and acknowledge of the pipeline at X through NULL and DATA.
+     - high
+     - Models power up at 0. The bench starts with a NULL phase and fails on X after it. The undefined power-up state of silicon stays listed in ``signoff/pending`` until resettable variants exist.
+     - Not yet covered (2-of-2 gate issue for the models, block issue for the bench).
+   * - R3
+     - ``hc_inv_x4`` drove the output acknowledge that the bench also drove, and a correct three-stage pipeline failed on its first NULL wavefront.
+     - high
+     - Ports ``ko`` (out) and ``ki`` (in). Each channel's 4-phase order is checked on its own, and output tokens are checked against input tokens.
+     - Not yet covered (block issue).
+   * - R4
+     - ``hc_th34w22_semistatic_x1`` with a minimum keeper does not reset at ss 3.0 V 125 C or at tt.
+     - medium
+     - Long-channel keeper, write ratio stated in the gate table, own DC write bench with its margin as a ``[[spec]]`` row at both corners.
+     - Not yet covered (2-of-2 gate issue).
+   * - R5
+     - Subtracting the load's C·V² on every arc made the falling-arc energy of ``hc_inv_x1`` negative.
+     - medium
+     - C·V² is subtracted only where the output rises. The cross-check also discharges the capacitor.
+     - Not yet covered (characterisation issue).
+   * - L1
+     - The rule table stopped on the shipped kit: placeholders in the main deck, kit disagreements on ``AFil.b`` and ``GFil.j``, and ``M2.c1`` only in the extra deck.
+     - high
+     - Both decks are read, ``Mn_*`` keys are expanded to Metal2 to Metal5, only rules that a relation uses are compared, kit disagreements are listed, and every Cont and Via1 enclosure is required.
+     - ``tests/test_rules.py`` on the kit's deck: ``M2.c1`` is 0.05 um, ``AFil.b`` and ``GFil.j`` are listed as disagreements, garbled and missing decks fail with named errors.
+   * - L2
+     - Two planted faults could never count: the sharing-sign flip gave no GDS, and the 3W22 swap stopped ``make`` at ``signoff extract``.
+     - high
+     - Fault builds redraw only the touched cells' GDS and never extract. The pre-draw check covers routed metal only.
+     - The dropped-rule fault redraws only ``hc_inv_x1`` and counts in ``signoff run`` check ``faults``. ``tests/test_build.py`` shows that the inverter is still written without ``Cnt.f``. The sharing-sign and 3W22 faults are not yet covered (2-of-2 and 3W22-of-4 gate issues).
+   * - L3
+     - The 2-core CI plan summed to 105 minutes.
+     - high
+     - Draw-only fault builds, the study reads the characterisation runs, and planned figures are replaced by measured ones.
+     - Not yet covered. Each step of ``.ci/run`` prints its time, and the timed run on two pinned cores comes with the block issue.
+   * - L4
+     - The winner rule could cycle with near-equal peak currents.
+     - medium
+     - A tie set within 5 % of the lowest peak, the best speed-energy figure in it wins, and the winner is recorded and recomputed.
+     - Not yet covered (topology study).
+   * - B1
+     - Characterisation time depended on an unstated time-step limit.
+     - medium
+     - Maximum step 20 ps, a stop time for each load column, and a 1 ps comparison within 0.5 ps as a test.
+     - Not yet covered (characterisation issue).
+   * - B2
+     - A 14-pitch row held only a small X1, and folding X1 grew the exhaustive search of the hold-loop 2-of-2 cell to 58 million candidates.
+     - medium
+     - X1 widths are fixed in the gate table before the row is derived and X1 is one finger. Identical fingers are interchangeable in the exhaustive search, and the test checks the candidate count.
+     - ``cells/library.toml`` holds the X1 widths and ``tests/test_template.py`` the derived row. ``tests/test_place.py`` checks the candidate count of the inverter and of test netlists up to the static 2-of-2 gate. The three 2-of-2 library cells are not yet covered (2-of-2 gate issue).
+   * - B3
+     - The peak and RMS check drove a resistor with a ramp that then held, so the 1 % window never closed.
+     - medium
+     - A triangle of rise T and fall T, and a case whose tail stays above 1 % must fail.
+     - Not yet covered (characterisation and study).

@@ -1,0 +1,290 @@
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from holdcell.layers import read_layer_map
+from holdcell.route import SUPPLIES, Rules, Shape, box_distance, route_cell
+
+LAYERS = {
+    "activ": "Activ.drawing",
+    "poly": "GatPoly.drawing",
+    "cont": "Cont.drawing",
+    "psd": "pSD.drawing",
+    "nwell": "NWell.drawing",
+    "tgo": "ThickGateOx.drawing",
+    "metal1": "Metal1.drawing",
+    "metal1_pin": "Metal1.pin",
+    "metal1_text": "Metal1.text",
+    "outline": "prBoundary.drawing",
+}
+
+
+class DrawMiss(Exception):
+    def __init__(self, cell, reason):
+        super().__init__(f"{cell}: {reason}")
+        self.cell = cell
+        self.reason = reason
+
+
+def contact_column(low, high, template):
+    """Contacts spread evenly over a span of diffusion, as many as fit."""
+    cont, space = template.cont, template.cont_space
+    usable = high - low - 2 * template.activ_enclosure_cont
+    count = max(1, (usable + space) // (cont + space))
+    if usable < cont:
+        return []
+    used = count * cont + (count - 1) * space
+    start = low + template.activ_enclosure_cont + (usable - used) // 2
+    start -= start % template.grid
+    return [(start + i * (cont + space), start + i * (cont + space) + cont) for i in range(count)]
+
+
+def finger_span(row, finger, template):
+    width = int(round(finger.width * 1000))
+    if row == "n":
+        return template.n_bottom, template.n_bottom + width
+    return template.p_top - width, template.p_top
+
+
+def diffusion(placement, template, row):
+    """Activ boxes and source/drain terminals of one row."""
+    slots = placement.slots
+    shared = placement.shared_p if row == "p" else placement.shared_n
+    contacted = placement.contacted_p if row == "p" else placement.contacted_n
+    half = template.gate_length // 2
+    reach = template.end_extension
+    offset = half + (template.pitches.contacted - template.gate_length) // 2
+    boxes, terminals = [], []
+    for index, slot in enumerate(slots):
+        finger = slot.column.p if row == "p" else slot.column.n
+        if finger is None:
+            continue
+        low, high = finger_span(row, finger, template)
+        left_net = slot.p_left if row == "p" else slot.n_left
+        right_net = slot.p_right if row == "p" else slot.n_right
+        left_shared = index > 0 and shared[index - 1]
+        right_shared = index + 1 < len(slots) and shared[index]
+        left = slots[index - 1].x + half if left_shared else slot.x - half - reach
+        right = slots[index + 1].x - half if right_shared else slot.x + half + reach
+        boxes.append((left, low, right, high))
+        if not left_shared:
+            terminals.append((left_net, slot.x - offset, low, high))
+        if right_shared and contacted[index]:
+            other = slots[index + 1].column.p if row == "p" else slots[index + 1].column.n
+            other_low, other_high = finger_span(row, other, template)
+            terminals.append((right_net, (slot.x + slots[index + 1].x) // 2,
+                              min(low, other_low), max(high, other_high)))
+        elif not right_shared:
+            terminals.append((right_net, slot.x + offset, low, high))
+    return boxes, terminals
+
+
+def strips(terminals, template, rules, row):
+    shapes = []
+    half = rules.wire // 2
+    for net, x, low, high in terminals:
+        contacts = contact_column(low, high, template)
+        if not contacts:
+            raise DrawMiss("?", f"diffusion of {net} too narrow for a contact")
+        bottom = contacts[0][0] - rules.cont_endcap
+        top = contacts[-1][1] + rules.cont_endcap
+        for c_low, c_high in contacts:
+            shapes.append(Shape("cont", (x - template.cont // 2, c_low, x + template.cont // 2, c_high), net))
+        if net == "VSS" and row == "n":
+            bottom = 0
+        if net == "VDD" and row == "p":
+            top = template.height
+        if (net == "VSS" and row == "p") or (net == "VDD" and row == "n"):
+            raise DrawMiss("?", f"{net} on the {row.upper()} row has no path to its rail")
+        shapes.append(Shape("strip", (x - half, bottom, x + half, top), net))
+    return shapes
+
+
+def rail_labels(width, template):
+    inside = template.rail_width // 4
+    return {"VSS": (width // 2, inside), "VDD": (width // 2, template.height - inside)}
+
+
+def rails(width, template):
+    half = template.rail_width // 2
+    return [
+        Shape("metal1", (0, -half, width, half), "VSS"),
+        Shape("metal1", (0, template.height - half, width, template.height + half), "VDD"),
+    ]
+
+
+def wells(width, template, psd=True):
+    shapes = [
+        Shape("tgo", (0, 0, width, template.height), None),
+        Shape("nwell", (0, template.nwell_y, width, template.height), None),
+        Shape("outline", (0, 0, width, template.height), None),
+    ]
+    if psd:
+        shapes.append(Shape("psd", (0, template.psd_y, width, template.height), None))
+    return shapes
+
+
+def gates(placement, template, contacts, rules):
+    shapes = []
+    half = template.gate_length // 2
+    endcap = template.gate_endcap
+    for index, slot in enumerate(placement.slots):
+        column = slot.column
+        spans = []
+        if column.n is not None:
+            low, high = finger_span("n", column.n, template)
+            spans += [low - endcap, high]
+        if column.p is not None:
+            low, high = finger_span("p", column.p, template)
+            spans += [low, high + endcap]
+        for x, y in contacts.get(index, []):
+            pad = template.cont // 2 + rules.poly_enclosure
+            spans += [y - pad, y + pad]
+            shapes.append(Shape("poly", (min(x - pad, slot.x - half), y - pad, max(x + pad, slot.x + half), y + pad), column.gate))
+        shapes.append(Shape("poly", (slot.x - half, min(spans), slot.x + half, max(spans)), column.gate))
+    return shapes
+
+
+def logic_cell(cell, circuit, placement, template, table):
+    rules = Rules.from_table(table, template)
+    width = placement.width
+    shapes = wells(width, template) + rails(width, template)
+    fixed = []
+    for row in ("n", "p"):
+        boxes, terminals = diffusion(placement, template, row)
+        shapes += [Shape("activ", box, None) for box in boxes]
+        try:
+            fixed += strips(terminals, template, rules, row)
+        except DrawMiss as miss:
+            raise DrawMiss(cell, miss.reason)
+    ports = [p for p in circuit.ports if p not in SUPPLIES]
+    routed = route_cell(cell, placement, template, rules, fixed + rails(width, template), set(ports))
+    contacts = {}
+    for shape in routed:
+        if shape.layer == "gatecont":
+            slot, x, y = shape.box
+            contacts.setdefault(slot, []).append((x, y))
+    missing = [i for i, slot in enumerate(placement.slots) if i not in contacts]
+    if missing:
+        raise DrawMiss(cell, f"gate of column {missing[0]} has no contact")
+    shapes += fixed + [s for s in routed if s.layer in ("metal1", "cont")]
+    shapes += gates(placement, template, contacts, rules)
+    labels = rail_labels(width, template)
+    for shape in routed:
+        if shape.layer == "access":
+            labels.setdefault(shape.net, shape.box)
+    return shapes, labels
+
+
+def tap_cell(cell, template, table):
+    rules = Rules.from_table(table, template)
+    width = template.tap_width
+    shapes = wells(width, template, psd=False) + rails(width, template)
+
+    def rule(name):
+        return int(round(table.relation(name) * 1000))
+
+    inset = rule("nwell_enclosure_ntie_tgo")
+    tie = template.cont + 2 * template.activ_enclosure_cont
+    left = max(inset, (width - tie) // 2)
+    left -= left % template.grid
+    right = width - left
+    if right - left < tie:
+        raise DrawMiss(cell, "tap too narrow for its ties")
+
+    # substrate tie below the well
+    low = template.n_bottom
+    high = template.nwell_y - rule("nwell_space_ptie_tgo")
+    psd = rule("psd_enclosure_pactiv")
+    shapes.append(Shape("activ", (left, low, right, high), None))
+    shapes.append(Shape("psd", (left - psd, low - psd, right + psd, high + psd), None))
+    # nwell tie inside the well
+    n_low = template.nwell_y + inset
+    n_high = template.height - inset
+    shapes.append(Shape("activ", (left, n_low, right, n_high), None))
+    x = (left + right) // 2
+    for net, span, down in (("VSS", (low, high), True), ("VDD", (n_low, n_high), False)):
+        contacts = contact_column(span[0], span[1], template)
+        if not contacts:
+            raise DrawMiss(cell, f"{net} tie too short for a contact")
+        for c_low, c_high in contacts:
+            shapes.append(Shape("cont", (x - template.cont // 2, c_low, x + template.cont // 2, c_high), net))
+        bottom = 0 if down else contacts[0][0] - rules.cont_endcap
+        top = contacts[-1][1] + rules.cont_endcap if down else template.height
+        shapes.append(Shape("metal1", (x - rules.wire // 2, bottom, x + rules.wire // 2, top), net))
+    return shapes, rail_labels(width, template)
+
+
+def check_metal(cell, shapes, rules):
+    """Shorts, opens and Metal1 spacing of the routed metal, before anything is drawn."""
+    metal = [s for s in shapes if s.layer in ("metal1", "strip")]
+    problems = [f"Metal1 at {s.box} has no net" for s in metal if not s.net]
+    if not metal:
+        problems.append("no Metal1 at all")
+    for i, a in enumerate(metal):
+        for b in metal[i + 1:]:
+            if a.net == b.net:
+                continue
+            distance = box_distance(a.box, b.box)
+            if distance <= 0:
+                problems.append(f"short {a.net}/{b.net} at {a.box}")
+            elif distance < rules.metal1_space:
+                problems.append(f"Metal1 space {distance:.0f} nm < {rules.metal1_space} between {a.net} and {b.net} at {a.box}")
+    by_net = {}
+    for shape in metal:
+        by_net.setdefault(shape.net, []).append(shape.box)
+    for net, boxes in sorted(by_net.items()):
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*box))
+        if region.merged().count() != 1:
+            problems.append(f"open: net {net} is in {region.merged().count()} pieces")
+        if net not in SUPPLIES:
+            for polygon in region.merged().each():
+                if polygon.area() < rules.metal1_area:
+                    problems.append(f"Metal1 area of {net} {polygon.area()} nm2 < {rules.metal1_area}")
+    if problems:
+        raise DrawMiss(cell, "; ".join(problems[:5]))
+
+
+def write_gds(path, cell, shapes, labels, ports, layer_map=None):
+    layer_map = layer_map or read_layer_map()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    index = {}
+
+    def layer(key):
+        if key not in index:
+            number, datatype = layer_map[LAYERS[key]]
+            index[key] = layout.layer(number, datatype)
+        return index[key]
+
+    regions = {}
+    pins = {}
+    for shape in shapes:
+        key = "metal1" if shape.layer == "strip" else shape.layer
+        if key not in LAYERS:
+            continue
+        regions.setdefault(key, db.Region()).insert(db.Box(*shape.box))
+        if key == "metal1" and shape.net in ports:
+            pins.setdefault(shape.net, db.Region()).insert(db.Box(*shape.box))
+    for key in sorted(regions):
+        top.shapes(layer(key)).insert(regions[key].merged())
+    for net in sorted(pins):
+        region = pins[net].merged()
+        top.shapes(layer("metal1_pin")).insert(region)
+        if net in labels:
+            x, y = labels[net]
+        else:
+            box = next(region.each()).bbox()
+            x, y = box.center().x, box.center().y
+        top.shapes(layer("metal1_text")).insert(db.Text(net, db.Trans(db.Point(x, y))))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(temporary), options)
+    os.replace(temporary, path)

@@ -1,0 +1,352 @@
+import heapq
+
+import klayout.db as db
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class RouteMiss(Exception):
+    def __init__(self, cell, reason):
+        super().__init__(f"{cell}: {reason}")
+        self.cell = cell
+        self.reason = reason
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    box: tuple
+    net: str | None
+
+
+@dataclass
+class Routed:
+    shapes: list = field(default_factory=list)
+    gate_contacts: dict = field(default_factory=dict)
+    access: dict = field(default_factory=dict)
+
+
+def box_distance(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    if dx == 0 and dy == 0:
+        overlap_x = min(a[2], b[2]) - max(a[0], b[0])
+        overlap_y = min(a[3], b[3]) - max(a[1], b[1])
+        return -1 if overlap_x >= 0 and overlap_y >= 0 else 0
+    return (dx * dx + dy * dy) ** 0.5
+
+
+@dataclass(frozen=True)
+class Rules:
+    wire: int
+    pin_wire: int
+    metal1_space: int
+    metal1_area: int
+    cont: int
+    cont_endcap: int
+    poly_enclosure: int
+    poly_space: int
+    via_landing: tuple
+    edge_keepout: int
+
+    @classmethod
+    def from_table(cls, table, template):
+        def rule(name):
+            return int(round(table.relation(name) * 1000))
+
+        via = rule("via1_size")
+        grid = template.grid
+        return cls(
+            wire=template.wire_width,
+            pin_wire=template.pin_width,
+            metal1_space=rule("metal1_space"),
+            metal1_area=int(round(table.relation("metal1_area") * 1e6)),
+            cont=template.cont,
+            cont_endcap=rule("metal1_endcap_cont"),
+            poly_enclosure=rule("gatpoly_enclosure_cont"),
+            poly_space=rule("gatpoly_space"),
+            via_landing=(via + 2 * rule("metal1_endcap_via1"), via + 2 * rule("metal1_enclosure_via1")),
+            edge_keepout=-(-rule("metal1_space") // (2 * grid)) * grid,
+        )
+
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    kind: str
+    nodes: tuple
+    slot: int | None = None
+
+
+class Channel:
+    """Metal1 routing in the gate contact region between the diffusion rows."""
+
+    def __init__(self, cell, placement, template, rules, fixed, ports):
+        self.cell = cell
+        self.placement = placement
+        self.template = template
+        self.rules = rules
+        self.fixed = list(fixed)
+        self.ports = ports
+        self.tracks = list(template.gap_tracks)
+        if not self.tracks:
+            raise RouteMiss(cell, "no Metal1 track between the diffusion rows")
+        self.ys = [t * template.metal1_pitch for t in self.tracks]
+        width = placement.width
+        low, high = rules.edge_keepout, width - rules.edge_keepout
+        strips = set()
+        gates = set()
+        for slot in placement.slots:
+            gates.add(slot.x)
+        for shape in self.fixed:
+            if shape.layer == "strip":
+                strips.add((shape.box[0] + shape.box[2]) // 2)
+        self.strip_x = strips
+        self.gate_x = gates
+        access = set()
+        site = template.site_width
+        for index in range(width // site):
+            access.add(index * site + site // 2)
+        self.access_x = access
+        xs = set(strips) | set(gates) | access
+        for gate in gates:
+            near = sorted(s for s in strips if s != gate)
+            for strip in near:
+                if abs(strip - gate) <= template.pitches.contacted:
+                    middle = (gate + strip) // 2
+                    xs.add(middle - middle % template.grid)
+        self.xs = sorted(x for x in xs if low <= x <= high)
+        self.vertical_x = set(strips) | set(gates)
+
+    def node_y(self, node):
+        return self.ys[node[1]]
+
+    def wire_box(self, a, b, net):
+        width = self.rules.pin_wire if net in self.ports else self.rules.wire
+        half = width // 2
+        (x1, t1), (x2, t2) = sorted((a, b))
+        y1, y2 = self.ys[t1], self.ys[t2]
+        if t1 == t2:
+            return (x1 - half, y1 - half, x2 + half, y1 + half)
+        half = self.rules.wire // 2
+        return (x1 - half, y1 - half, x1 + half, y2 + half)
+
+    def legal(self, box, net, taken):
+        space = self.rules.metal1_space
+        for shape in taken:
+            if shape.net == net or shape.layer not in ("metal1", "strip"):
+                continue
+            if box_distance(box, shape.box) < space:
+                return False
+        return True
+
+    def route(self, terminals, order):
+        taken = [s for s in self.fixed if s.layer in ("metal1", "strip")]
+        result = {}
+        for net in order:
+            shapes = self.route_net(net, terminals[net], taken)
+            if shapes is None:
+                return None, net
+            result[net] = shapes
+            taken.extend(s for s in shapes if s.layer in ("metal1", "strip"))
+        return result, None
+
+    def terminal_shapes(self, terminal, node, net):
+        x, track = node
+        y = self.ys[track]
+        rules = self.rules
+        shapes = []
+        if terminal.kind == "gate":
+            half = rules.cont // 2
+            cont = (x - half, y - half, x + half, y + half)
+            pad = rules.cont // 2 + rules.cont_endcap
+            shapes.append(Shape("metal1", (x - pad, y - half, x + pad, y + half), net))
+            shapes.append(Shape("cont", cont, net))
+            shapes.append(Shape("gatecont", (terminal.slot, x, y), net))
+        elif terminal.kind in ("n", "p"):
+            strip = next(s for s in self.fixed if s.layer == "strip" and s.net == net
+                         and (s.box[0] + s.box[2]) // 2 == x
+                         and ((s.box[3] < y) if terminal.kind == "n" else (s.box[1] > y)))
+            half = rules.wire // 2
+            if terminal.kind == "n":
+                shapes.append(Shape("metal1", (x - half, strip.box[3] - half, x + half, y + half), net))
+            else:
+                shapes.append(Shape("metal1", (x - half, y - half, x + half, strip.box[1] + half), net))
+        elif terminal.kind == "access":
+            long, short = rules.via_landing
+            width = max(short, rules.pin_wire)
+            shapes.append(Shape("metal1", (x - long // 2, y - width // 2, x + long // 2, y + width // 2), net))
+            shapes.append(Shape("access", (x, y), net))
+        return shapes
+
+    def route_net(self, net, terminals, taken):
+        def usable(terminal, node, extra):
+            return all(
+                s.layer not in ("metal1",) or self.legal(s.box, net, taken + extra)
+                for s in self.terminal_shapes(terminal, node, net)
+            ) and self.poly_legal(terminal, node)
+
+        first = terminals[0]
+        best = None
+        for start in first.nodes:
+            if not usable(first, start, []):
+                continue
+            shapes = self.terminal_shapes(first, start, net)
+            tree = {start}
+            edges = []
+            ok = True
+            for terminal in terminals[1:]:
+                path = self.search(net, tree, terminal, taken + shapes, usable)
+                if path is None:
+                    ok = False
+                    break
+                goal = path[-1]
+                for a, b in zip(path, path[1:]):
+                    edges.append((a, b))
+                    shapes.append(Shape("metal1", self.wire_box(a, b, net), net))
+                shapes.extend(self.terminal_shapes(terminal, goal, net))
+                tree.update(path)
+            if not ok:
+                continue
+            cost = sum(abs(a[0] - b[0]) + abs(self.ys[a[1]] - self.ys[b[1]]) for a, b in edges)
+            if best is None or cost < best[0]:
+                best = (cost, shapes)
+        if best is None:
+            return None
+        shapes = best[1]
+        metal = [s for s in shapes if s.layer == "metal1"]
+        if net in self.ports and merged_area(s.box for s in metal) < self.rules.metal1_area:
+            shapes = self.grow_area(net, shapes, taken)
+        return shapes
+
+    def poly_legal(self, terminal, node):
+        if terminal.kind != "gate":
+            return True
+        x = node[0]
+        reach = self.template.pitches.contacted // 2
+        slot = self.placement.slots[terminal.slot]
+        if abs(x - slot.x) > reach:
+            return False
+        pad_half = self.rules.cont // 2 + self.rules.poly_enclosure
+        low, high = min(x - pad_half, slot.x - self.template.gate_length // 2), max(x + pad_half, slot.x + self.template.gate_length // 2)
+        for index, other in enumerate(self.placement.slots):
+            if index == terminal.slot:
+                continue
+            half = self.template.gate_length // 2
+            gap = max(other.x - half - high, low - (other.x + half))
+            if gap < self.rules.poly_space:
+                return False
+        return True
+
+    def search(self, net, tree, terminal, taken, usable):
+        goals = {node for node in terminal.nodes}
+        xs = self.xs
+        index = {x: i for i, x in enumerate(xs)}
+        frontier = []
+        for node in sorted(tree):
+            heapq.heappush(frontier, (0, node, None))
+        previous = {}
+        done = set()
+        while frontier:
+            cost, node, parent = heapq.heappop(frontier)
+            if node in done:
+                continue
+            done.add(node)
+            previous[node] = parent
+            if node in goals and node not in tree and usable(terminal, node, []):
+                path = [node]
+                while previous[path[-1]] is not None:
+                    path.append(previous[path[-1]])
+                return path[::-1]
+            if node in goals and node in tree and usable(terminal, node, []):
+                return [node]
+            x, track = node
+            i = index[x]
+            steps = []
+            if i > 0:
+                steps.append((xs[i - 1], track))
+            if i + 1 < len(xs):
+                steps.append((xs[i + 1], track))
+            if x in self.vertical_x:
+                if track > 0:
+                    steps.append((x, track - 1))
+                if track + 1 < len(self.tracks):
+                    steps.append((x, track + 1))
+            for step in steps:
+                if step in done:
+                    continue
+                box = self.wire_box(node, step, net)
+                if not self.legal(box, net, taken):
+                    continue
+                length = abs(step[0] - x) + abs(self.ys[step[1]] - self.ys[track])
+                bend = 100 if step[1] != track else 0
+                heapq.heappush(frontier, (cost + length + bend, step, node))
+        return None
+
+    def grow_area(self, net, shapes, taken):
+        need = self.rules.metal1_area
+        landing = [s for s in shapes if s.layer == "access"]
+        metal = [s for s in shapes if s.layer == "metal1"]
+        if not landing:
+            return shapes
+        x, y = landing[0].box
+        half = self.rules.pin_wire // 2
+        for grow in range(0, self.placement.width, self.template.grid):
+            for sign in (1, -1):
+                end = x + sign * grow
+                box = (min(x, end) - half, y - half, max(x, end) + half, y + half)
+                if merged_area([s.box for s in metal] + [box]) >= need and self.legal(box, net, taken):
+                    if box[0] >= self.rules.edge_keepout and box[2] <= self.placement.width - self.rules.edge_keepout:
+                        return shapes + [Shape("metal1", box, net)]
+        return shapes
+
+
+def merged_area(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*box))
+    return region.merged().area()
+
+
+def terminals_of(channel, placement, fixed, ports):
+    terminals = {}
+    nodes_all = range(len(channel.tracks))
+    low_track, high_track = 0, len(channel.tracks) - 1
+    for shape in fixed:
+        if shape.layer != "strip" or shape.net in SUPPLIES:
+            continue
+        x = (shape.box[0] + shape.box[2]) // 2
+        row = "n" if shape.box[3] < channel.ys[0] else "p"
+        track = low_track if row == "n" else high_track
+        terminals.setdefault(shape.net, []).append(Terminal(shape.net, row, ((x, track),)))
+    for index, slot in enumerate(placement.slots):
+        net = slot.column.gate
+        nodes = tuple((x, t) for t in nodes_all for x in channel.xs
+                      if abs(x - slot.x) <= channel.template.pitches.contacted // 2)
+        nodes = tuple(sorted(nodes, key=lambda n: (abs(n[0] - slot.x), n[1], n[0])))
+        terminals.setdefault(net, []).append(Terminal(net, "gate", nodes, index))
+    for net in ports:
+        if net in SUPPLIES or net not in terminals:
+            continue
+        nodes = tuple((x, t) for t in nodes_all for x in sorted(channel.access_x) if x in channel.xs)
+        terminals[net].append(Terminal(net, "access", nodes))
+    return terminals
+
+
+def route_cell(cell, placement, template, rules, fixed, ports, rounds=None):
+    channel = Channel(cell, placement, template, rules, fixed, ports)
+    terminals = terminals_of(channel, placement, fixed, ports)
+    wanted = {net: items for net, items in terminals.items() if len(items) >= 2 or net in ports}
+    order = sorted(wanted, key=lambda net: (-len(wanted[net]), net))
+    rounds = 2 * len(order) + 1 if rounds is None else rounds
+    if rounds < 1:
+        raise RouteMiss(cell, "no routing round allowed")
+
+    # rip up and move the failed net to the front
+    for _ in range(rounds):
+        result, failed = channel.route(wanted, order)
+        if failed is None:
+            return [s for net in order for s in result[net]]
+        order = [failed] + [net for net in order if net != failed]
+    raise RouteMiss(cell, f"net {failed} unroutable after {rounds} rounds")

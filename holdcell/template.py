@@ -1,0 +1,234 @@
+import math
+import re
+from dataclasses import dataclass, asdict, field
+
+from holdcell.layers import kit_file
+from holdcell.place import Pitches
+
+TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+DBU = 1000
+
+
+class TemplateError(Exception):
+    pass
+
+
+def to_dbu(value):
+    return int(round(value * DBU))
+
+
+def snap_up(value, grid):
+    return -(-value // grid) * grid
+
+
+def snap_down(value, grid):
+    return (value // grid) * grid
+
+
+@dataclass(frozen=True)
+class Template:
+    grid: int
+    site_name: str
+    metal1_pitch: int
+    metal2_pitch: int
+    site_width: int
+    height: int
+    pitches_in_row: int
+    gate_length: int
+    max_finger: dict
+    rail_width: int
+    n_bottom: int
+    n_top: int
+    p_bottom: int
+    p_top: int
+    nwell_y: int
+    psd_y: int
+    gap_tracks: tuple
+    pin_tracks_metal1: tuple
+    wire_width: int
+    pin_width: int
+    cont: int
+    cont_space: int
+    activ_enclosure_cont: int
+    end_extension: int
+    gate_endcap: int
+    edge_clearance: int
+    pitches: Pitches
+    tap_width: int
+    tap_distance: int
+    sources: dict = field(default_factory=dict)
+
+    def summary(self):
+        out = asdict(self)
+        out["pitches"] = asdict(self.pitches)
+        return out
+
+
+def kit_pitch(layer, lef_path=None):
+    path = lef_path or kit_file(TECH_LEF)
+    if not path.is_file():
+        raise TemplateError(f"technology LEF not found: {path}")
+    text = path.read_text()
+    block = re.search(rf"LAYER\s+{layer}\b(.*?)END\s+{layer}\b", text, re.S)
+    pitch = block and re.search(r"PITCH\s+([\d.]+)", block.group(1))
+    if not pitch:
+        raise TemplateError(f"{path}: no PITCH for {layer}")
+    return to_dbu(float(pitch.group(1)))
+
+
+def derive(table, config, lef_path=None):
+    """Row template from the rule table and the [template] part of cells/library.toml."""
+    def rule(name):
+        return to_dbu(table.relation(name))
+
+    sources = {}
+
+    def note(key, *relations):
+        sources[key] = sorted({r for relation in relations for r in table.relation_rules(relation)})
+
+    grid = rule("manufacturing_grid")
+    metal1_pitch = kit_pitch("Metal1", lef_path)
+    metal2_pitch = kit_pitch("Metal2", lef_path)
+
+    # least pitch: a via landing beside a minimum wire
+    cont = rule("cont_size")
+    via = rule("via1_size")
+    wire = rule("metal1_width")
+    landing1 = via + 2 * rule("metal1_enclosure_via1")
+    landing2 = via + 2 * rule("metal2_enclosure_via1")
+    if metal1_pitch < landing1 / 2 + rule("metal1_space") + wire / 2:
+        raise TemplateError("Metal1 pitch of the technology LEF is below the via-landing pitch")
+    if metal2_pitch < landing2 / 2 + rule("metal2_space") + rule("metal2_width") / 2:
+        raise TemplateError("Metal2 pitch of the technology LEF is below the via-landing pitch")
+    note("metal1_pitch", "metal1_enclosure_via1", "metal1_space", "metal1_width", "via1_size")
+    note("metal2_pitch", "metal2_enclosure_via1", "metal2_space", "metal2_width", "via1_size")
+
+    # devices
+    gate_length = max(rule("gate_length_nmos_hv"), rule("gate_length_pmos_hv"))
+    note("gate_length", "gate_length_nmos_hv", "gate_length_pmos_hv")
+    wn = to_dbu(config["wn"])
+    wp = to_dbu(config["wp"])
+    if wn % grid or wp % grid:
+        raise TemplateError("X1 widths are not on the manufacturing grid")
+    if min(wn, wp) < rule("activ_width"):
+        raise TemplateError("X1 width below the least Activ width")
+
+    # rails: widest that keeps the first Metal1 track free, at least a via landing
+    rail_width = snap_down(2 * (metal1_pitch - wire // 2 - rule("metal1_space")), 2 * grid)
+    if rail_width < landing1:
+        raise TemplateError("rail cannot land a Via1 and keep the first Metal1 track free")
+    note("rail_width", "metal1_width", "metal1_space", "via1_size", "metal1_enclosure_via1")
+
+    # vertical stack
+    bottom_margin = max(rule("tgo_extension_gate"), rule("tgo_extension_activ"))
+    top_margin = max(rule("nwell_enclosure_pactiv_tgo"), rule("tgo_extension_gate"), rule("tgo_extension_activ"))
+    note("n_bottom", "tgo_extension_gate", "tgo_extension_activ")
+    note("p_top", "nwell_enclosure_pactiv_tgo", "tgo_extension_gate", "tgo_extension_activ")
+    n_bottom = snap_up(bottom_margin, grid)
+    n_top = n_bottom + wn
+    well_gap = rule("nwell_space_nactiv_tgo") + rule("nwell_enclosure_pactiv_tgo")
+    note("nwell_y", "nwell_space_nactiv_tgo", "nwell_enclosure_pactiv_tgo")
+    enclosure = rule("activ_enclosure_cont")
+    endcap = rule("metal1_endcap_cont")
+    polycont_space = rule("polycont_activ_space")
+    space = rule("metal1_space")
+    note("gap_tracks", "polycont_activ_space", "metal1_space", "metal1_endcap_cont", "activ_enclosure_cont")
+
+    def usable_tracks(height):
+        p_top = snap_down(height - top_margin, grid)
+        p_bottom = p_top - wp
+        strip_n = n_top - enclosure + endcap
+        strip_p = p_bottom + enclosure - endcap
+        tracks = []
+        for index in range(1, height // metal1_pitch):
+            y = index * metal1_pitch
+            wire_ok = y - wire // 2 >= strip_n + space and y + wire // 2 <= strip_p - space
+            cont_ok = y - cont // 2 >= n_top + polycont_space and y + cont // 2 <= p_bottom - polycont_space
+            if wire_ok and cont_ok:
+                tracks.append(index)
+        return p_bottom, p_top, tracks
+
+    wanted = int(config["gap_tracks"])
+    least = n_top + well_gap + wp + top_margin
+    pitches_in_row = math.ceil(least / metal1_pitch)
+    while True:
+        height = pitches_in_row * metal1_pitch
+        p_bottom, p_top, tracks = usable_tracks(height)
+        if p_bottom - n_top >= well_gap and len(tracks) >= wanted:
+            break
+        pitches_in_row += 1
+        if pitches_in_row > 100:
+            raise TemplateError("no row height up to 100 Metal1 pitches holds the X1 devices")
+
+    # wells and implant between the rows of diffusion
+    nwell_low = n_top + rule("nwell_space_nactiv_tgo")
+    nwell_high = p_bottom - rule("nwell_enclosure_pactiv_tgo")
+    nwell_y = snap_down((nwell_low + nwell_high) // 2, grid)
+    psd_low = n_top + rule("psd_space_ngate_tgo")
+    psd_high = p_bottom - rule("psd_enclosure_pgate_tgo")
+    if psd_low > psd_high:
+        raise TemplateError("no pSD edge fits between the diffusions")
+    psd_y = min(max(nwell_y, psd_low), psd_high)
+    note("psd_y", "psd_space_ngate_tgo", "psd_enclosure_pgate_tgo")
+
+    # horizontal pitches
+    end_extension = max(rule("activ_sd_extension"),
+                        rule("activcont_gatpoly_space") + cont + enclosure)
+    contacted = gate_length + 2 * rule("activcont_gatpoly_space") + cont
+    uncontacted = gate_length + rule("gate_space_hv")
+    broken = gate_length + 2 * end_extension + rule("activ_space")
+    edge_clearance = max(rule("tgo_extension_activ"), snap_up(rule("activ_space") // 2, grid))
+    edge = gate_length // 2 + end_extension + edge_clearance
+    note("contacted", "gate_length_nmos_hv", "activcont_gatpoly_space", "cont_size")
+    note("uncontacted", "gate_length_nmos_hv", "gate_space_hv")
+    note("broken", "activ_sd_extension", "activcont_gatpoly_space", "cont_size", "activ_enclosure_cont", "activ_space")
+    note("edge", "tgo_extension_activ", "activ_space")
+    pitches = Pitches(
+        contacted=snap_up(contacted, grid),
+        uncontacted=snap_up(uncontacted, grid),
+        broken=snap_up(broken, grid),
+        edge=snap_up(edge, grid),
+        site=metal2_pitch,
+    )
+
+    # tap policy: every Activ within the latch-up distance of a tie on either side
+    tie = cont + 2 * enclosure
+    tap_sites = math.ceil((2 * rule("nwell_enclosure_ntie_tgo") + tie) / metal2_pitch)
+    tap_width = tap_sites * metal2_pitch
+    tap_distance = snap_down(2 * rule("latchup_distance") - tap_width, to_dbu(1.0))
+    note("tap_width", "nwell_enclosure_ntie_tgo", "cont_size", "activ_enclosure_cont")
+    note("tap_distance", "latchup_distance")
+
+    pin_tracks = tuple(tracks)
+    return Template(
+        grid=grid,
+        site_name=config.get("site", "HvSite"),
+        metal1_pitch=metal1_pitch,
+        metal2_pitch=metal2_pitch,
+        site_width=metal2_pitch,
+        height=height,
+        pitches_in_row=pitches_in_row,
+        gate_length=gate_length,
+        max_finger={"n": wn, "p": wp},
+        rail_width=rail_width,
+        n_bottom=n_bottom,
+        n_top=n_top,
+        p_bottom=p_bottom,
+        p_top=p_top,
+        nwell_y=nwell_y,
+        psd_y=psd_y,
+        gap_tracks=tuple(tracks),
+        pin_tracks_metal1=pin_tracks,
+        wire_width=wire,
+        pin_width=max(wire, snap_up(landing1, grid)),
+        cont=cont,
+        cont_space=rule("cont_space"),
+        activ_enclosure_cont=enclosure,
+        end_extension=end_extension,
+        gate_endcap=rule("gatpoly_endcap"),
+        edge_clearance=edge_clearance,
+        pitches=pitches,
+        tap_width=tap_width,
+        tap_distance=tap_distance,
+        sources=sources,
+    )

@@ -1,0 +1,14 @@
+* two subcircuits in one file, with continuation lines
+.subckt hc_buf_x1 A Y
++ VDD VSS
+MN0 mid A VSS VSS sg13_hv_nmos
++ w=1.0u l=0.45u ng=1 m=1
+MP0 mid A VDD VDD sg13_hv_pmos w=2.2u l=0.45u ng=1 m=1
+MN1 Y mid VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MP1 Y mid VDD VDD sg13_hv_pmos w=2.2u l=0.45u ng=1 m=1
+.ends
+
+.subckt hc_inv_x1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.2u l=0.45u ng=1 m=1
+.ends

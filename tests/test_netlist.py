@@ -1,0 +1,156 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from holdcell.netlist import Circuit, Device, NetlistError, read_spice
+
+CASES = Path(__file__).parent / "cases"
+KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+
+def test_inverter():
+    circuit = read_spice(CASES / "inv.spice", "hc_inv_x1")
+    assert circuit.name == "hc_inv_x1"
+    assert circuit.ports == ("A", "Y", "VDD", "VSS")
+    assert circuit.path == str(CASES / "inv.spice")
+    assert circuit.devices == (
+        Device("MN0", "n", "sg13_hv_nmos", "Y", "A", "VSS", "VSS", 1.0, 0.45, 1, 1),
+        Device("MP0", "p", "sg13_hv_pmos", "Y", "A", "VDD", "VDD", 2.2, 0.45, 1, 1),
+    )
+    assert circuit.nets() == ("A", "Y", "VDD", "VSS")
+
+
+def test_cell_name_is_case_insensitive():
+    assert read_spice(CASES / "inv.spice", "HC_INV_X1").name == "hc_inv_x1"
+
+
+def test_written_spelling_is_kept():
+    circuit = read_spice(CASES / "nand2.spice")
+    assert circuit.nets() == ("A", "B", "Y", "VDD", "VSS", "net1")
+    assert circuit.devices[0].source == "net1"
+    assert {d.model for d in circuit.devices} == {"sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def test_kit_style_units_and_fingers():
+    circuit = read_spice(CASES / "inv_x4.spice")
+    n, p = circuit.devices
+    assert (n.w, n.l, n.ng, n.m) == (4.0, 0.45, 2, 1)
+    assert (p.w, p.l, p.ng, p.m) == (8.8, 0.45, 2, 1)
+
+
+def test_multiplier():
+    circuit = read_spice(CASES / "th22_x2.spice")
+    hold = {d.name: d for d in circuit.devices}["MP4"]
+    assert (hold.ng, hold.m) == (1, 2)
+
+
+def test_continuation_lines_and_cell_choice():
+    buffer = read_spice(CASES / "two_cells.spice", "hc_buf_x1")
+    assert buffer.ports == ("A", "Y", "VDD", "VSS")
+    assert [d.name for d in buffer.devices] == ["MN0", "MP0", "MN1", "MP1"]
+    assert buffer.devices[0].w == 1.0
+    inverter = read_spice(CASES / "two_cells.spice", "hc_inv_x1")
+    assert len(inverter.devices) == 2
+
+
+def test_tap_cell_has_ports_and_no_devices():
+    circuit = read_spice(CASES / "tap.spice")
+    assert circuit == Circuit("hc_tap", ("VDD", "VSS"), (), str(CASES / "tap.spice"))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(NetlistError, match="does not exist"):
+        read_spice(tmp_path / "absent.spice")
+
+
+def test_not_a_text_file(tmp_path):
+    path = tmp_path / "binary.spice"
+    path.write_bytes(b"\xff\xfe\x00.subckt")
+    with pytest.raises(NetlistError, match="not a text file"):
+        read_spice(path)
+
+
+@pytest.mark.parametrize("name, line, reason", [
+    ("garbled.spice", 3, "four nodes"),
+    ("no_ends.spice", 2, "has no .ends"),
+    ("bad_width.spice", 3, "not a number"),
+    ("bad_fingers.spice", 3, "ng=1.5, not a whole number"),
+    ("outside.spice", 2, "outside any subcircuit"),
+    ("resistor.spice", 5, "R0 is not a MOS transistor"),
+    ("wrong_model.spice", 4, "MN0 uses model nokit_nmos"),
+    ("unconnected_port.spice", 2, "port B is not connected"),
+    ("bad_bulk.spice", 3, "NMOS MN0 has bulk VDD, must be VSS"),
+])
+def test_rejected_cells(name, line, reason):
+    with pytest.raises(NetlistError, match=reason) as caught:
+        read_spice(CASES / name)
+    assert caught.value.line == line
+    assert caught.value.path == str(CASES / name)
+    assert str(caught.value).startswith(f"{CASES / name}:{line}: ")
+
+
+def test_pmos_bulk(tmp_path):
+    path = tmp_path / "pbulk.spice"
+    path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
+                    "MN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                    "MP0 Y A VDD VSS sg13_hv_pmos w=2.2u l=0.45u\n"
+                    ".ends\n")
+    with pytest.raises(NetlistError, match="PMOS MP0 has bulk VSS, must be VDD"):
+        read_spice(path)
+
+
+def test_missing_width(tmp_path):
+    path = tmp_path / "now.spice"
+    path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
+                    "MN0 Y A VSS VSS sg13_hv_nmos l=0.45u\n"
+                    "MP0 Y A VDD VDD sg13_hv_pmos w=2.2u l=0.45u\n"
+                    ".ends\n")
+    with pytest.raises(NetlistError, match="MN0 has no w"):
+        read_spice(path)
+
+
+def test_zero_multiplier(tmp_path):
+    path = tmp_path / "m0.spice"
+    path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
+                    "MN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u m=0\n"
+                    "MP0 Y A VDD VDD sg13_hv_pmos w=2.2u l=0.45u\n"
+                    ".ends\n")
+    with pytest.raises(NetlistError, match="m=0, must be positive"):
+        read_spice(path)
+
+
+def test_supply_ports_may_stay_unused(tmp_path):
+    path = tmp_path / "nonly.spice"
+    path.write_text(".subckt hc_pull A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    assert read_spice(path).ports == ("A", "Y", "VDD", "VSS")
+
+
+def test_unknown_cell():
+    with pytest.raises(NetlistError, match="no subcircuit hc_nor2_x1"):
+        read_spice(CASES / "inv.spice", "hc_nor2_x1")
+
+
+def test_several_cells_need_a_name():
+    with pytest.raises(NetlistError, match="holds 2 subcircuits"):
+        read_spice(CASES / "two_cells.spice")
+
+
+@pytest.mark.parametrize("text, reason", [
+    (".subckt a A\n.subckt b B\n.ends\n", "inside subcircuit a"),
+    (".ends\n", ".ends without .subckt"),
+    (".subckt a A\n.ends\n.subckt A B\n.ends\n", "defined twice"),
+    ("+ VDD VSS\n", "continuation line"),
+])
+def test_block_structure(tmp_path, text, reason):
+    path = tmp_path / "structure.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=reason):
+        read_spice(path)
+
+
+def test_kit_cdl_low_voltage_cell_is_rejected():
+    lines = KIT_CDL.read_text().splitlines()
+    with pytest.raises(NetlistError, match="uses model sg13_lv_nmos") as caught:
+        read_spice(KIT_CDL, "sg13g2_inv_1")
+    assert lines[caught.value.line - 1].startswith("MN0 ")

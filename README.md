@@ -1,0 +1,41 @@
+# holdcell
+
+holdcell generates transistor-level standard-cell layouts for IHP SG13G2 from SPICE netlists. Every width, space and enclosure is read from the kit's KLayout DRC deck, diffusion columns are ordered by an OR-Tools CP-SAT model, wires are laid on fixed Metal1 tracks, and the GDS is written with klayout.db together with LEF and Verilog views. Its first library is 3.3 V Null Convention Logic on `sg13_hv_nmos` and `sg13_hv_pmos`.
+
+## Setup and use
+
+```
+python3 -m pip install -e '.[test]' && make
+make test
+```
+
+The first command installs the Python packages (ortools, klayout, pytest) and builds every cell of `cells/library.toml`. The second runs the unit tests. `bash .ci/run` is the CI job: it installs the Debian and Python packages, runs both, and then runs the sign-off.
+
+The build needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU Make, and Icarus Verilog for the tests.
+
+## Sign-off
+
+The project needs the `signoff` command installed on the machine. `signoff run signoff/holdcell.toml` judges the built cells (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, committed views and the planted faults). Only a run whose last line is SIGNOFF PASS is signed off. Items that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Targets
+
+| target | result |
+|---|---|
+| `make` | rule table, row template, GDS, LEF and Verilog of every cell under `build/`, then the list of misses |
+| `make test` | unit tests |
+| `make extract` | extracted netlists in `build/extracted/` (`signoff extract`) |
+| `make signoff` | the whole sign-off run |
+| `make views-update` | copies `build/views/` into the committed `views/` |
+
+A cell that cannot be closed (a solver verdict other than OPTIMAL, a routing failure or a metal short found before drawing) is written to `build/misses.txt`, printed at the end of `make`, and the other cells are still built.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `holdcell/` | the generator, one module a stage |
+| `cells/` | schematics and the gate table `library.toml` |
+| `views/` | committed LEF and Verilog, compared with `build/views/` by the sign-off |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests, test inputs (`cases/`), planted faults (`faults/`) |
+| `doc/` | row template and design review |
