@@ -56,18 +56,22 @@ def selected(library, names):
     return cells
 
 
+def column_options(circuit, template):
+    # each kind folds at its own X1 width, so the finger fits its row
+    found = []
+    for kind in ("n", "p"):
+        devices = tuple(d for d in circuit.devices if d.kind == kind)
+        found += fingers(replace(circuit, devices=devices), template.max_finger[kind] / 1000, template.grid / 1000)
+    return pairings(found)
+
+
 def layout(cell, table, template):
     name = cell["name"]
     circuit = read_spice(ROOT / "cells" / f"{name}.spice", name)
     if cell["class"] == "CORE WELLTAP":
         shapes, labels = tap_cell(name, template, table)
         return shapes, labels, circuit, None
-    grid = template.grid / 1000
-    found = []
-    for kind in ("n", "p"):
-        devices = tuple(d for d in circuit.devices if d.kind == kind)
-        found += fingers(replace(circuit, devices=devices), template.max_finger[kind] / 1000, grid)
-    placement = place(circuit, pairings(found), template.pitches)
+    placement = place(circuit, column_options(circuit, template), template.pitches)
     shapes, labels = logic_cell(name, circuit, placement, template, table)
     return shapes, labels, circuit, placement
 
