@@ -1,49 +1,44 @@
 import argparse
 import json
-import os
 import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 from holdcell import rules as rule_table
-from holdcell.template import derive
-from holdcell.netlist import NetlistError, read_spice
 from holdcell.columns import fingers, pairings
-from holdcell.place import PlacementMiss, place
 from holdcell.draw import DrawMiss, check_metal, logic_cell, tap_cell, write_gds
-from holdcell.route import RouteMiss, Rules
+from holdcell.files import write_text
 from holdcell.lef import Site, write_lef
+from holdcell.netlist import NetlistError, read_spice
+from holdcell.place import PlacementMiss, place
+from holdcell.route import RouteMiss, Rules
+from holdcell.template import derive
 from holdcell.verilog import write_model
 
-ROOT = Path.cwd()
-BUILD = ROOT / "build"
-LIBRARY = ROOT / "cells" / "library.toml"
+TAP_CLASS = "CORE WELLTAP"
 
 
-def load_library(path=LIBRARY):
-    with open(path, "rb") as handle:
-        library = tomllib.load(handle)
-    return library
+class Project:
+    def __init__(self, root):
+        self.root = Path(root)
+        self.build = self.root / "build"
+        self.cells = self.root / "cells"
 
+    def library(self):
+        with open(self.cells / "library.toml", "rb") as handle:
+            return tomllib.load(handle)
 
-def write_atomic(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
-def setup():
-    table = rule_table.load()
-    rule_table.write_reports(table, BUILD)
-    counts = ", ".join(f"{deck} {count}" for deck, count in sorted(table.parsed.items()))
-    print(f"rules: {len(table.rules)} ({counts}), {len(table.unparsed)} unparsed, "
-          f"{len(table.disagreements)} kit disagreements")
-    library = load_library()
-    template = derive(table, library["template"])
-    write_atomic(BUILD / "template.json", json.dumps(template.summary(), indent=1, sort_keys=True) + "\n")
-    return table, library, template
+    def setup(self):
+        table = rule_table.load()
+        rule_table.write_reports(table, self.build)
+        counts = ", ".join(f"{deck} {count}" for deck, count in sorted(table.parsed.items()))
+        print(f"rules: {len(table.rules)} ({counts}), {len(table.unparsed)} unparsed, "
+              f"{len(table.disagreements)} kit disagreements")
+        library = self.library()
+        template = derive(table, library["template"])
+        write_text(self.build / "template.json", json.dumps(template.summary(), indent=1, sort_keys=True) + "\n")
+        return table, library, template
 
 
 def selected(library, names):
@@ -65,10 +60,10 @@ def column_options(circuit, template):
     return pairings(found)
 
 
-def layout(cell, table, template):
+def layout(project, cell, table, template):
     name = cell["name"]
-    circuit = read_spice(ROOT / "cells" / f"{name}.spice", name)
-    if cell["class"] == "CORE WELLTAP":
+    circuit = read_spice(project.cells / f"{name}.spice", name)
+    if cell["class"] == TAP_CLASS:
         shapes, labels = tap_cell(name, template, table)
         return shapes, labels, circuit, None
     placement = place(circuit, column_options(circuit, template), template.pitches)
@@ -76,43 +71,47 @@ def layout(cell, table, template):
     return shapes, labels, circuit, placement
 
 
-def draw(names):
-    table, library, template = setup()
+def draw(project, names):
+    table, library, template = project.setup()
     rules = Rules.from_table(table, template)
     misses = []
     report = {}
     for cell in selected(library, names):
         name = cell["name"]
         try:
-            shapes, labels, circuit, placement = layout(cell, table, template)
+            shapes, labels, circuit, placement = layout(project, cell, table, template)
             check_metal(name, shapes, rules)
-        except (NetlistError, PlacementMiss, RouteMiss, DrawMiss) as miss:
-            reason = getattr(miss, "verdict", None) or str(miss)
-            misses.append(f"{name}\t{type(miss).__name__}\t{reason}")
+        except PlacementMiss as miss:
+            misses.append(f"{name}\t{miss.verdict}\t{miss.reason}")
             continue
-        write_gds(BUILD / "gds" / f"{name}.gds", name, shapes, labels, set(circuit.ports))
-        entry = {"width_um": (placement.width if placement else template.tap_width) / 1000,
-                 "height_um": template.height / 1000}
+        except (NetlistError, RouteMiss, DrawMiss) as miss:
+            misses.append(f"{name}\t{type(miss).__name__}\t{miss}")
+            continue
+        write_gds(project.build / "gds" / f"{name}.gds", name, shapes, labels, set(circuit.ports))
+        width = placement.width if placement else template.tap_width
+        entry = {"width_um": width / 1000, "height_um": template.height / 1000}
         if placement:
             entry.update(verdict=placement.verdict, sites=placement.sites, span=placement.span,
                          order=[s.column.gate for s in placement.slots])
         report[name] = entry
+
+    # a fault build redraws some cells only and leaves the full build's lists alone
     if not names:
-        write_atomic(BUILD / "misses.txt", "".join(f"{m}\n" for m in misses))
-    write_atomic(BUILD / "cells.json", json.dumps(report, indent=1, sort_keys=True) + "\n")
+        write_text(project.build / "misses.txt", "".join(f"{m}\n" for m in misses))
+        write_text(project.build / "cells.json", json.dumps(report, indent=1, sort_keys=True) + "\n")
     for line in misses:
         print(f"miss: {line}")
     return 0
 
 
-def lef():
-    table, library, template = setup()
+def lef(project):
+    table, library, template = project.setup()
     site = Site(template.site_name, template.site_width / 1000, template.height / 1000)
     cells = []
     classes = {}
     for cell in library["cell"]:
         name = cell["name"]
-        gds = BUILD / "gds" / f"{name}.gds"
+        gds = project.build / "gds" / f"{name}.gds"
         if not gds.is_file():
             continue
         ports = {p: "INPUT" for p in cell["inputs"]}
@@ -120,20 +119,19 @@ def lef():
         ports.update({"VDD": "INOUT", "VSS": "INOUT"})
         cells.append((name, gds, ports))
         classes[name] = cell["class"]
-    write_lef(BUILD / "views" / "lef" / "holdcell.lef", site, cells, classes)
+    write_lef(project.build / "views" / "lef" / "holdcell.lef", site, cells, classes)
     return 0
 
 
-def verilog():
-    library = load_library()
-    for cell in library["cell"]:
+def verilog(project):
+    for cell in project.library()["cell"]:
         name = cell["name"]
-        write_model(BUILD / "views" / "verilog" / f"{name}.v", name, cell["inputs"], cell["outputs"])
+        write_model(project.build / "views" / "verilog" / f"{name}.v", name, cell["inputs"], cell["outputs"])
     return 0
 
 
-def misses():
-    path = BUILD / "misses.txt"
+def misses(project):
+    path = project.build / "misses.txt"
     if not path.is_file():
         print("misses: build/misses.txt is missing, the cells were not built")
         return 1
@@ -148,17 +146,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="holdcell")
     parser.add_argument("stage", choices=["rules", "gds", "lef", "verilog", "misses"])
     parser.add_argument("cells", nargs="*")
+    parser.add_argument("--root", default=".", help="project folder (default: the current one)")
     args = parser.parse_args(argv)
+    project = Project(args.root)
     if args.stage == "rules":
-        setup()
+        project.setup()
         return 0
     if args.stage == "gds":
-        return draw(args.cells)
+        return draw(project, args.cells)
     if args.stage == "lef":
-        return lef()
+        return lef(project)
     if args.stage == "verilog":
-        return verilog()
-    return misses()
+        return verilog(project)
+    return misses(project)
 
 
 if __name__ == "__main__":

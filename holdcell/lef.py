@@ -1,16 +1,19 @@
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-OUTLINE_LAYER = (189, 0)
-VIA1_LAYER = (19, 0)
+from holdcell.files import write_text
+from holdcell.layers import read_layer_map
+
+KIT_LAYERS = read_layer_map()
+OUTLINE_LAYER = KIT_LAYERS["prBoundary.drawing"]
+VIA1_LAYER = KIT_LAYERS["Via1.drawing"]
 
 # lef name, drawing, pin, text
-METAL_LAYERS = (
-    ("Metal1", (8, 0), (8, 2), (8, 25)),
-    ("Metal2", (10, 0), (10, 2), (10, 25)),
+METAL_LAYERS = tuple(
+    (metal, KIT_LAYERS[f"{metal}.drawing"], KIT_LAYERS[f"{metal}.pin"], KIT_LAYERS[f"{metal}.text"])
+    for metal in ("Metal1", "Metal2")
 )
 
 DBU_UM = 0.001
@@ -248,14 +251,4 @@ def write_lef(path: Path, site: Site, cells: list[tuple[str, Path, dict[str, str
         lines += _macro(name, gds, ports, cell_class[name], site)
 
     lines.append("END LIBRARY")
-    _write_atomic(path, "\n".join(lines) + "\n")
-
-
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+    write_text(path, "\n".join(lines) + "\n")

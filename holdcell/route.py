@@ -1,7 +1,7 @@
 import heapq
+from dataclasses import dataclass
 
 import klayout.db as db
-from dataclasses import dataclass, field
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -18,13 +18,6 @@ class Shape:
     layer: str
     box: tuple
     net: str | None
-
-
-@dataclass
-class Routed:
-    shapes: list = field(default_factory=list)
-    gate_contacts: dict = field(default_factory=dict)
-    access: dict = field(default_factory=dict)
 
 
 def box_distance(a, b):
@@ -95,32 +88,20 @@ class Channel:
         self.ys = [t * template.metal1_pitch for t in self.tracks]
         width = placement.width
         low, high = rules.edge_keepout, width - rules.edge_keepout
-        strips = set()
-        gates = set()
-        for slot in placement.slots:
-            gates.add(slot.x)
-        for shape in self.fixed:
-            if shape.layer == "strip":
-                strips.add((shape.box[0] + shape.box[2]) // 2)
-        self.strip_x = strips
-        self.gate_x = gates
-        access = set()
+        gates = {slot.x for slot in placement.slots}
+        strips = {(s.box[0] + s.box[2]) // 2 for s in self.fixed if s.layer == "strip"}
         site = template.site_width
-        for index in range(width // site):
-            access.add(index * site + site // 2)
-        self.access_x = access
-        xs = set(strips) | set(gates) | access
+        self.access_x = {index * site + site // 2 for index in range(width // site)}
+
+        # a gate contact may also sit halfway to a neighbouring strip, clear of it
+        xs = strips | gates | self.access_x
         for gate in gates:
-            near = sorted(s for s in strips if s != gate)
-            for strip in near:
+            for strip in strips:
                 if abs(strip - gate) <= template.pitches.contacted:
                     middle = (gate + strip) // 2
                     xs.add(middle - middle % template.grid)
         self.xs = sorted(x for x in xs if low <= x <= high)
-        self.vertical_x = set(strips) | set(gates)
-
-    def node_y(self, node):
-        return self.ys[node[1]]
+        self.vertical_x = strips | gates
 
     def wire_box(self, a, b, net):
         width = self.rules.pin_wire if net in self.ports else self.rules.wire
@@ -181,16 +162,17 @@ class Channel:
         return shapes
 
     def route_net(self, net, terminals, taken):
-        def usable(terminal, node, extra):
+        def usable(terminal, node):
             return all(
-                s.layer not in ("metal1",) or self.legal(s.box, net, taken + extra)
+                s.layer != "metal1" or self.legal(s.box, net, taken)
                 for s in self.terminal_shapes(terminal, node, net)
             ) and self.poly_legal(terminal, node)
 
+        # every start node of the first terminal, keeping the shortest tree
         first = terminals[0]
         best = None
         for start in first.nodes:
-            if not usable(first, start, []):
+            if not usable(first, start):
                 continue
             shapes = self.terminal_shapes(first, start, net)
             tree = {start}
@@ -229,18 +211,18 @@ class Channel:
         if abs(x - slot.x) > reach:
             return False
         pad_half = self.rules.cont // 2 + self.rules.poly_enclosure
-        low, high = min(x - pad_half, slot.x - self.template.gate_length // 2), max(x + pad_half, slot.x + self.template.gate_length // 2)
+        half = self.template.gate_length // 2
+        low, high = min(x - pad_half, slot.x - half), max(x + pad_half, slot.x + half)
         for index, other in enumerate(self.placement.slots):
             if index == terminal.slot:
                 continue
-            half = self.template.gate_length // 2
             gap = max(other.x - half - high, low - (other.x + half))
             if gap < self.rules.poly_space:
                 return False
         return True
 
     def search(self, net, tree, terminal, taken, usable):
-        goals = {node for node in terminal.nodes}
+        goals = set(terminal.nodes)
         xs = self.xs
         index = {x: i for i, x in enumerate(xs)}
         frontier = []
@@ -254,13 +236,11 @@ class Channel:
                 continue
             done.add(node)
             previous[node] = parent
-            if node in goals and node not in tree and usable(terminal, node, []):
+            if node in goals and usable(terminal, node):
                 path = [node]
                 while previous[path[-1]] is not None:
                     path.append(previous[path[-1]])
                 return path[::-1]
-            if node in goals and node in tree and usable(terminal, node, []):
-                return [node]
             x, track = node
             i = index[x]
             steps = []

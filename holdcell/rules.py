@@ -2,9 +2,10 @@ import itertools
 import json
 import os
 import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from holdcell.files import write_text
 
 DECK_FOLDER = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
 RULE_VALUES = "sg13g2_tech_default.json"
@@ -958,24 +959,12 @@ def load(folder: Path | None = None) -> RuleTable:
     return table
 
 
-def replace_file(path, text):
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 def write_reports(table: RuleTable, build: Path) -> None:
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
     report = json.dumps(table.to_json(), indent=2, sort_keys=True, ensure_ascii=False) + "\n"
     unparsed = "".join(f"{file}:{line}: {text}\n" for file, line, text in table.unparsed)
     disagree = "".join(f"{name} main {main} extra {extra}\n" for name, main, extra in table.disagreements)
-    replace_file(build / "rules.json", report)
-    replace_file(build / "rules_unparsed.txt", unparsed)
-    replace_file(build / "rules_disagree.txt", disagree)
+    write_text(build / "rules.json", report)
+    write_text(build / "rules_unparsed.txt", unparsed)
+    write_text(build / "rules_disagree.txt", disagree)

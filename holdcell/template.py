@@ -199,7 +199,6 @@ def derive(table, config, lef_path=None):
     note("tap_width", "nwell_enclosure_ntie_tgo", "cont_size", "activ_enclosure_cont")
     note("tap_distance", "latchup_distance")
 
-    pin_tracks = tuple(tracks)
     return Template(
         grid=grid,
         site_name=config.get("site", "HvSite"),
@@ -218,7 +217,7 @@ def derive(table, config, lef_path=None):
         nwell_y=nwell_y,
         psd_y=psd_y,
         gap_tracks=tuple(tracks),
-        pin_tracks_metal1=pin_tracks,
+        pin_tracks_metal1=tuple(tracks),
         wire_width=wire,
         pin_width=max(wire, snap_up(landing1, grid)),
         cont=cont,

@@ -1,6 +1,7 @@
-import os
 import re
 from pathlib import Path
+
+from holdcell.files import write_text
 
 SUPPLY_PINS = ("VDD", "VSS")
 
@@ -79,14 +80,4 @@ def write_model(path: Path, cell: str, inputs: list[str], outputs: dict[str, str
             lines += [f"  assign {pin} = {expression.strip()};" for pin, expression in outputs.items()]
         lines.append("endmodule")
 
-    _write_atomic(path, "\n".join(lines) + "\n")
-
-
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+    write_text(path, "\n".join(lines) + "\n")

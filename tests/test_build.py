@@ -1,9 +1,7 @@
-import os
 import shutil
 from dataclasses import replace
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from holdcell import __main__ as driver
@@ -15,20 +13,13 @@ from conftest import Overridden
 PROJECT = Path(__file__).resolve().parents[1]
 
 
-def built(tmp_path, name):
+def built(tmp_path, name, extra=None):
     folder = tmp_path / name
     shutil.copytree(PROJECT / "cells", folder / "cells")
-    cwd = os.getcwd()
-    os.chdir(folder)
-    try:
-        driver.ROOT = folder
-        driver.BUILD = folder / "build"
-        driver.LIBRARY = folder / "cells" / "library.toml"
-        assert driver.main(["gds"]) == 0
-        assert driver.main(["lef"]) == 0
-    finally:
-        os.chdir(cwd)
-        driver.ROOT, driver.BUILD, driver.LIBRARY = PROJECT, PROJECT / "build", PROJECT / "cells" / "library.toml"
+    if extra:
+        extra(folder / "cells")
+    assert driver.main(["gds", "--root", str(folder)]) == 0
+    assert driver.main(["lef", "--root", str(folder)]) == 0
     return folder / "build"
 
 
@@ -44,11 +35,11 @@ def test_two_builds_identical(tmp_path):
 
 
 def inverter(table):
-    library = driver.load_library(PROJECT / "cells" / "library.toml")
+    project = driver.Project(PROJECT)
+    library = project.library()
     template = derive(table, library["template"])
     cell = next(c for c in library["cell"] if c["name"] == "hc_inv_x1")
-    driver.ROOT = PROJECT
-    return driver.layout(cell, table, template), template
+    return driver.layout(project, cell, table, template), template
 
 
 def test_inverter_pins_land_on_metal2_tracks(kit_table):
@@ -89,3 +80,15 @@ def test_routing_rounds_limit(kit_table):
     with pytest.raises(RouteMiss, match="no routing round"):
         route_cell("hc_inv_x1", placement, template, rules, fixed, {"A", "Y"}, rounds=0)
     assert route_cell("hc_inv_x1", placement, template, rules, fixed, {"A", "Y"}, rounds=1)
+
+
+def test_miss_is_listed_and_others_built(tmp_path):
+    def add_broken_cell(cells):
+        shutil.copy(PROJECT / "tests" / "cases" / "garbled.spice", cells / "hc_broken.spice")
+        with open(cells / "library.toml", "a") as library:
+            library.write('\n[[cell]]\nname = "hc_broken"\nclass = "CORE"\ninputs = ["A"]\noutputs = { Y = "~A" }\n')
+
+    build = built(tmp_path, "broken", add_broken_cell)
+    misses = (build / "misses.txt").read_text().splitlines()
+    assert len(misses) == 1 and misses[0].startswith("hc_broken\tNetlistError")
+    assert sorted(p.name for p in (build / "gds").glob("*.gds")) == ["hc_inv_x1.gds", "hc_tap.gds"]

@@ -11,7 +11,7 @@ from holdcell.place import place
 from holdcell.template import derive
 
 PROJECT = Path(__file__).resolve().parents[1]
-LIBRARY = driver.load_library(PROJECT / "cells" / "library.toml")
+LIBRARY = driver.Project(PROJECT).library()
 CELLS = [c["name"] for c in LIBRARY["cell"] if c["class"] == "CORE"]
 
 

@@ -5,11 +5,11 @@ holdcell generates transistor-level standard-cell layouts for IHP SG13G2 from SP
 ## Setup and use
 
 ```
-python3 -m pip install -e '.[test]' && make
+bash .ci/install && make
 make test
 ```
 
-The first command installs the Python packages (ortools, klayout, pytest) and builds every cell of `cells/library.toml`. The second runs the unit tests. `bash .ci/run` is the CI job: it installs the Debian and Python packages, runs both, and then runs the sign-off.
+The first command installs the Debian packages (make, Icarus Verilog) and the Python packages (ortools, klayout, pytest), then builds every cell of `cells/library.toml`. The second runs the unit tests. `bash .ci/run` is the CI job: it runs both and then the sign-off, and prints the pending list.
 
 The build needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU Make, and Icarus Verilog for the tests.
 
