@@ -41,10 +41,10 @@ def column_key(column: Column):
 
 
 def fingers(circuit: Circuit, max_finger_width: float, grid: float) -> list[Finger]:
-    if not max_finger_width > 0 or not grid > 0:
-        raise ColumnError(circuit.path, f"finger limit {max_finger_width} um and grid {grid} um must be positive")
     limit = round(max_finger_width * PICO)
     step = round(grid * PICO)
+    if limit <= 0 or step <= 0:
+        raise ColumnError(circuit.path, f"finger limit {max_finger_width} um and grid {grid} um must be positive")
 
     result = []
     for device in circuit.devices:

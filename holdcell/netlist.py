@@ -55,8 +55,6 @@ class Circuit:
 class _Block:
     name: str
     line: int
-    ports: list[str]
-    end: int | None = None
     elements: dict[str, tuple[str, int]] = field(default_factory=dict)
     written: dict[str, set[str]] = field(default_factory=dict)
     spelling: dict[str, str] = field(default_factory=dict)
@@ -104,7 +102,7 @@ def _scan(path: Path, text: str) -> dict[str, _Block]:
             if len(tokens) < 2:
                 raise NetlistError(path, ".subckt without a name", number)
             ports = [t for t in tokens[2:] if "=" not in t]
-            block = _Block(tokens[1], number, ports)
+            block = _Block(tokens[1], number)
             if tokens[1].upper() in blocks:
                 raise NetlistError(path, f"subcircuit {tokens[1]} is defined twice", number)
             blocks[tokens[1].upper()] = block
@@ -115,7 +113,6 @@ def _scan(path: Path, text: str) -> dict[str, _Block]:
         if head == ".ends":
             if block is None:
                 raise NetlistError(path, ".ends without .subckt", number)
-            block.end = number
             block = None
             continue
 
@@ -148,21 +145,18 @@ class _Delegate(kdb.NetlistSpiceReaderDelegate):
         return True
 
 
-def _number(path, line, device, parameters, key, default=None):
-    value = parameters.get(key, default)
-    if value is None:
-        raise NetlistError(path, f"device {device} has no {key.lower()}", line)
+def _positive(path, line, device, key, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise NetlistError(path, f"device {device} has {key.lower()}={value}, not a number", line)
+        raise NetlistError(path, f"device {device} has {key}={value}, not a number", line)
     if value <= 0:
-        raise NetlistError(path, f"device {device} has {key.lower()}={value:g}, must be positive", line)
+        raise NetlistError(path, f"device {device} has {key}={value:g}, must be positive", line)
     return value
 
 
-def _count(path, line, device, parameters, key):
-    value = _number(path, line, device, parameters, key, 1)
+def _whole(path, line, device, key, value):
+    value = _positive(path, line, device, key, value)
     if value != int(value):
-        raise NetlistError(path, f"device {device} has {key.lower()}={value:g}, not a whole number", line)
+        raise NetlistError(path, f"device {device} has {key}={value:g}, not a whole number", line)
     return int(value)
 
 
@@ -224,18 +218,19 @@ def read_spice(path: Path, cell: str | None = None) -> Circuit:
         kind = MODELS[model]
         if bulk != BULK[kind]:
             raise NetlistError(path, f"{kind.upper()}MOS {name} has bulk {bulk}, must be {BULK[kind]}", line)
-        # the reader fills in its own default for a missing w or l
+        # The reader fills in its own default for a missing w or l, so the
+        # written line is checked instead.
         for size in ("W", "L"):
             if size not in block.written.get(key, ()):
                 raise NetlistError(path, f"device {name} has no {size.lower()}", line)
-        w = _number(path, line, name, parameters, "W")
-        l = _number(path, line, name, parameters, "L")
+        w = _positive(path, line, name, "w", parameters.get("W"))
+        l = _positive(path, line, name, "l", parameters.get("L"))
         devices.append(Device(
             name=name, kind=kind, model=model,
             drain=drain, gate=gate, source=diffusion, bulk=bulk,
             w=round(w * 1e6, 6), l=round(l * 1e6, 6),
-            ng=_count(path, line, name, parameters, "NG"),
-            m=_count(path, line, name, parameters, "M"),
+            ng=_whole(path, line, name, "ng", parameters.get("NG", 1)),
+            m=_whole(path, line, name, "m", parameters.get("M", 1)),
         ))
 
     # ports in use

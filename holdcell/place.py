@@ -226,6 +226,7 @@ class _Model:
             model.add(self.slot[c] == 0).only_enforce_if(first)
             model.add(self.x[c] == pitches.edge).only_enforce_if(first)
             model.add(self.end == self.x[c] + pitches.edge).only_enforce_if(last)
+        used_gaps = []
         for a in range(n):
             for b in range(n):
                 if a == b:
@@ -233,9 +234,14 @@ class _Model:
                 follows = model.new_bool_var(f"next{a}_{b}")
                 arcs.append((a + 1, b + 1, follows))
                 model.add(self.slot[b] == self.slot[a] + 1).only_enforce_if(follows)
-                model.add(self.x[b] == self.x[a] + self._gap(a, b)).only_enforce_if(follows)
+                used_gaps.append(self._arc_gap(a, b, follows))
+                model.add(self.x[b] == self.x[a] + used_gaps[-1]).only_enforce_if(follows)
         model.add_circuit(arcs)
         model.add_all_different(self.slot)
+
+        # The row width is also written as a sum over the arcs because its
+        # linear relaxation bounds the width far better than the x chain.
+        model.add(self.end == 2 * pitches.edge + sum(used_gaps))
 
         # interchangeable columns and the mirror image
         classes: dict = {}
@@ -296,23 +302,31 @@ class _Model:
         self.model.add_bool_or([item.Not() for item in literals] + [both])
         return both
 
-    def _gap(self, a, b):
+    def _arc_gap(self, a, b, follows):
+        """Gap from column a to column b when b follows a, else zero."""
         pitches = self.pitches
-        needs = [pitches.uncontacted]
+        model = self.model
+        top = max(pitches.broken, pitches.uncontacted)
+        gap = model.new_int_var(0, top, f"gap{a}_{b}")
+        model.add(gap == 0).only_enforce_if(follows.Not())
+        model.add(gap >= pitches.uncontacted * follows)
+        bounds = [pitches.uncontacted]
         for row in ("p", "n"):
             left = self.columns[a].p if row == "p" else self.columns[a].n
             right = self.columns[b].p if row == "p" else self.columns[b].n
             if left is None or right is None:
                 continue
-            need = pitches.broken
+            saved = 0
             for net in sorted(set(left.nets) & set(right.nets)):
                 saving = pitches.broken - (pitches.uncontacted if net in self.free else pitches.contacted)
-                need -= saving * self._meets(a, b, row, net)
-            needs.append(need)
-        if all(isinstance(need, int) for need in needs):
-            return max(needs)
-        gap = self.model.new_int_var(pitches.uncontacted, max(pitches.broken, pitches.uncontacted), f"gap{a}_{b}")
-        self.model.add_max_equality(gap, needs)
+                saved += saving * self._meets(a, b, row, net)
+            model.add(gap >= pitches.broken * follows - saved)
+            bounds.append(pitches.broken - saved)
+
+        # exact when the arc is used, so that x holds the true positions
+        chosen = model.new_int_var(pitches.uncontacted, top, f"need{a}_{b}")
+        model.add_max_equality(chosen, bounds)
+        model.add(gap == chosen).only_enforce_if(follows)
         return gap
 
     def solve(self, max_conflicts: int, seed: int):
