@@ -9,7 +9,6 @@ from ortools.sat.python import cp_model
 from holdcell.columns import Column, Finger, column_key
 from holdcell.netlist import Circuit
 
-GRID = 5
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -36,14 +35,15 @@ class Pitches:
     broken: int
     edge: int
     site: int
+    grid: int
 
     def __post_init__(self):
-        for item in fields(self):
+        for item in sorted(fields(self), key=lambda item: item.name != "grid"):
             value = getattr(self, item.name)
             if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
                 raise PitchError(f"{item.name} = {value!r} must be a positive whole number of dbu")
-            if value % GRID:
-                raise PitchError(f"{item.name} = {value} dbu is off the {GRID} dbu grid")
+            if value % self.grid:
+                raise PitchError(f"{item.name} = {value} dbu is off the {self.grid} dbu grid")
 
         # Sharing is forced wherever two diffusion nets meet, which is only
         # right while a shared contacted diffusion is no wider than a break.
@@ -175,7 +175,7 @@ def build_placement(cell: str, order: list[Column], orientation: list[tuple], fr
     raw = 2 * pitches.edge + sum(gaps)
     sites = math.ceil(raw / pitches.site)
     width = sites * pitches.site
-    shift = (width - raw) // 2 // GRID * GRID
+    shift = (width - raw) // 2 // pitches.grid * pitches.grid
     xs = [pitches.edge]
     for gap in gaps:
         xs.append(xs[-1] + gap)

@@ -189,6 +189,7 @@ def derive(table, config, lef_path=None):
         broken=snap_up(broken, grid),
         edge=snap_up(edge, grid),
         site=metal2_pitch,
+        grid=grid,
     )
 
     # tap policy: every Activ within the latch-up distance of a tie on either side

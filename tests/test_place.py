@@ -12,7 +12,7 @@ from holdcell.place import (PitchError, Pitches, PlacementInputError, PlacementM
                             contact_free_nets, place, row_need)
 
 CASES = Path(__file__).parent / "cases"
-PITCHES = Pitches(contacted=830, uncontacted=700, broken=1340, edge=835, site=480)
+PITCHES = Pitches(contacted=830, uncontacted=700, broken=1340, edge=835, site=480, grid=5)
 MAX_FINGER = 2.5
 GRID = 0.005
 
@@ -135,21 +135,21 @@ def test_finger_of_unknown_kind():
 # pitches
 
 def test_pitches_accept_the_limits():
-    Pitches(contacted=1400, uncontacted=700, broken=1400, edge=835, site=480)
+    Pitches(contacted=1400, uncontacted=700, broken=1400, edge=835, site=480, grid=5)
 
 
 def test_two_least_pitches_just_below_a_break():
     with pytest.raises(PitchError, match="two uncontacted pitches"):
-        Pitches(contacted=830, uncontacted=700, broken=1405, edge=835, site=480)
+        Pitches(contacted=830, uncontacted=700, broken=1405, edge=835, site=480, grid=5)
 
 
 def test_two_least_pitches_just_above_a_break():
-    Pitches(contacted=830, uncontacted=700, broken=1395, edge=835, site=480)
+    Pitches(contacted=830, uncontacted=700, broken=1395, edge=835, site=480, grid=5)
 
 
 def test_contacted_pitch_just_past_broken():
     with pytest.raises(PitchError, match="contacted pitch 1345 exceeds"):
-        Pitches(contacted=1345, uncontacted=700, broken=1340, edge=835, site=480)
+        Pitches(contacted=1345, uncontacted=700, broken=1340, edge=835, site=480, grid=5)
 
 
 @pytest.mark.parametrize("field, value, reason", [
@@ -158,9 +158,10 @@ def test_contacted_pitch_just_past_broken():
     ("site", -480, "positive whole number"),
     ("contacted", 830.0, "positive whole number"),
     ("uncontacted", True, "positive whole number"),
+    ("grid", 0, "positive whole number"),
 ])
 def test_bad_pitches(field, value, reason):
-    values = dict(contacted=830, uncontacted=700, broken=1340, edge=835, site=480)
+    values = dict(contacted=830, uncontacted=700, broken=1340, edge=835, site=480, grid=5)
     values[field] = value
     with pytest.raises(PitchError, match=reason):
         Pitches(**values)
@@ -319,7 +320,7 @@ def random_cell(seed):
                    tuple(devices), "random")
 
 
-@pytest.mark.parametrize("pitches", [PITCHES, Pitches(1000, 700, 1400, 600, 500)])
+@pytest.mark.parametrize("pitches", [PITCHES, Pitches(1000, 700, 1400, 600, 500, 5)])
 def test_random_cells_match_exhaustive_search(pitches):
     for seed in range(20):
         circuit = random_cell(seed)
