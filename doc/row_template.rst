@@ -3,7 +3,7 @@ Row template
 
 Every cell of the library sits in a row of the site ``HvSite``. The row carries 3.3 V thick-oxide devices only: ThickGateOx covers each cell from edge to edge, the NMOS diffusion lies above the VSS rail, the PMOS diffusion below the VDD rail, and the gate contacts and intra-cell wires sit on Metal1 tracks in the gap between them. The template is derived from the rule table and from the X1 widths in ``cells/library.toml`` (Wn 1.0 um, Wp 2.2 um, three Metal1 tracks between the diffusions) each time the cells are built, and is written to ``build/template.json``.
 
-The values below come from ``python3 -m holdcell rules`` on the kit's deck of this machine (IHP SG13G2 0.3.0), the build of 2026-12-19.
+The values below were written to ``build/template.json`` by ``make`` in the ``.ci/run`` of 2026-12-19 on this machine (IHP SG13G2 0.3.0, 8 cores).
 
 Derived values
 --------------
@@ -90,4 +90,4 @@ Cell sizes
      - 1.92
      - 11.29
 
-The areas are the ``area_um2`` figures of ``signoff run signoff/holdcell.toml`` on the build of 2026-12-19. For context, the kit's 1.2 V ``sg13g2_inv_1`` is 1.44 by 3.78 um (5.44 um²).
+The areas are the ``area_um2`` figures of ``signoff run signoff/holdcell.toml`` in the same ``.ci/run``. For context, the kit's 1.2 V ``sg13g2_inv_1`` is 1.44 by 3.78 um (5.44 um²).

@@ -38,4 +38,4 @@ A cell that cannot be closed (a solver verdict other than OPTIMAL, a routing fai
 | `views/` | committed LEF and Verilog, compared with `build/views/` by the sign-off |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`), planted faults (`faults/`) |
-| `doc/` | row template and design review |
+| `doc/` | row template, layout generator and design review |
