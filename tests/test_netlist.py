@@ -90,33 +90,18 @@ def test_rejected_cells(name, line, reason):
     assert str(caught.value).startswith(f"{CASES / name}:{line}: ")
 
 
-def test_pmos_bulk(tmp_path):
-    path = tmp_path / "pbulk.spice"
+@pytest.mark.parametrize("nmos, pmos, reason", [
+    ("w=1u l=0.45u", "VDD VSS sg13_hv_pmos w=2.2u", "PMOS MP0 has bulk VSS, must be VDD"),
+    ("l=0.45u", "VDD VDD sg13_hv_pmos w=2.2u", "MN0 has no w"),
+    ("w=1u l=0.45u m=0", "VDD VDD sg13_hv_pmos w=2.2u", "m=0, must be positive"),
+])
+def test_device_parameters(tmp_path, nmos, pmos, reason):
+    path = tmp_path / "inverter.spice"
     path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
-                    "MN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
-                    "MP0 Y A VDD VSS sg13_hv_pmos w=2.2u l=0.45u\n"
+                    f"MN0 Y A VSS VSS sg13_hv_nmos {nmos}\n"
+                    f"MP0 Y A {pmos} l=0.45u\n"
                     ".ends\n")
-    with pytest.raises(NetlistError, match="PMOS MP0 has bulk VSS, must be VDD"):
-        read_spice(path)
-
-
-def test_missing_width(tmp_path):
-    path = tmp_path / "now.spice"
-    path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
-                    "MN0 Y A VSS VSS sg13_hv_nmos l=0.45u\n"
-                    "MP0 Y A VDD VDD sg13_hv_pmos w=2.2u l=0.45u\n"
-                    ".ends\n")
-    with pytest.raises(NetlistError, match="MN0 has no w"):
-        read_spice(path)
-
-
-def test_zero_multiplier(tmp_path):
-    path = tmp_path / "m0.spice"
-    path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
-                    "MN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u m=0\n"
-                    "MP0 Y A VDD VDD sg13_hv_pmos w=2.2u l=0.45u\n"
-                    ".ends\n")
-    with pytest.raises(NetlistError, match="m=0, must be positive"):
+    with pytest.raises(NetlistError, match=reason):
         read_spice(path)
 
 
