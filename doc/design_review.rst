@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through a design review before design work began. Each finding below was fixed in the plan. The last column names the test or run that covers it now, or the part of the work that will.
+The architecture was reviewed before design work began. Each finding below was fixed in the plan. The last column names the test or run that covers it now, or the part of the work that will.
 
 .. list-table::
    :header-rows: 1
