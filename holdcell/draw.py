@@ -1,8 +1,6 @@
-import os
-from pathlib import Path
-
 import klayout.db as db
 
+from holdcell.files import replacing
 from holdcell.layers import read_layer_map
 from holdcell.route import SUPPLIES, Rules, Shape, box_distance, route_cell
 
@@ -281,10 +279,7 @@ def write_gds(path, cell, shapes, labels, ports, layer_map=None):
             box = next(region.each()).bbox()
             x, y = box.center().x, box.center().y
         top.shapes(layer("metal1_text")).insert(db.Text(net, db.Trans(db.Point(x, y))))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    layout.write(str(temporary), options)
-    os.replace(temporary, path)
+    with replacing(path) as temporary:
+        layout.write(str(temporary), options)
