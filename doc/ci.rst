@@ -47,13 +47,13 @@ The machine has an Intel Xeon processor at 2.00 GHz with 8 cores and 23 GiB of m
 
 The same job on all eight cores took 775 s on commit 13c0ed3. Earlier timings on two cores took 635 s at commit e0429d2 (four cells) and 303 s in a working copy before the single placement model.
 
-The stages of the build step were timed apart in the earlier working copy, on the same two cores. They are listed against the steps of the plan's budget.
+The stages of the build step were timed apart in the earlier working copy, on the same two cores.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 20 30
 
-   * - step of the plan
+   * - stage
      - seconds
      - note
    * - cell generation (GDS and LEF)
