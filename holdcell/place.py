@@ -25,11 +25,16 @@ class PlacementInputError(ValueError):
 
 
 class PlacementMiss(Exception):
-    def __init__(self, cell: str, verdict: str, reason: str):
+    """Kind names the miss. Verdict is the width solve's, and second_verdict the
+    second solve's, or None where it did not run."""
+
+    def __init__(self, cell: str, kind: str, reason: str, verdict: str, second_verdict: str | None = None):
         self.cell = cell
-        self.verdict = verdict
+        self.kind = kind
         self.reason = reason
-        super().__init__(f"{cell}: {verdict}: {reason}")
+        self.verdict = verdict
+        self.second_verdict = second_verdict
+        super().__init__(f"{cell}: {kind}: {reason}")
 
 
 @dataclass(frozen=True)
@@ -483,24 +488,30 @@ def place(circuit: Circuit, found: list[Finger], pitches: Pitches, max_conflicts
     solver, verdict = width.solve(max_conflicts, seed)
     if verdict != "OPTIMAL":
         raise PlacementMiss(circuit.name, verdict, f"the width ended {verdict} after {solver.num_conflicts} "
-                                                   f"conflicts (limit {max_conflicts})")
+                                                   f"conflicts (limit {max_conflicts})", verdict)
     first = width.placement(solver, circuit.name, verdict)
     if first.sites != solver.value(width.objective):
         raise PlacementMiss(circuit.name, "MISMATCH", f"model gives {solver.value(width.objective)} sites, "
-                                                      f"the placement {first.sites}")
+                                                      f"the placement {first.sites}", verdict)
 
-    # the second solve never reopens the width, and a verdict without a placement keeps the first
+    # The hint is the width solve's placement, which the second model must accept without
+    # a conflict. A second solve that ends without any placement therefore points to a
+    # faulty model, UNKNOWN as much as INFEASIBLE or MODEL_INVALID.
     spread = _Model(circuit, found, pitches, first.sites)
     spread.hint(width, solver)
     again, second = spread.solve(spread_conflicts, seed)
     if second not in ("OPTIMAL", "FEASIBLE"):
-        return replace(first, second_verdict=second)
+        raise PlacementMiss(circuit.name, f"second solve {second}",
+                            f"the second solve ended {second} after {again.num_conflicts} conflicts "
+                            f"(limit {spread_conflicts}) without a placement in the proven {first.sites} sites",
+                            verdict, second)
     result = spread.placement(again, circuit.name, verdict, second)
     expected = (first.sites, again.value(spread.cut), again.value(spread.span))
     measured = (result.sites, result.cut, result.span)
     if measured[0] != expected[0] or measured > expected or (second == "OPTIMAL" and measured != expected):
         raise PlacementMiss(circuit.name, "MISMATCH", f"second solve gives {expected[0]} sites, cut {expected[1]} "
-                                                      f"and span {expected[2]}, the placement {measured}")
+                                                      f"and span {expected[2]}, the placement {measured}",
+                            verdict, second)
     if (first.cut, first.span) < (result.cut, result.span):
         return replace(first, second_verdict=second)
     return result

@@ -1,3 +1,4 @@
+import ast
 import functools
 import itertools
 import math
@@ -11,8 +12,9 @@ from pathlib import Path
 import pytest
 
 from holdcell import exhaustive
+from holdcell import place as placer
 from holdcell.columns import Column, ColumnError, Finger, candidates, fingers
-from holdcell.exhaustive import candidate_count, search
+from holdcell.exhaustive import SearchInputError, Spacing, candidate_count, search
 from holdcell.netlist import Circuit, Device, read_spice
 from holdcell.place import (SPREAD_CONFLICTS, PitchError, Pitches, PlacementInputError,
                             PlacementMiss, build_placement, contact_free_nets, place, row_need)
@@ -22,6 +24,7 @@ FAULTS = Path(__file__).parent / "faults"
 PACKAGE = Path(__file__).resolve().parents[1] / "holdcell"
 KIT_LIKE = dict(contacted=830, uncontacted=700, stepped=750, broken=1340, edge=835, site=480, grid=5)
 PITCHES = Pitches(**KIT_LIKE)
+SPACING = Spacing(**{name: value for name, value in KIT_LIKE.items() if name != "grid"})
 MAX_FINGER = 2.5
 GRID = 0.005
 
@@ -32,6 +35,12 @@ QUICK = 200
 def load(name):
     circuit = read_spice(CASES / f"{name}.spice")
     return circuit, fingers(circuit, MAX_FINGER, GRID)
+
+
+def kit(**changes):
+    """The placer's pitches and the exhaustive search's spacing, from the same numbers."""
+    values = dict(KIT_LIKE, **changes)
+    return Pitches(**values), Spacing(**{name: value for name, value in values.items() if name != "grid"})
 
 
 def cell(*devices, ports=("A", "B", "C", "Y", "VDD", "VSS")):
@@ -311,10 +320,11 @@ def test_stepped_gap_in_either_row():
                         Finger("MN0", 0, "n", "A", ("Y", "n2"), n_left)),
                  Column("B", Finger("MP1", 0, "p", "B", ("n1", "VDD"), p_right),
                         Finger("MN1", 0, "n", "B", ("n2", "VSS"), n_right))]
-        for result in (build_placement("t", order, sides, free, PITCHES, "TEST"),
-                       exhaustive.measure("t", order, sides, free, PITCHES)):
-            assert result.slots[1].x - result.slots[0].x == gap
-            assert (result.shared_p, result.shared_n, result.contacted_p, result.contacted_n) == \
+        result = build_placement("t", order, sides, free, PITCHES, "TEST")
+        alone = exhaustive.measure("t", order, sides, free, SPACING)
+        assert result.slots[1].x - result.slots[0].x == alone.xs[1] - alone.xs[0] == gap
+        for found in (result, alone):
+            assert (found.shared_p, found.shared_n, found.contacted_p, found.contacted_n) == \
                 ((True,), (True,), (False,), (False,))
 
 
@@ -328,11 +338,11 @@ def test_cut_counts_the_nets_over_the_busiest_gap():
     sides = [(("Y", "Z"), None), (("Z", "Y"), None), (("VDD", "Z"), None)]
     for columns, flips in ((order, sides), (order[::-1], [(row[::-1], None) for row, _ in sides[::-1]])):
         assert build_placement("t", columns, flips, frozenset(), PITCHES, "TEST").cut == 2
-        assert exhaustive.measure("t", columns, flips, frozenset(), PITCHES).cut == 2
+        assert exhaustive.measure("t", columns, flips, frozenset(), SPACING).cut == 2
 
     # a single column has no gap
     assert build_placement("t", order[:1], sides[:1], frozenset(), PITCHES, "TEST").cut == 0
-    assert exhaustive.measure("t", order[:1], sides[:1], frozenset(), PITCHES).cut == 0
+    assert exhaustive.measure("t", order[:1], sides[:1], frozenset(), SPACING).cut == 0
 
 
 def test_cut_comes_before_the_span():
@@ -345,12 +355,12 @@ def test_cut_comes_before_the_span():
     for order in itertools.permutations(found):
         for flips in itertools.product((False, True), repeat=len(order)):
             sides = [(f.nets[::-1] if flip else f.nets, None) for f, flip in zip(order, flips)]
-            every.append(exhaustive.measure("t", [Column(f.gate, f, None) for f in order], sides, free, PITCHES))
+            every.append(exhaustive.measure("t", [Column(f.gate, f, None) for f in order], sides, free, SPACING))
     assert min((p.sites, p.span, p.cut) for p in every) == (9, 4590, 3)
     assert min((p.sites, p.cut, p.span) for p in every) == (9, 2, 4720)
     result = place(circuit, found, PITCHES)
     assert (result.sites, result.cut, result.span, result.second_verdict) == (9, 2, 4720, "OPTIMAL")
-    alone = search(circuit, found, PITCHES)
+    alone = search(circuit, found, SPACING)
     assert (alone.sites, alone.cut, alone.span) == (9, 2, 4720)
 
 
@@ -365,9 +375,8 @@ def test_inverter():
     assert result.width == 4 * 480
     assert result.slots[0].x == 960
     assert (result.span, result.cut) == (0, 0)
-    alone = search(circuit, found, PITCHES)
-    assert (alone.verdict, alone.candidates) == ("EXHAUSTIVE", 1)
-    assert alone.width == result.width
+    alone = search(circuit, found, SPACING)
+    assert (alone.sites, alone.width, alone.candidates) == (4, 1920, 1)
 
 
 def test_meeting_nets_need_a_flip():
@@ -394,7 +403,7 @@ def test_fingers_without_a_common_net_never_share():
 
     # 2 x 835 + 1340 = 3010 dbu, 6.27 sites
     assert (result.sites, result.width) == (7, 3360)
-    alone = search(circuit, found, PITCHES)
+    alone = search(circuit, found, SPACING)
     assert (alone.sites, alone.width, alone.shared_n) == (7, 3360, (False,))
 
 
@@ -404,10 +413,12 @@ def test_series_node_between_two_fingers_needs_no_contact():
     assert exhaustive.free_nets(circuit, found) == {"net1"}
 
     # 2 x 835 + 700 = 2370 dbu fits 5 sites, and only net1 reaches both columns
-    for result in (place(circuit, found, PITCHES), search(circuit, found, PITCHES)):
-        assert (result.shared_n, result.contacted_n) == ((True,), (False,))
-        assert result.slots[1].x - result.slots[0].x == 700
-        assert (result.sites, result.width, result.span) == (5, 2400, 700)
+    result = place(circuit, found, PITCHES)
+    alone = search(circuit, found, SPACING)
+    assert result.slots[1].x - result.slots[0].x == alone.xs[1] - alone.xs[0] == 700
+    for found in (result, alone):
+        assert (found.shared_n, found.contacted_n) == ((True,), (False,))
+        assert (found.sites, found.width, found.span) == (5, 2400, 700)
 
 
 @pytest.mark.parametrize("name", ["series2_port", "series2_gate"])
@@ -438,24 +449,24 @@ def test_supplies_always_need_a_contact():
 def test_unequal_series_pair_one_grid_step_past_five_sites(stepped, sites):
     # net1 joins a 0.74 and a 1.00 um finger: 2 x 835 + 730 = 2400 dbu is five sites, 735 is past them
     circuit, found = load("series2_mixed")
-    given = Pitches(**dict(KIT_LIKE, stepped=stepped))
+    given, own = kit(stepped=stepped)
     result = place(circuit, found, given)
     assert (result.shared_n, result.contacted_n) == ((True,), (False,))
     assert result.slots[1].x - result.slots[0].x == stepped
     assert result.sites == sites
-    agrees(result, search(circuit, found, given))
+    agrees(result, search(circuit, found, own))
 
 
 @pytest.mark.parametrize("stepped, gap", [(825, 830), (830, 830), (835, 835)])
 def test_mixed_and2_takes_the_larger_pitch_on_a_contacted_step(stepped, gap):
     # the 0.74 um NMOS of B shares VSS with the 1.00 um NMOS of the inverter
     circuit, found = load("and2_mixed")
-    given = Pitches(**dict(KIT_LIKE, stepped=stepped))
+    given, own = kit(stepped=stepped)
     result = place(circuit, found, given)
     x = {slot.column.gate: slot.x for slot in result.slots}
     assert len(result.slots) == 3
     assert abs(x["nd"] - x["B"]) == gap
-    alone = search(circuit, found, given)
+    alone = search(circuit, found, own)
     agrees(result, alone)
 
     # 2 x 835 + 830 + the step, 7 sites either way
@@ -463,6 +474,48 @@ def test_mixed_and2_takes_the_larger_pitch_on_a_contacted_step(stepped, gap):
 
 
 # exhaustive search on its own
+
+def test_exhaustive_search_imports_nothing_of_the_placer():
+    tree = ast.parse((PACKAGE / "exhaustive.py").read_text())
+    modules = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    modules |= {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    assert {name for name in modules if name.startswith("holdcell")} == {"holdcell.columns", "holdcell.netlist"}
+
+
+def test_exhaustive_search_refuses_the_placer_pitches():
+    circuit, found = load("inv")
+    with pytest.raises(SearchInputError, match="is not a Spacing"):
+        search(circuit, found, PITCHES)
+
+
+def test_spacing_at_its_limits():
+    # shared pitches up to the break, two uncontacted pitches down to it
+    Spacing(contacted=1340, uncontacted=670, stepped=1340, broken=1340, edge=835, site=480)
+    for field, value, reason in (("contacted", 1345, "contacted = 1345 dbu is above broken"),
+                                 ("stepped", 1345, "stepped = 1345 dbu is above broken"),
+                                 ("uncontacted", 665, "two uncontacted pitches of 665 dbu")):
+        values = dict(contacted=1340, uncontacted=670, stepped=1340, broken=1340, edge=835, site=480)
+        with pytest.raises(SearchInputError, match=reason):
+            Spacing(**dict(values, **{field: value}))
+
+
+@pytest.mark.parametrize("field, value", [("contacted", 0), ("edge", -835), ("site", 480.0), ("broken", True),
+                                          ("uncontacted", "700"), ("stepped", None)])
+def test_bad_spacing(field, value):
+    values = {name: number for name, number in KIT_LIKE.items() if name != "grid"}
+    with pytest.raises(SearchInputError, match=f"{field} = .* is not a positive whole number"):
+        Spacing(**dict(values, **{field: value}))
+
+
+def test_spacing_from_numbers():
+    assert Spacing.from_numbers(KIT_LIKE) == SPACING
+    values = dict(KIT_LIKE)
+    del values["site"]
+    with pytest.raises(SearchInputError, match="no site among the pitches"):
+        Spacing.from_numbers(values)
+    with pytest.raises(SearchInputError, match="not a mapping"):
+        Spacing.from_numbers([830, 700, 750, 1340, 835, 480])
+
 
 @pytest.mark.parametrize("devices, ports, free", [
     ([nmos("MN0", "Y", "A", "net1"), nmos("MN1", "net1", "B", "VSS")], ("A", "B", "Y"), {"net1"}),
@@ -484,23 +537,23 @@ def test_free_nets_of_the_exhaustive_search(devices, ports, free):
 def test_row_pitch_of_the_exhaustive_search():
     row = exhaustive.row_pitch
     free = frozenset({"net1"})
-    assert row(("Y", "net1"), ("net1", "VSS"), free, PITCHES) == 700
-    assert row(("Y", "VSS"), ("VSS", "Z"), free, PITCHES) == 830
-    assert row(("Y", "VSS"), ("Z", "VSS"), free, PITCHES) == 1340
-    assert row(("VSS", "Y"), ("VSS", "Z"), free, PITCHES) == 1340
-    assert row(None, ("VSS", "Z"), free, PITCHES) == 0
-    assert row(("VSS", "Z"), None, free, PITCHES) == 0
+    assert row(("Y", "net1"), ("net1", "VSS"), free, SPACING) == 700
+    assert row(("Y", "VSS"), ("VSS", "Z"), free, SPACING) == 830
+    assert row(("Y", "VSS"), ("Z", "VSS"), free, SPACING) == 1340
+    assert row(("VSS", "Y"), ("VSS", "Z"), free, SPACING) == 1340
+    assert row(None, ("VSS", "Z"), free, SPACING) == 0
+    assert row(("VSS", "Z"), None, free, SPACING) == 0
 
 
 def test_row_pitch_of_unequal_fingers_in_the_exhaustive_search():
     row = exhaustive.row_pitch
     free = frozenset({"net1"})
     for widths in ((0.74, 1.0), (1.0, 0.74)):
-        assert row(("Y", "net1"), ("net1", "VSS"), free, PITCHES, widths) == 750
-        assert row(("Y", "VSS"), ("VSS", "Z"), free, PITCHES, widths) == 830
-        assert row(("Y", "VSS"), ("Z", "VSS"), free, PITCHES, widths) == 1340
-        assert row(("Y", "VSS"), ("VSS", "Z"), free, Pitches(**dict(KIT_LIKE, stepped=835)), widths) == 835
-    assert row(("Y", "net1"), ("net1", "VSS"), free, PITCHES, (1.0, 1.0)) == 700
+        assert row(("Y", "net1"), ("net1", "VSS"), free, SPACING, widths) == 750
+        assert row(("Y", "VSS"), ("VSS", "Z"), free, SPACING, widths) == 830
+        assert row(("Y", "VSS"), ("Z", "VSS"), free, SPACING, widths) == 1340
+        assert row(("Y", "VSS"), ("VSS", "Z"), free, kit(stepped=835)[1], widths) == 835
+    assert row(("Y", "net1"), ("net1", "VSS"), free, SPACING, (1.0, 1.0)) == 700
 
 
 def test_exhaustive_gap_takes_the_larger_row_in_either_order():
@@ -511,18 +564,18 @@ def test_exhaustive_gap_takes_the_larger_row_in_either_order():
     order = [Column("A", p, n), Column("B", q, m)]
 
     result = exhaustive.measure("t", order, [(("Y", "VDD"), ("Y", "VSS")), (("VDD", "Y"), ("Z", "VSS"))],
-                                frozenset(), PITCHES)
+                                frozenset(), SPACING)
     assert (result.shared_p, result.shared_n, result.contacted_p) == ((True,), (False,), (True,))
-    assert result.slots[1].x - result.slots[0].x == 1340
+    assert result.xs[1] - result.xs[0] == 1340
     result = exhaustive.measure("t", order, [(("Y", "VDD"), ("Y", "VSS")), (("Y", "VDD"), ("VSS", "Y"))],
-                                frozenset(), PITCHES)
+                                frozenset(), SPACING)
     assert (result.shared_p, result.shared_n, result.contacted_n) == ((False,), (True,), (True,))
-    assert result.slots[1].x - result.slots[0].x == 1340
+    assert result.xs[1] - result.xs[0] == 1340
 
     # a P-only column beside an N-only column asks only the uncontacted pitch
     result = exhaustive.measure("t", [Column("A", p, None), Column("B", None, m)],
-                                [(("Y", "VDD"), None), (None, ("VSS", "Z"))], frozenset(), PITCHES)
-    assert result.slots[1].x - result.slots[0].x == 700
+                                [(("Y", "VDD"), None), (None, ("VSS", "Z"))], frozenset(), SPACING)
+    assert result.xs[1] - result.xs[0] == 700
     assert (result.width, result.span) == (2400, 0)
 
 
@@ -530,10 +583,10 @@ def test_width_one_grid_step_past_a_site():
     circuit, found = load("series2")
 
     # 2 x 835 + 700 = 2370 dbu is exactly two sites of 1185, 2 x 840 + 700 = 2380 needs a third
-    exact = Pitches(**dict(KIT_LIKE, site=1185))
-    past = Pitches(**dict(KIT_LIKE, edge=840, site=1185))
-    assert (search(circuit, found, exact).sites, search(circuit, found, exact).width) == (2, 2370)
-    assert (search(circuit, found, past).sites, search(circuit, found, past).width) == (3, 3555)
+    exact, exact_own = kit(site=1185)
+    past, past_own = kit(edge=840, site=1185)
+    assert (search(circuit, found, exact_own).sites, search(circuit, found, exact_own).width) == (2, 2370)
+    assert (search(circuit, found, past_own).sites, search(circuit, found, past_own).width) == (3, 3555)
     assert (place(circuit, found, exact).sites, place(circuit, found, past).sites) == (2, 3)
 
 
@@ -544,7 +597,7 @@ def test_nand2_by_hand():
     # shares net1 without one (700), so 2 x 835 + 830 = 2500 dbu, 5.2 so 6 sites.
     # Y and net1 reach both columns, span 2 x 830. Splitting a pair adds a gap of at
     # least 700, 2 x 835 + 2 x 700 = 3070 dbu or 7 sites.
-    result = search(circuit, found, PITCHES, bound=False)
+    result = search(circuit, found, SPACING, bound=False)
     assert (result.sites, result.width, result.span, result.cut) == (6, 2880, 1660, 2)
     assert (result.shared_p, result.contacted_p, result.shared_n, result.contacted_n) == \
         ((True,), (True,), (True,), (False,))
@@ -587,9 +640,9 @@ def test_candidate_count_of_every_pairing(name):
 @pytest.mark.parametrize("name", ["nand2", "nand3", "inv_x4", "series2", "series2_gate", "apart", "and2_mixed"])
 def test_bound_keeps_the_best(name):
     circuit, found = load(name)
-    every = search(circuit, found, PITCHES, bound=False)
+    every = search(circuit, found, SPACING, bound=False)
     assert every.candidates == candidate_count(exhaustive.all_pairings(found))[1]
-    bounded = search(circuit, found, PITCHES)
+    bounded = search(circuit, found, SPACING)
     assert (bounded.sites, bounded.cut, bounded.span) == (every.sites, every.cut, every.span)
     assert bounded.candidates <= every.candidates
 
@@ -605,7 +658,7 @@ def solved(name):
 @functools.lru_cache(maxsize=None)
 def searched(name):
     circuit, found = load(name)
-    return search(circuit, found, PITCHES)
+    return search(circuit, found, SPACING)
 
 
 # nand2 as above. nand3 has P sharing Y or VDD with a contact in both gaps:
@@ -624,7 +677,7 @@ def test_solver_matches_exhaustive_search(name):
     own = exhaustive.all_pairings(found, smaller=False)
     count = candidate_count(own)
     assert count == brute_force_count(own)
-    alone = search(circuit, found, PITCHES, smaller=False, bound=False)
+    alone = search(circuit, found, SPACING, smaller=False, bound=False)
     assert alone.candidates == count[1]
     every = searched(name)
     assert every.sites <= alone.sites
@@ -640,14 +693,14 @@ def test_split_pair_by_hand():
 
     # paired, every order of the columns A, B and C puts two rows without a common
     # net side by side: 2 x 835 + 2 x 1340 = 4350 dbu, 9.06 so 10 sites
-    paired = search(circuit, found, PITCHES, smaller=False, bound=False)
+    paired = search(circuit, found, SPACING, smaller=False, bound=False)
     assert (paired.sites, paired.candidates) == (10, 3)
 
     # A, B P-only, B N-only, C: 700, 700 and 830 on the port Z, 3900 dbu or 9 sites.
     # Y spans 2230, n1 and B 700 each, Z 830.
-    split = search(circuit, found, PITCHES)
+    split = search(circuit, found, SPACING)
     assert (split.sites, split.width, split.span) == (9, 4320, 4460)
-    assert [(slot.column.p is None, slot.column.n is None) for slot in split.slots] == \
+    assert [(column.p is None, column.n is None) for column in split.columns] == \
         [(True, False), (False, True), (True, False), (False, False)]
 
 
@@ -688,8 +741,8 @@ def test_finger_order_does_not_change_the_result():
     forward = place(circuit, found, PITCHES)
     backward = place(circuit, found[::-1], PITCHES)
     assert (forward.sites, forward.cut, forward.span) == (backward.sites, backward.cut, backward.span)
-    forward = search(circuit, found, PITCHES)
-    backward = search(circuit, found[::-1], PITCHES)
+    forward = search(circuit, found, SPACING)
+    backward = search(circuit, found[::-1], SPACING)
     assert (forward.sites, forward.cut, forward.span) == (backward.sites, backward.cut, backward.span)
 
 
@@ -710,19 +763,20 @@ def random_cell(seed):
 
 
 # the stepped pitch lies between the uncontacted and contacted pitches in one, above both in the other
-RANDOM_PITCHES = {"kit": PITCHES, "wide": Pitches(1000, 700, 1100, 1400, 600, 500, 5)}
+RANDOM_PITCHES = {"kit": (PITCHES, SPACING),
+                  "wide": kit(contacted=1000, uncontacted=700, stepped=1100, broken=1400, edge=600, site=500)}
 
 
 @pytest.mark.parametrize("seed", range(20))
 @pytest.mark.parametrize("pitches", sorted(RANDOM_PITCHES))
 def test_random_cells_match_exhaustive_search(pitches, seed):
-    pitches = RANDOM_PITCHES[pitches]
+    pitches, own = RANDOM_PITCHES[pitches]
     circuit = random_cell(seed)
     found = fingers(circuit, MAX_FINGER, GRID)
     result = place(circuit, found, pitches)
-    every = search(circuit, found, pitches, bound=False)
+    every = search(circuit, found, own, bound=False)
     assert every.candidates == candidate_count(exhaustive.all_pairings(found))[1]
-    bounded = search(circuit, found, pitches)
+    bounded = search(circuit, found, own)
     assert (bounded.sites, bounded.cut, bounded.span) == (every.sites, every.cut, every.span)
     agrees(result, every)
 
@@ -735,17 +789,18 @@ from pathlib import Path
 
 import holdcell
 from holdcell.columns import fingers
-from holdcell.exhaustive import search
+from holdcell.exhaustive import Spacing, search
 from holdcell.netlist import read_spice
 from holdcell.place import Pitches, place
 
 pitches = Pitches(contacted=830, uncontacted=700, stepped=750, broken=1340, edge=835, site=480, grid=5)
+spacing = Spacing(contacted=830, uncontacted=700, stepped=750, broken=1340, edge=835, site=480)
 print("package", Path(holdcell.__file__).resolve().parent)
 for name in sys.argv[2:]:
     circuit = read_spice(Path(sys.argv[1]) / f"{name}.spice")
     found = fingers(circuit, 2.5, 0.005)
     solved = place(circuit, found, pitches, spread_conflicts=0)
-    alone = search(circuit, found, pitches)
+    alone = search(circuit, found, spacing)
     same = solved.verdict == "OPTIMAL" and solved.sites == alone.sites
     print("match" if same else "mismatch", name, solved.sites, alone.sites)
 """
@@ -781,7 +836,8 @@ def test_conflict_limit_too_small():
     with pytest.raises(PlacementMiss) as caught:
         place(circuit, found, PITCHES, max_conflicts=1)
     assert caught.value.verdict not in ("OPTIMAL", "INFEASIBLE")
-    assert caught.value.cell == "hc_th22_x1"
+    assert (caught.value.cell, caught.value.kind, caught.value.second_verdict) == \
+        ("hc_th22_x1", caught.value.verdict, None)
     assert caught.value.verdict in caught.value.reason
 
 
@@ -791,6 +847,85 @@ def test_second_solve_records_its_own_verdict():
     assert place(circuit, found, PITCHES).second_verdict == "OPTIMAL"
     result = solved("th22")
     assert (result.verdict, result.second_verdict, result.sites) == ("OPTIMAL", "FEASIBLE", 14)
+
+
+def end_solve_with(monkeypatch, status, second=True):
+    """The width solve or the second solve reports status, whatever the solver found."""
+    solve = placer._Model.solve
+
+    def reported(model, max_conflicts, seed):
+        solver, verdict = solve(model, max_conflicts, seed)
+        return solver, status if (model.sites is not None) == second else verdict
+
+    monkeypatch.setattr(placer._Model, "solve", reported)
+
+
+@pytest.mark.parametrize("status", ["OPTIMAL", "FEASIBLE"])
+def test_second_verdict_with_a_placement_is_recorded(monkeypatch, status):
+    end_solve_with(monkeypatch, status)
+    circuit, found = load("nand2")
+    result = place(circuit, found, PITCHES)
+    assert (result.verdict, result.second_verdict, result.sites, result.cut, result.span) == \
+        ("OPTIMAL", status, 6, 2, 1660)
+
+
+@pytest.mark.parametrize("status", ["INFEASIBLE", "MODEL_INVALID", "UNKNOWN", "NOT_A_STATUS"])
+def test_second_verdict_without_a_placement_is_a_miss(monkeypatch, status):
+    end_solve_with(monkeypatch, status)
+    circuit, found = load("nand2")
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES)
+    miss = caught.value
+    assert (miss.cell, miss.kind, miss.verdict, miss.second_verdict) == \
+        ("hc_nand2_x1", f"second solve {status}", "OPTIMAL", status)
+    assert f"ended {status}" in miss.reason and "proven 6 sites" in miss.reason
+
+
+@pytest.mark.parametrize("status", ["FEASIBLE", "INFEASIBLE", "MODEL_INVALID", "UNKNOWN"])
+def test_width_verdict_other_than_optimal_is_a_miss(monkeypatch, status):
+    end_solve_with(monkeypatch, status, second=False)
+    circuit, found = load("nand2")
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES)
+    assert (caught.value.kind, caught.value.verdict, caught.value.second_verdict) == (status, status, None)
+
+
+def test_second_solve_one_site_short_is_infeasible(monkeypatch):
+    # the second model given one site less than the proof, so the hint breaks it
+    build = placer._Model.__init__
+
+    def short(model, circuit, found, pitches, sites=None):
+        build(model, circuit, found, pitches, None if sites is None else sites - 1)
+
+    monkeypatch.setattr(placer._Model, "__init__", short)
+    circuit, found = load("nand2")
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES)
+    assert (caught.value.kind, caught.value.second_verdict) == ("second solve INFEASIBLE", "INFEASIBLE")
+
+
+def test_second_model_with_an_empty_domain_is_invalid(monkeypatch):
+    spread = placer._Model._spread
+
+    def empty(model, width):
+        spread(model, width)
+        model.model.new_int_var(1, 0, "empty")
+
+    monkeypatch.setattr(placer._Model, "_spread", empty)
+    circuit, found = load("nand2")
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES)
+    assert (caught.value.kind, caught.value.second_verdict) == ("second solve MODEL_INVALID", "MODEL_INVALID")
+
+
+def test_second_solve_without_its_hint_at_no_conflicts_is_unknown(monkeypatch):
+    # with the hint the same solve returns the width solve's placement FEASIBLE
+    circuit, found = load("nand2")
+    assert place(circuit, found, PITCHES, spread_conflicts=0).second_verdict == "FEASIBLE"
+    monkeypatch.setattr(placer._Model, "hint", lambda model, other, solver: None)
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES, spread_conflicts=0)
+    assert (caught.value.kind, caught.value.second_verdict) == ("second solve UNKNOWN", "UNKNOWN")
 
 
 def test_same_seed_gives_the_same_placement():
@@ -803,32 +938,33 @@ def test_tap_cell_gives_an_empty_placement():
     assert found == []
     result = place(circuit, found, PITCHES)
     assert (result.slots, result.width, result.sites, result.verdict) == ((), 0, 0, "EMPTY")
-    result = search(circuit, found, PITCHES)
-    assert (result.slots, result.width, result.verdict, result.candidates) == ((), 0, "EMPTY", 1)
+    result = search(circuit, found, SPACING)
+    assert (result.columns, result.width, result.sites, result.candidates) == ((), 0, 0, 1)
 
 
 def test_no_finger_given():
     circuit, _ = load("inv")
     with pytest.raises(PlacementInputError, match="no finger of device"):
         place(circuit, [], PITCHES)
-    with pytest.raises(PlacementInputError, match="no finger of device"):
-        search(circuit, [], PITCHES)
+    with pytest.raises(SearchInputError, match="no finger of device"):
+        search(circuit, [], SPACING)
 
 
-@pytest.mark.parametrize("run", [place, search], ids=["place", "search"])
-def test_bad_fingers_are_refused(run):
+@pytest.mark.parametrize("run, pitches, error", [(place, PITCHES, PlacementInputError),
+                                                 (search, SPACING, SearchInputError)], ids=["place", "search"])
+def test_bad_fingers_are_refused(run, pitches, error):
     circuit, found = load("nand2")
     assert [f.device for f in found] == ["MN0", "MN1", "MP0", "MP1"]
-    with pytest.raises(PlacementInputError, match="no finger of device MN0"):
-        run(circuit, found[1:], PITCHES)
-    with pytest.raises(PlacementInputError, match="MN0.0 is given twice"):
-        run(circuit, found + found[:1], PITCHES)
-    with pytest.raises(PlacementInputError, match="'MN9' is not a finger"):
-        run(circuit, found + ["MN9"], PITCHES)
+    with pytest.raises(error, match="no finger of device MN0"):
+        run(circuit, found[1:], pitches)
+    with pytest.raises(error, match="MN0.0 is given twice"):
+        run(circuit, found + found[:1], pitches)
+    with pytest.raises(error, match="'MN9' is not a finger"):
+        run(circuit, found + ["MN9"], pitches)
     for wrong in (replace(found[0], nets=("Y", "VSS")), replace(found[0], kind="p"),
                   replace(found[0], gate="B"), replace(found[0], device="MN9")):
-        with pytest.raises(PlacementInputError, match="does not match its device"):
-            run(circuit, [wrong] + found[1:], PITCHES)
+        with pytest.raises(error, match="does not match its device"):
+            run(circuit, [wrong] + found[1:], pitches)
 
 
 def test_columns_are_not_fingers():
