@@ -3,12 +3,79 @@ from __future__ import annotations
 import itertools
 import math
 from collections import Counter
+from dataclasses import dataclass, fields
 
 from holdcell.columns import Column, Finger
 from holdcell.netlist import Circuit
-from holdcell.place import Pitches, Placement, PlacementInputError, PlacementMiss, Slot
 
 POWER = frozenset({"VDD", "VSS"})
+
+
+class SearchInputError(ValueError):
+    pass
+
+
+class SearchMiss(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Spacing:
+    """Gate pitches, cell edge and site width in dbu."""
+    contacted: int
+    uncontacted: int
+    stepped: int
+    broken: int
+    edge: int
+    site: int
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+                raise SearchInputError(f"{item.name} = {value!r} is not a positive whole number of dbu")
+
+        # The scan always shares a diffusion where two nets meet, and puts a lone finger
+        # of one row two slots from the next finger of that row.
+        for name in ("contacted", "stepped"):
+            if getattr(self, name) > self.broken:
+                raise SearchInputError(f"{name} = {getattr(self, name)} dbu is above broken = {self.broken} dbu")
+        if 2 * self.uncontacted < self.broken:
+            raise SearchInputError(f"two uncontacted pitches of {self.uncontacted} dbu do not reach "
+                                   f"broken = {self.broken} dbu")
+
+    @classmethod
+    def from_numbers(cls, numbers) -> "Spacing":
+        """From a mapping such as the pitches of build/template.json. Other keys are left alone."""
+        if not isinstance(numbers, dict):
+            raise SearchInputError(f"pitches {numbers!r} are not a mapping")
+        missing = [item.name for item in fields(cls) if item.name not in numbers]
+        if missing:
+            raise SearchInputError(f"no {missing[0]} among the pitches {sorted(numbers)}")
+        return cls(**{item.name: numbers[item.name] for item in fields(cls)})
+
+    @classmethod
+    def from_template(cls, template) -> "Spacing":
+        return cls.from_numbers(template.summary()["pitches"])
+
+
+@dataclass(frozen=True)
+class Result:
+    """Columns in slot order with their (P sides, N sides), and each gate's x from
+    the cell's left edge. Widths and spans are in dbu."""
+    cell: str
+    columns: tuple[Column, ...]
+    sides: tuple[tuple, ...]
+    xs: tuple[int, ...]
+    shared_p: tuple[bool, ...]
+    shared_n: tuple[bool, ...]
+    contacted_p: tuple[bool, ...]
+    contacted_n: tuple[bool, ...]
+    sites: int
+    width: int
+    cut: int
+    span: int
+    candidates: int
 
 
 def finger_class(finger: Finger | None):
@@ -28,19 +95,19 @@ def _check_fingers(circuit: Circuit, found: list[Finger]):
     seen = set()
     for finger in found:
         if not isinstance(finger, Finger):
-            raise PlacementInputError(f"{circuit.name}: {finger!r} is not a finger")
+            raise SearchInputError(f"{circuit.name}: {finger!r} is not a finger")
         device = devices.get(finger.device)
         if (device is None or (finger.kind, finger.gate) != (device.kind, device.gate)
                 or sorted(finger.nets) != sorted((device.drain, device.source))):
-            raise PlacementInputError(f"{circuit.name}: finger {finger.device}.{finger.index} "
+            raise SearchInputError(f"{circuit.name}: finger {finger.device}.{finger.index} "
                                       f"does not match its device")
         if (finger.device, finger.index) in seen:
-            raise PlacementInputError(f"{circuit.name}: finger {finger.device}.{finger.index} is given twice")
+            raise SearchInputError(f"{circuit.name}: finger {finger.device}.{finger.index} is given twice")
         seen.add((finger.device, finger.index))
     covered = {name for name, _ in seen}
     for name in devices:
         if name not in covered:
-            raise PlacementInputError(f"{circuit.name}: no finger of device {name}")
+            raise SearchInputError(f"{circuit.name}: no finger of device {name}")
 
 
 # pairings
@@ -95,7 +162,7 @@ def all_pairings(found: list[Finger], smaller: bool = True) -> list[tuple[Column
     by_gate: dict[str, tuple[list, list]] = {}
     for finger in found:
         if finger.kind not in ("p", "n"):
-            raise PlacementInputError(f"finger {finger.device}.{finger.index} has kind {finger.kind!r}")
+            raise SearchInputError(f"finger {finger.device}.{finger.index} has kind {finger.kind!r}")
         by_gate.setdefault(finger.gate, ([], []))[finger.kind == "n"].append(finger)
     per_gate = [_gate_pairings(gate, *by_gate[gate], smaller) for gate in sorted(by_gate)]
     return [tuple(itertools.chain.from_iterable(choice)) for choice in itertools.product(*per_gate)]
@@ -135,15 +202,15 @@ def free_nets(circuit: Circuit, found: list[Finger]) -> frozenset[str]:
 
 
 def row_pitch(left: tuple[str, str] | None, right: tuple[str, str] | None, free: frozenset[str],
-              pitches: Pitches, widths: tuple = (None, None)) -> int:
+              spacing: Spacing, widths: tuple = (None, None)) -> int:
     """Pitch one row asks between two fingers, given as their sides and widths."""
     if left is None or right is None:
         return 0
     if left[1] != right[0]:
-        return pitches.broken
-    shared = pitches.uncontacted if left[1] in free else pitches.contacted
+        return spacing.broken
+    shared = spacing.uncontacted if left[1] in free else spacing.contacted
     if widths[0] != widths[1]:
-        return max(shared, pitches.stepped)
+        return max(shared, spacing.stepped)
     return shared
 
 
@@ -151,11 +218,11 @@ def _width(finger: Finger | None):
     return None if finger is None else finger.width
 
 
-def _gap(columns: tuple[Column, Column], left: tuple, right: tuple, free: frozenset[str], pitches: Pitches) -> int:
+def _gap(columns: tuple[Column, Column], left: tuple, right: tuple, free: frozenset[str], spacing: Spacing) -> int:
     one, other = columns
-    return max(pitches.uncontacted,
-               row_pitch(left[0], right[0], free, pitches, (_width(one.p), _width(other.p))),
-               row_pitch(left[1], right[1], free, pitches, (_width(one.n), _width(other.n))))
+    return max(spacing.uncontacted,
+               row_pitch(left[0], right[0], free, spacing, (_width(one.p), _width(other.p))),
+               row_pitch(left[1], right[1], free, spacing, (_width(one.n), _width(other.n))))
 
 
 def _nets(column: Column) -> frozenset[str]:
@@ -166,8 +233,8 @@ def _nets(column: Column) -> frozenset[str]:
     return frozenset(nets - POWER)
 
 
-def _sites(total: int, pitches: Pitches) -> int:
-    return -(-(2 * pitches.edge + total) // pitches.site)
+def _sites(total: int, spacing: Spacing) -> int:
+    return -(-(2 * spacing.edge + total) // spacing.site)
 
 
 def _orientations(column: Column) -> list[tuple]:
@@ -181,10 +248,10 @@ def _orientations(column: Column) -> list[tuple]:
     return list(itertools.product(*rows))
 
 
-def measure(cell: str, order: list[Column], orientation: list[tuple], free: frozenset[str], pitches: Pitches,
-            verdict: str = "MEASURED", candidates: int | None = None) -> Placement:
-    """Placement of columns in slot order, each with its (P sides, N sides)."""
-    gaps = [_gap(columns, left, right, free, pitches)
+def measure(cell: str, order: list[Column], orientation: list[tuple], free: frozenset[str], spacing: Spacing,
+            candidates: int = 0) -> Result:
+    """Result of columns in slot order, each with its (P sides, N sides)."""
+    gaps = [_gap(columns, left, right, free, spacing)
             for columns, left, right in zip(zip(order, order[1:]), orientation, orientation[1:])]
     flags = []
     for row in (0, 1):
@@ -193,10 +260,8 @@ def measure(cell: str, order: list[Column], orientation: list[tuple], free: froz
         contacted = tuple(s and a[1] not in free for s, (a, _) in zip(shared, pairs))
         flags.append((shared, contacted))
 
-    raw = 2 * pitches.edge + sum(gaps)
-    sites = _sites(sum(gaps), pitches)
-    width = sites * pitches.site
-    xs = list(itertools.accumulate(gaps, initial=pitches.edge))
+    sites = _sites(sum(gaps), spacing)
+    xs = list(itertools.accumulate(gaps, initial=spacing.edge))
 
     reach: dict[str, list[int]] = {}
     for column, x in zip(order, xs):
@@ -204,14 +269,8 @@ def measure(cell: str, order: list[Column], orientation: list[tuple], free: froz
             reach.setdefault(net, []).append(x)
     span = sum(max(x) - min(x) for x in reach.values())
     cut = max((sum(1 for x in reach.values() if min(x) < boundary <= max(x)) for boundary in xs[1:]), default=0)
-
-    # centre the row on the grid
-    shift = (width - raw) // 2 // pitches.grid * pitches.grid
-    slots = []
-    for column, x, (p_sides, n_sides) in zip(order, xs, orientation):
-        slots.append(Slot(column, x + shift, *(p_sides or (None, None)), *(n_sides or (None, None))))
-    return Placement(cell, tuple(slots), flags[0][0], flags[1][0], flags[0][1], flags[1][1],
-                     width, sites, span, verdict, candidates, cut)
+    return Result(cell, tuple(order), tuple(orientation), tuple(xs), flags[0][0], flags[1][0], flags[0][1],
+                  flags[1][1], sites, sites * spacing.site, cut, span, candidates)
 
 
 # search
@@ -227,7 +286,7 @@ class _Best:
         return self.key is None or (sites, cut, span) < self.key
 
 
-def _scan(columns: tuple[Column, ...], free: frozenset[str], pitches: Pitches, bound: bool, best: _Best):
+def _scan(columns: tuple[Column, ...], free: frozenset[str], spacing: Spacing, bound: bool, best: _Best):
     """Every distinct order of the columns, each mirror pair once, built left to right.
     Per last orientation a frontier keeps the least span for each summed gap and the
     orientations that gave it. The cut follows from the order alone. With bound,
@@ -250,7 +309,7 @@ def _scan(columns: tuple[Column, ...], free: frozenset[str], pitches: Pitches, b
 
     def table(a, b):
         if (a, b) not in tables:
-            tables[a, b] = [[_gap((columns[a], columns[b]), x, y, free, pitches) for y in states[b]]
+            tables[a, b] = [[_gap((columns[a], columns[b]), x, y, free, spacing) for y in states[b]]
                             for x in states[a]]
         return tables[a, b]
 
@@ -266,7 +325,7 @@ def _scan(columns: tuple[Column, ...], free: frozenset[str], pitches: Pitches, b
                 if least is not None and span >= least:
                     continue
                 least = span
-                floor = _sites(total + remaining_gaps * pitches.uncontacted, pitches)
+                floor = _sites(total + remaining_gaps * spacing.uncontacted, spacing)
                 if not bound or best.beaten_by(floor, cut, span):
                     entries[total] = (span, path)
             if entries:
@@ -276,7 +335,7 @@ def _scan(columns: tuple[Column, ...], free: frozenset[str], pitches: Pitches, b
     def finish(frontier, cut):
         for totals in frontier.values():
             for total, (span, path) in totals.items():
-                sites = _sites(total, pitches)
+                sites = _sites(total, spacing)
                 if best.beaten_by(sites, cut, span):
                     best.key = (sites, cut, span)
                     best.order = [columns[c] for c in order]
@@ -328,28 +387,29 @@ def _scan(columns: tuple[Column, ...], free: frozenset[str], pitches: Pitches, b
     extend({}, 0)
 
 
-def search(circuit: Circuit, found, pitches: Pitches, smaller: bool = True, bound: bool = True) -> Placement:
+def search(circuit: Circuit, found, spacing: Spacing, smaller: bool = True, bound: bool = True) -> Result:
     """Least (sites, cut, span) over the pairings of the fingers and every order and flip of their columns.
 
     Without smaller, only the matchings with the most pairs are searched. With bound,
     a partial order is dropped as soon as it cannot beat the best so far, so
     candidates counts the orders scanned to the end only.
     """
+    if not isinstance(spacing, Spacing):
+        raise SearchInputError(f"{circuit.name}: {spacing!r} is not a Spacing")
     found = list(found)
     _check_fingers(circuit, found)
     if not circuit.devices:
-        return Placement(circuit.name, (), (), (), (), (), 0, 0, 0, "EMPTY", 1)
+        return Result(circuit.name, (), (), (), (), (), (), (), 0, 0, 0, 0, 1)
 
     free = free_nets(circuit, found)
     best = _Best()
 
     # fewest columns first, so that the bound is tight early
     for columns in sorted(all_pairings(found, smaller), key=len):
-        _scan(columns, free, pitches, bound, best)
+        _scan(columns, free, spacing, bound, best)
 
-    result = measure(circuit.name, best.order, best.orientation, free, pitches, "EXHAUSTIVE", best.candidates)
+    result = measure(circuit.name, best.order, best.orientation, free, spacing, best.candidates)
     if (result.sites, result.cut, result.span) != best.key:
-        raise PlacementMiss(circuit.name, "MISMATCH", f"scan gives {best.key[0]} sites, cut {best.key[1]} and "
-                                                      f"span {best.key[2]}, the placement {result.sites}, "
-                                                      f"{result.cut} and {result.span}")
+        raise SearchMiss(f"{circuit.name}: the scan gives {best.key[0]} sites, cut {best.key[1]} and span "
+                         f"{best.key[2]}, its measured result {result.sites}, {result.cut} and {result.span}")
     return result

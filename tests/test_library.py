@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from holdcell import __main__ as driver
-from holdcell.exhaustive import all_pairings, candidate_count, search
+from holdcell.exhaustive import Spacing, all_pairings, candidate_count, search
 from holdcell.netlist import read_spice
 from holdcell.place import PlacementMiss, place
 from holdcell.template import derive
@@ -59,8 +59,16 @@ def solved_and_searched(name, template):
     """The solver's and the exhaustive search's placements, each found once per run."""
     if name not in SOLVED:
         circuit, found = fingers_of(name, template)
-        SOLVED[name] = place(circuit, found, template.pitches), search(circuit, found, template.pitches)
+        SOLVED[name] = (place(circuit, found, template.pitches),
+                        search(circuit, found, Spacing.from_template(template)))
     return SOLVED[name]
+
+
+def test_search_spacing_of_the_kit(template):
+    # the row template's gate pitches of 0.83, 0.70 and 1.30 um, the stepped 0.75 um,
+    # 0.65 um from the edge to the outer gate and the 0.48 um site
+    assert Spacing.from_template(template) == Spacing(contacted=830, uncontacted=700, stepped=750, broken=1300,
+                                                      edge=650, site=480)
 
 
 @pytest.mark.parametrize("name", TWO_OF_TWO)
@@ -82,7 +90,7 @@ def test_two_of_two_limit_is_a_miss(template):
     circuit, found = fingers_of("hc_th22_loop_x1", template)
     with pytest.raises(PlacementMiss) as caught:
         place(circuit, found, template.pitches, max_conflicts=1)
-    assert caught.value.verdict == "UNKNOWN"
+    assert (caught.value.kind, caught.value.verdict, caught.value.second_verdict) == ("UNKNOWN", "UNKNOWN", None)
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -93,6 +101,7 @@ def test_solver_matches_exhaustive(name, template):
     assert candidate_count(paired) == counted(paired)
     solved, exhaustive = solved_and_searched(name, template)
     assert solved.verdict == "OPTIMAL"
+    assert solved.second_verdict in ("OPTIMAL", "FEASIBLE")
     assert (solved.sites, solved.width) == (exhaustive.sites, exhaustive.width)
     if solved.second_verdict == "OPTIMAL":
         assert (solved.cut, solved.span) == (exhaustive.cut, exhaustive.span)
