@@ -6,6 +6,9 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+import klayout.db
+import ortools
+
 from holdcell import characterise as characteriser
 from holdcell import liberty as liberty_writer
 from holdcell import ncl
@@ -48,6 +51,11 @@ class Project:
         template = derive(table, library["template"])
         write_text(self.build / "template.json", json.dumps(template.summary(), indent=1, sort_keys=True) + "\n")
         return table, library, template
+
+
+def releases():
+    """OR-Tools and KLayout releases of this run. A FEASIBLE second solve repeats only within one release."""
+    return {"klayout": klayout.db.__version__, "ortools": ortools.__version__}
 
 
 def selected(library, names):
@@ -122,7 +130,8 @@ def closed(project, cell, table, template, rules, found=None):
     except PlacementMiss as error:
         if found is not None:
             found["verdict"] = error.verdict
-        return None, None, None, None, (error.verdict, error.reason)
+            found["second_verdict"] = error.second_verdict
+        return None, None, None, None, (error.kind, error.reason)
     except (RouteMiss, DrawMiss) as error:
         return None, None, None, None, (type(error).__name__, error.reason)
     except (NetlistError, PlacementInputError) as error:
@@ -149,14 +158,15 @@ def draw(project, names):
         width = next(shape.box[2] for shape in shapes if shape.layer == "outline")
         entry = {"width_um": width / 1000, "height_um": template.height / 1000}
         if placement:
-            entry.update(verdict=placement.verdict, sites=placement.sites, span=placement.span,
-                         order=[s.column.gate for s in placement.slots])
+            entry.update(verdict=placement.verdict, second_verdict=placement.second_verdict, sites=placement.sites,
+                         cut=placement.cut, span=placement.span, order=[s.column.gate for s in placement.slots])
         report[name] = entry
 
     # a fault build redraws some cells only and leaves the full build's lists alone
     if not names:
         write_text(project.build / "misses.txt", "".join(f"{m}\n" for m in misses))
-        write_text(project.build / "cells.json", json.dumps(report, indent=1, sort_keys=True) + "\n")
+        summary = {"cells": report, "releases": releases()}
+        write_text(project.build / "cells.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     for line in misses:
         print(f"miss: {line}")
     return 0
@@ -172,7 +182,13 @@ def lef(project):
         return 1
     misses = listed.read_text().splitlines()
     missed = {line.split("\t")[0] for line in misses}
-    built = json.loads(drawn.read_text())
+    try:
+        built = json.loads(drawn.read_text())["cells"]
+    except (ValueError, TypeError, KeyError):
+        built = None
+    if not isinstance(built, dict):
+        print("lef: build/cells.json holds no table of cells, run the gds stage for every cell again")
+        return 1
 
     cells = []
     classes = {}
@@ -255,13 +271,14 @@ def probe_layout(project, probe, table, template, rules):
     shapes, labels, _, _, miss = closed(project, probe, table, template, rules, found)
     seconds = time.perf_counter() - start
     if "verdict" in found:
-        entry["verdict"] = found["verdict"]
+        entry.update(verdict=found["verdict"], second_verdict=found["second_verdict"])
 
     circuit = found.get("circuit")
     placement = found.get("placement")
     entry["devices"] = len(circuit.devices) if circuit else None
     if placement:
-        entry.update(columns=len(placement.slots), sites=placement.sites, verdict=placement.verdict)
+        entry.update(columns=len(placement.slots), sites=placement.sites, verdict=placement.verdict,
+                     second_verdict=placement.second_verdict)
     entry.update(routed=miss is None, miss=": ".join(miss) if miss else None, seconds=round(seconds, 2))
     return shapes, labels, circuit, entry, miss
 

@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import klayout.db as db
 import pytest
 
 from holdcell import __main__ as driver
+from holdcell import place as placer
 from holdcell.draw import check_metal, logic_cell
 from holdcell.layers import read_layer_map
 from holdcell.route import RouteMiss, Rules
@@ -29,8 +31,40 @@ def built(tmp_path, name, extra=None):
     return folder / "build"
 
 
-def test_two_builds_identical(tmp_path):
-    first, second = built(tmp_path, "one"), built(tmp_path, "two")
+@pytest.fixture(scope="module")
+def library_build(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("library"), "library")
+
+
+def inverter_and_tap(cells):
+    """Cuts cells/library.toml down to its template, the inverter and the tap."""
+    path = cells / "library.toml"
+    head, *entries = path.read_text().split("\n[[cell]]\n")
+    kept = [entry for entry in entries if entry.startswith(('name = "hc_inv_x1"\n', 'name = "hc_tap"\n'))]
+    assert len(kept) == 2
+    path.write_text("\n[[cell]]\n".join([head] + kept))
+
+
+def second_solve_ends(monkeypatch, status):
+    solve = placer._Model.solve
+
+    def reported(model, max_conflicts, seed):
+        solver, verdict = solve(model, max_conflicts, seed)
+        return solver, status if model.sites is not None else verdict
+
+    monkeypatch.setattr(placer._Model, "solve", reported)
+
+
+def pins():
+    with open(PROJECT / "pyproject.toml", "rb") as handle:
+        listed = tomllib.load(handle)["project"]["dependencies"]
+    exact = dict(entry.split("==") for entry in listed if "==" in entry)
+    assert sorted(exact) == ["klayout", "ortools"], listed
+    return exact
+
+
+def test_two_builds_identical(tmp_path, library_build):
+    first, second = library_build, built(tmp_path, "two")
     assert (first / "misses.txt").read_text() == ""
     names = sorted(p.name for p in (first / "gds").glob("*.gds"))
     assert names == ["hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
@@ -165,10 +199,71 @@ def test_device_of_another_length_is_a_miss(tmp_path):
     assert misses[0].startswith("hc_inv_x1\tNetlistError") and "MP0 has l=0.455 um" in misses[0]
 
 
-def test_cell_widths_are_the_drawn_outlines(tmp_path):
+def test_cell_widths_are_the_drawn_outlines(library_build):
     # sites of 0.48 um: one and two for the fill cells, three for the inverter, two for the tap,
     # twelve for the static and semi-static 2-of-2 gates and sixteen for the hold-loop one
-    cells = json.loads((built(tmp_path, "widths") / "cells.json").read_text())
+    cells = json.loads((library_build / "cells.json").read_text())["cells"]
     assert {name: entry["width_um"] for name, entry in cells.items()} == {
         "hc_fill_x1": 0.48, "hc_fill_x2": 0.96, "hc_inv_x1": 1.44, "hc_tap": 0.96,
         "hc_th22_static_x1": 5.76, "hc_th22_semistatic_x1": 5.76, "hc_th22_loop_x1": 7.68}
+
+
+def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):
+    # the hold-loop gate's second solve stops at its conflict limit with the pinned OR-Tools
+    cells = json.loads((library_build / "cells.json").read_text())["cells"]
+    placed = {name: (entry["verdict"], entry["second_verdict"]) for name, entry in cells.items() if "order" in entry}
+    assert placed == {"hc_inv_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_static_x1": ("OPTIMAL", "OPTIMAL"),
+                      "hc_th22_semistatic_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_loop_x1": ("OPTIMAL", "FEASIBLE")}
+    assert all(isinstance(cells[name]["cut"], int) for name in placed)
+
+
+def test_releases_are_recorded_and_pinned(library_build):
+    releases = json.loads((library_build / "cells.json").read_text())["releases"]
+    assert releases == driver.releases() == pins()
+
+
+def test_second_solve_without_a_placement_is_a_miss(tmp_path, monkeypatch):
+    second_solve_ends(monkeypatch, "INFEASIBLE")
+    build = built(tmp_path, "infeasible", inverter_and_tap)
+    misses = (build / "misses.txt").read_text().splitlines()
+    assert [line.split("\t")[:2] for line in misses] == [["hc_inv_x1", "second solve INFEASIBLE"]]
+    assert "proven 3 sites" in misses[0]
+    assert sorted(p.name for p in (build / "gds").glob("*.gds")) == ["hc_tap.gds"]
+    assert sorted(json.loads((build / "cells.json").read_text())["cells"]) == ["hc_tap"]
+
+
+@pytest.mark.parametrize("status", [None, "UNKNOWN"])
+def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
+    folder = tmp_path / "probes"
+    shutil.copytree(PROJECT / "cells", folder / "cells")
+    cases = folder / "tests" / "cases"
+    cases.mkdir(parents=True)
+    shutil.copy(PROJECT / "tests" / "cases" / "hc_probe_inv.spice", cases)
+    (cases / "probes.toml").write_text('[[cell]]\nname = "hc_probe_inv"\nclass = "CORE"\ninputs = ["A"]\n'
+                                       'outputs = { Y = "~A" }\n')
+    if status:
+        second_solve_ends(monkeypatch, status)
+    assert driver.main(["probes", "--root", str(folder)]) == 0
+    entry = json.loads((folder / "build" / "probes" / "cells.json").read_text())["hc_probe_inv"]
+    assert (entry["verdict"], entry["second_verdict"], entry["routed"]) == ("OPTIMAL", status or "OPTIMAL", not status)
+    if status:
+        assert entry["miss"].startswith(f"second solve {status}: ")
+
+
+def test_lef_needs_a_table_of_cells(tmp_path):
+    # the cells of an older build without releases, a list, a cut-off file and no table at all
+    folder = tmp_path / "garbled"
+    build = built(tmp_path, "garbled", inverter_and_tap)
+    lef = build / "views" / "lef" / "holdcell.lef"
+    for text in ('{"hc_inv_x1": {"width_um": 1.44}}', '{"cells": [1]}', "{", "[]"):
+        (build / "cells.json").write_text(text)
+        lef.unlink(missing_ok=True)
+        assert driver.main(["lef", "--root", str(folder)]) == 1, text
+        assert not lef.exists()
+
+
+def test_every_dependency_is_pinned():
+    with open(PROJECT / "pyproject.toml", "rb") as handle:
+        listed = tomllib.load(handle)["project"]["dependencies"]
+    assert all(entry.count("==") == 1 for entry in listed), listed
+    assert len(pins()) == len(listed) == 2
