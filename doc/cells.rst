@@ -138,7 +138,7 @@ The write ratio is stated in the cell's entry as ``write_ratio``. It is the W/L 
 Layouts
 -------
 
-The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original`` in a copy of the project on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). All three cells passed drc, abutment, lvs, pex, lef and original. The area is signoff's ``CELL.area_um2``. The placement time is one call of ``place`` (width proof and second solve, one worker, seed 1), and the cell time is ``python3 -m holdcell gds CELL``, which also reads the rule table, routes and writes the GDS.
+The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original`` in a copy of the project on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). All three cells passed drc, abutment, lvs, pex, lef and original. The area is signoff's ``CELL.area_um2``. The placement time is one call of ``place`` (width proof and second solve, one worker, seed 1), and the cell time is ``python3 -m holdcell gds CELL``, which also reads the rule table, routes and writes the GDS. The placement verdicts are those of the width solve and of the second solve, which ``build/cells.json`` records as ``verdict`` and ``second_verdict``. They hold for the pinned OR-Tools 9.15.6755, and ``make gds lef`` on commit 8004c3b gave the same.
 
 .. list-table::
    :header-rows: 1

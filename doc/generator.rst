@@ -15,9 +15,54 @@ Placement
 
 One CP-SAT model holds every column that a finger can stand in, so that the pairing of P and N fingers is a choice of the model and one proof covers every pairing. The model chooses the columns, their order and the flip of every finger. Two neighbouring fingers of a row share their diffusion where the nets meet. The pitch between two columns is the largest of the uncontacted gate pitch and what each row needs: the contacted pitch where the shared net must be contacted, the uncontacted pitch where the net joins only those two diffusions, the stepped pitch (0.75 um) where a shared diffusion changes width, and the break pitch otherwise.
 
-The first solve minimises the cell width in whole sites. It runs with one worker, seed 1 and a limit of 200,000 conflicts, and only the verdict OPTIMAL closes a cell. Any other verdict is a miss. A second solve holds that width and lowers the greatest number of nets that cross any gap between neighbouring columns, then the summed horizontal span of the nets, under a limit of 2,000 conflicts. It starts from the first solution, keeps the better placement and records its own verdict (OPTIMAL, or FEASIBLE at its limit), which never reopens the width. CP-SAT may stop somewhat past a conflict limit, up to about twice the limit in the runs seen here.
+The first solve minimises the cell width in whole sites. It runs with one worker, seed 1 and a limit of 200,000 conflicts, and only the verdict OPTIMAL closes a cell. Any other verdict is a miss. A second solve holds that width and lowers the greatest number of nets that cross any gap between neighbouring columns, then the summed horizontal span of the nets, under a limit of 2,000 conflicts. It is hinted with the first solution, keeps the better of the two placements and never reopens the width. CP-SAT may stop somewhat past a conflict limit, up to about twice the limit in the runs seen here.
 
-The exhaustive search shares no code with the placer. It builds its own pairings from the fingers, smaller matchings included, enumerates the column orders with identical columns interchangeable and an order and its mirror counted once, and finds the best flips of each order by a left-to-right scan with its own pitch rules. The tests require its width in sites to equal the solver's for every library cell and for the test netlists in ``tests/cases``, its (sites, span) where both search the same space, and its candidate count to equal the closed form. A planted fault in the placer's rule for contact-free nets (``tests/faults/placer_free_net.patch``), applied to a copy, makes that comparison fail.
+The width is already proven when the second solve runs, so its verdict decides only whether the cell has a placement of the second solve:
+
+.. list-table::
+   :header-rows: 1
+
+   * - second verdict
+     - meaning
+     - result
+   * - OPTIMAL
+     - the least cut, then span, within the width is proven
+     - the placement is kept
+   * - FEASIBLE
+     - the conflict limit was reached
+     - the best placement found is kept
+   * - INFEASIBLE, MODEL_INVALID
+     - the model refuses the hinted placement or cannot be read
+     - miss
+   * - UNKNOWN
+     - the solve ended without even the hinted placement
+     - miss
+
+The hint sets every choice of the model and the rest follows by propagation, so the solve reaches the hinted placement without a conflict. With a limit of 0 conflicts, ``place`` ended the second solve FEASIBLE or OPTIMAL for every library cell and every probe on commit 8004c3b, and with the hint taken away the same solve ends UNKNOWN. UNKNOWN under the limit of 2,000 conflicts therefore means a lost or refused hint, a fault of the model like INFEASIBLE, and the cell is a miss instead of keeping the first placement unnoticed.
+
+The ``gds`` stage writes ``build/cells.json`` with two tables: ``cells``, an entry for each cell that was drawn, and ``releases``, the OR-Tools and KLayout releases of the run as the packages report them. A placed cell's entry holds the figures below. A cell that misses is not in ``cells`` and stands in ``build/misses.txt`` with the kind of its miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - value
+   * - ``width_um``, ``height_um``
+     - the drawn outline
+   * - ``verdict``
+     - verdict of the width solve (OPTIMAL)
+   * - ``second_verdict``
+     - verdict of the second solve (OPTIMAL or FEASIBLE)
+   * - ``sites``
+     - width in sites
+   * - ``cut``, ``span``
+     - most nets over one gap, and summed span of the nets in dbu
+   * - ``order``
+     - gate net of each column from left to right
+
+A FEASIBLE answer repeats only with the same seed and the same OR-Tools release, and another release can move the pins and obstructions of an unchanged commit. ``pyproject.toml`` therefore pins OR-Tools 9.15.6755 and KLayout 0.30.12 exactly, and ``tests/test_build.py`` requires the releases in ``build/cells.json`` to equal these pins.
+
+The exhaustive search shares no code with the placer. It reads the circuit and its fingers, takes the gate pitches, the cell edge and the site width in its own ``Spacing`` (made from the row template's pitches) and returns its own result. It builds its own pairings from the fingers, smaller matchings included, enumerates the column orders with identical columns interchangeable and an order and its mirror counted once, and finds the best flips of each order by a left-to-right scan with its own pitch rules. The tests compare the two as plain numbers. The search's width in sites must equal the solver's for every library cell and for the test netlists in ``tests/cases``, its (sites, span) must equal the solver's where both search the same space, and its candidate count must equal the closed form. A planted fault in the placer's rule for contact-free nets (``tests/faults/placer_free_net.patch``), applied to a copy, makes that comparison fail.
 
 The static 3W22-of-4 netlist of 24 devices (``tests/cases/th34w22_static.spice``) closes OPTIMAL in 23 sites after 1,522 conflicts and about 30 s (one worker, seed 1, this machine). Its second solve ends FEASIBLE at its limit without improving the first placement.
 
@@ -94,6 +139,12 @@ A cell is a miss, and no layout is written, for any of these reasons:
 
    * - reason
      - kind
+   * - the width solve ends with a verdict other than OPTIMAL
+     - that verdict (for example ``UNKNOWN``)
+   * - the second solve ends INFEASIBLE, MODEL_INVALID or UNKNOWN
+     - ``second solve`` and that verdict
+   * - a placement rebuilt from a solve's answer disagrees with it
+     - ``MISMATCH``
    * - a net still clashes with another after the last round (the message names both and the element)
      - ``RouteMiss``
    * - a net has no path on the graph at all
@@ -116,7 +167,7 @@ The generator's reach is measured on probe cells, test netlists in ``tests/cases
 
 The probes that close are listed in ``signoff/probes.toml`` and judged by ``signoff run signoff/probes.toml --only drc,lvs,abutment`` with the limits of the library and ``hc_tap`` as the tap. The set measures the generator, so no share of it has to close. Each probe that does not close has a row in ``signoff/pending``.
 
-The table is from the ``make probes`` and ``signoff run signoff/probes.toml --only drc,lvs,abutment`` steps of ``.ci/run`` on a clean clone of commit e0429d2, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). Every probe that closed passed drc, lvs and abutment, and the run ended PARTIAL. A Metal2 wire is one merged Metal2 shape of the written layout. The time includes the second placement solve, which ends at its conflict limit on the larger probes.
+The table is from the ``make probes`` and ``signoff run signoff/probes.toml --only drc,lvs,abutment`` steps of ``.ci/run`` on a clean clone of commit e0429d2, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). Every probe that closed passed drc, lvs and abutment, and the run ended PARTIAL. A Metal2 wire is one merged Metal2 shape of the written layout. The time includes the second placement solve, which ends at its conflict limit on the larger probes. The second-solve verdicts are from ``python3 -m holdcell probes`` on commit 8004c3b, which gave the same devices, columns, sites and width verdicts as the run above.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +177,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - devices
      - columns
      - sites
-     - placement
+     - placement (width, second solve)
      - result
      - Metal2 wires
      - time (s)
@@ -134,7 +185,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 2
      - 1
      - 3
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.14
@@ -142,7 +193,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 2
      - 2
      - 5
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.39
@@ -150,7 +201,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 4
      - 2
      - 5
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.36
@@ -158,7 +209,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 6
      - 3
      - 7
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.63
@@ -166,7 +217,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 4
      - 2
      - 5
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.35
@@ -174,7 +225,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 6
      - 3
      - 7
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.55
@@ -182,7 +233,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 6
      - 3
      - 7
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.46
@@ -190,7 +241,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 8
      - 4
      - 8
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.94
@@ -198,7 +249,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 6
      - 3
      - 7
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.62
@@ -206,7 +257,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 12
      - 7
      - 13
-     - OPTIMAL
+     - OPTIMAL, FEASIBLE
      - routed
      - 0
      - 5.70
@@ -214,7 +265,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 12
      - 7
      - 13
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 2.87
@@ -222,7 +273,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 4
      - 2
      - 5
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.18
@@ -230,7 +281,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 12
      - 6
      - 13
-     - OPTIMAL
+     - OPTIMAL, FEASIBLE
      - routed
      - 2
      - 4.68
@@ -238,7 +289,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 8
      - 4
      - 9
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.58
@@ -246,7 +297,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 16
      - 9
      - 16
-     - OPTIMAL
+     - OPTIMAL, FEASIBLE
      - routed
      - 5
      - 11.54
@@ -254,7 +305,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 4
      - 2
      - 5
-     - OPTIMAL
+     - OPTIMAL, OPTIMAL
      - routed
      - 0
      - 0.34
@@ -262,7 +313,7 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 24
      - 12
      - 23
-     - OPTIMAL
+     - OPTIMAL, FEASIBLE
      - miss: overflow after 40 rounds: A and Q both need metal1 at (4960, 2860, 5155, 3020) (104 clashes)
      - none
      - 68.43
