@@ -145,7 +145,7 @@ PROBES = tomllib.loads((CASES / "probes.toml").read_text())["cell"]
 
 @pytest.mark.parametrize("entry", PROBES, ids=[entry["name"] for entry in PROBES])
 def test_probe_placement_matches_exhaustive_search(entry, kit_table):
-    from holdcell.exhaustive import search
+    from holdcell.exhaustive import Spacing, search
     from holdcell.netlist import read_spice
     from holdcell.place import place
     from holdcell.template import derive
@@ -158,4 +158,4 @@ def test_probe_placement_matches_exhaustive_search(entry, kit_table):
 
     # the exhaustive comparison covers probes of eight columns or fewer
     if len(solved.slots) <= 8:
-        assert solved.sites == search(circuit, found, template.pitches).sites
+        assert solved.sites == search(circuit, found, Spacing.from_template(template)).sites
