@@ -387,11 +387,21 @@ def supply_current(time_points, current, start):
     return peak, math.sqrt(mean_square)
 
 
+def moving_current(time_points, current, start, source):
+    """The current less its standing value at the end of the record. A record without a sample
+    after start to integrate, or one that never moves after it, is an error and never a zero."""
+    moving = [i - current[-1] for i in current]
+    inside = [i for t, i in zip(time_points, moving) if t >= start]
+    if len(inside) < 2:
+        raise MeasurementError("the record ends before the transition window starts")
+    if not any(inside):
+        raise MeasurementError(f"the {source} current never moves after the input edge")
+    return moving
+
+
 def supply_energy(time_points, current, volts, start):
     """What the supply gives from the input edge on, less its standing current (leakage)."""
-    moving = [i - current[-1] for i in current]
-    if all(i == 0 for t, i in zip(time_points, moving) if t >= start):
-        return 0.0
+    moving = moving_current(time_points, current, start, "supply")
 
     # the window must close before the stop time, but the charge runs on to the stop time,
     # because an exponential tail still holds 1 % of it when its current is down to 1 % of the peak
@@ -407,7 +417,7 @@ def transition_energy(time_points, current, volts, start, load, output_rising):
 
 def capacitance(time_points, current, start, swing):
     """Charge over swing, from the input edge to the end of the record."""
-    moving = [i - current[-1] for i in current]
+    moving = moving_current(time_points, current, start, "input")
     return abs(integral(time_points, moving, start, time_points[-1])) / swing
 
 

@@ -76,21 +76,52 @@ def charging(t):
     return LEAKAGE + (VDD / RESISTOR * math.exp(-(t - 1e-9) / TAU) if t >= 1e-9 else 0.0)
 
 
+# on the falling edge the supply gives only a short triangle of current through both devices
+CROWBAR, CROWBAR_TIME = 10e-6, 20e-12
+THROUGH = VDD * CROWBAR * CROWBAR_TIME
+
+
+def crowbar(t):
+    return LEAKAGE + CROWBAR * max(0.0, 1 - abs(t - 1e-9 - CROWBAR_TIME) / CROWBAR_TIME)
+
+
 def test_supply_energy_of_a_capacitor():
     time_points, rise = samples(charging, 3e-9)
-    _, fall = samples(lambda t: LEAKAGE, 3e-9)
+    _, fall = samples(crowbar, 3e-9)
     energy = CAPACITOR * VDD ** 2
     assert c.supply_energy(time_points, rise, VDD, 1e-9) == pytest.approx(energy, rel=2e-3, abs=0)
-    assert c.supply_energy(time_points, fall, VDD, 1e-9) == 0
+    assert c.supply_energy(time_points, fall, VDD, 1e-9) == pytest.approx(THROUGH, rel=2e-3, abs=0)
     assert c.transition_energy(time_points, rise, VDD, 1e-9, CAPACITOR, True) == pytest.approx(0, abs=2e-3 * energy)
-    assert c.transition_energy(time_points, fall, VDD, 1e-9, CAPACITOR, False) == 0
+    assert c.transition_energy(time_points, fall, VDD, 1e-9, CAPACITOR, False) == pytest.approx(THROUGH, rel=2e-3, abs=0)
 
 
-@pytest.mark.parametrize("wave, rising", [(charging, False), (lambda t: LEAKAGE, True)])
-def test_swapped_edge_misses_the_capacitor(wave, rising):
+@pytest.mark.parametrize("wave, rising, internal", [(charging, False, CAPACITOR * VDD ** 2),
+                                                    (crowbar, True, THROUGH - CAPACITOR * VDD ** 2)])
+def test_swapped_edge_misses_the_capacitor(wave, rising, internal):
     time_points, current = samples(wave, 3e-9)
-    internal = c.transition_energy(time_points, current, VDD, 1e-9, CAPACITOR, rising)
-    assert abs(internal) == pytest.approx(CAPACITOR * VDD ** 2, rel=2e-3, abs=0)
+    found = c.transition_energy(time_points, current, VDD, 1e-9, CAPACITOR, rising)
+    assert found == pytest.approx(internal, abs=2e-3 * CAPACITOR * VDD ** 2)
+
+
+@pytest.mark.parametrize("wave, start, reason", [
+    (lambda t: LEAKAGE, 1e-9, "never moves"),
+    (lambda t: 0.0, 1e-9, "never moves"),
+    (charging, 3e-9, "ends before the transition window starts"),
+    (charging, 3.5e-9, "ends before the transition window starts"),
+])
+def test_supply_energy_without_a_transition(wave, start, reason):
+    time_points, current = samples(wave, 3e-9)
+    with pytest.raises(c.MeasurementError, match=reason):
+        c.supply_energy(time_points, current, VDD, start)
+
+
+def test_supply_energy_of_a_single_step():
+    """One sample off the standing current is a transition, and its window closes."""
+    time_points, current = samples(lambda t: LEAKAGE, 3e-9)
+    at = next(k for k, t in enumerate(time_points) if t > 1e-9)
+    current[at + 1] += CROWBAR
+    step = time_points[1] - time_points[0]
+    assert c.supply_energy(time_points, current, VDD, 1e-9) == pytest.approx(VDD * CROWBAR * step, rel=1e-6, abs=0)
 
 
 # peak and RMS supply current of a resistor driven by a triangle
@@ -144,6 +175,17 @@ def test_capacitance():
 
     time_points, values = samples(current, 3e-9)
     assert c.capacitance(time_points, values, 1e-9, VDD) == pytest.approx(6e-15, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("wave, start, reason", [
+    (lambda t: 1e-12, 1e-9, "input current never moves"),
+    (lambda t: 6e-15 * VDD / 100e-12 if 1e-9 <= t <= 1.1e-9 else 0.0, 3e-9, "ends before"),
+    (lambda t: 6e-15 * VDD / 100e-12 if 1e-9 <= t <= 1.1e-9 else 0.0, 3.5e-9, "ends before"),
+])
+def test_capacitance_without_a_transition(wave, start, reason):
+    time_points, values = samples(wave, 3e-9)
+    with pytest.raises(c.MeasurementError, match=reason):
+        c.capacitance(time_points, values, start, VDD)
 
 
 # worst values
