@@ -952,13 +952,27 @@ def characterise(entries, netlists, found_corners, folder, kit_setup, count=None
 FANOUT_SETTLE = 5e-9
 
 
+@dataclass(frozen=True)
+class Fanout:
+    fall: float
+    rise: float
+    fall_energy: float
+    rise_energy: float
+
+    @property
+    def energy(self):
+        return (self.fall_energy + self.rise_energy) / 2
+
+
 def fo4(cell, netlist, corner, folder, kit_setup):
-    """(fall delay, rise delay, energy per transition) of a cell that drives four copies of itself.
+    """Delay and supply energy of each output edge of a cell that drives four copies of itself.
     A copy of the cell that also drives four shapes the input edge, and the cell under test has a
-    supply of its own, whose energy over a rise and a fall is halved."""
+    supply of its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "fo4.sp"
+    record = folder / "fo4.txt"
+    record.unlink(missing_ok=True)
     try:
         ports = subcircuit_ports(netlist, cell)
     except MeasurementError as error:
@@ -985,17 +999,20 @@ def fo4(cell, netlist, corner, folder, kit_setup):
     write_text(deck, "\n".join(lines) + "\n")
     ngspice(deck)
     try:
-        waves = read_wrdata(folder / "fo4.txt", ["a", "y", "i"])
+        waves = read_wrdata(record, ["a", "y", "i"])
+        if waves.time[-1] < stop - MAX_STEP / 100:
+            raise MeasurementError(f"the run ends at {waves.time[-1]:.4g} s, before its stop time")
         supply = [-i for i in waves.columns["i"]]
         early = sum(t < second for t in waves.time)
 
         # the shaper inverts, so the first input edge makes the output rise
         rise, _ = edge(waves.time[:early], waves.columns["a"][:early], waves.columns["y"][:early], vdd, first, False, True)
         fall, _ = edge(waves.time, waves.columns["a"], waves.columns["y"], vdd, second, True, False)
-        energy = supply_energy(waves.time[:early], supply[:early], vdd, first) + supply_energy(waves.time, supply, vdd, second)
+        rise_energy = supply_energy(waves.time[:early], supply[:early], vdd, first)
+        fall_energy = supply_energy(waves.time, supply, vdd, second)
     except MeasurementError as error:
         raise CharacterisationError(deck, str(error)) from None
-    return fall, rise, energy / 2
+    return Fanout(fall, rise, fall_energy, rise_energy)
 
 
 def kit_inverter(kit_setup):
@@ -1005,18 +1022,22 @@ def kit_inverter(kit_setup):
 def fo4_stage(root):
     root = Path(root)
     kit_setup = kit()
-    found_corners = corners(root / "signoff" / "holdcell.limits.toml")
+    try:
+        found_corners = corners(root / "signoff" / "holdcell.limits.toml")
+    except CharacterisationError as error:
+        print(f"fo4: {error}")
+        return 1
     folder = root / "build" / "fo4"
     benches = [(LOAD_CELL, root / "build" / "extracted" / f"{LOAD_CELL}.spice", corner) for corner in found_corners]
     benches.append(("sg13g2_inv_1", kit_inverter(kit_setup), Corner("tt_1p2V_25C", "tt", 1.2, 25.0)))
     print(f"{'cell':14} {'corner':16} {'fall ps':>8} {'rise ps':>8} {'energy fJ':>10}")
     for cell, netlist, corner in benches:
         try:
-            fall, rise, energy = fo4(cell, netlist, corner, folder / cell / corner.name, kit_setup)
+            found = fo4(cell, netlist, corner, folder / cell / corner.name, kit_setup)
         except CharacterisationError as error:
             print(f"fo4: {error}")
             return 1
-        print(f"{cell:14} {corner.name:16} {fall * 1e12:8.1f} {rise * 1e12:8.1f} {energy * 1e15:10.2f}")
+        print(f"{cell:14} {corner.name:16} {found.fall * 1e12:8.1f} {found.rise * 1e12:8.1f} {found.energy * 1e15:10.2f}")
     return 0
 
 
