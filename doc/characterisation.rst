@@ -288,6 +288,64 @@ Run time
 Checks of the method
 --------------------
 
-``tests/test_characterise.py`` holds the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge and nothing on the falling edge, and each edge given the other's sense misses by C·V². The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the 20 ps delays within 0.5 ps at the four grid points of the test (the largest difference seen was 0.11 ps).
+``tests/test_characterise.py`` and ``tests/test_second_runs.py`` hold the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge, the falling edge must give only the charge of a short triangle of current through both devices, and each edge given the other's sense misses by C·V². A supply current that never moves after the input edge, or a window that starts at or after the last sample, is an error for the energy and for the input capacitance, never a zero. The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the 20 ps delays within 0.5 ps at the four grid points of the test (the largest difference seen was 0.11 ps).
+
+The second runs are ngspice decks of their own, in their own folder with the kit's OSDI loads on one thread, that measure with ``.meas`` what the project reads from ``wrdata`` records. Both simulate the schematic of ``hc_inv_x1`` with X cards at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 44 32
+
+   * - figure
+     - second run
+     - limit
+   * - energy of each output edge
+     - the same input ramp (200 ps slew) into 24 fF, ``INTEG`` of the VDD current from the start of the measured input edge to the stop time, less the last sample of that current over the same time, times the supply voltage, less the load's C·V² on the rising output
+     - 1 % of the figure plus 0.1 fJ
+   * - peak and RMS supply current of each output edge
+     - the same runs, ``MAX`` of the magnitude of the VDD current, then ``WHEN`` it falls for the last time through 1 % of that peak, and ``RMS`` of the VDD current up to then
+     - 1 %
+   * - fanout-of-four delay and energy of each output edge
+     - the deck that ``fo4`` wrote, its ``wrdata`` replaced by ``TRIG`` and ``TARG`` at 50 % and by ``INTEG`` of the supply current of the cell under test over each half of the run, less its standing current
+     - 1 ps, 2 %
+
+A copy of the characteriser with a deliberate test bug from ``tests/faults`` must miss the second run on the figures that the bug moves, and on no other: the load's C·V² taken from the falling edge instead of the rising one (both energies), the peak and RMS taken from the VSS source (both currents of both edges), the supply energy halved (both energies, of the arc and of the fanout of four), and the fanout-of-four energies of the two edges swapped. A ``fo4`` record that ends 0.5 ps before the stop time, a record left by an earlier run, a missing netlist, a netlist with other ports, without ``.ends`` or with an unknown subcircuit, and a garbled record must each fail, and ``fo4_stage`` must return 1 without a limits file or an extracted netlist.
+
+``python3 -m pytest -q -s tests/test_second_runs.py`` on commit 6cdcca0 printed these figures against those of the second runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - project
+     - ``.meas``
+     - deliberate test bug
+   * - energy, output rising
+     - 71.218 fJ
+     - 71.211 fJ
+     - 332.6 fJ (C·V² on the falling edge)
+   * - energy, output falling
+     - −17.052 fJ
+     - −17.052 fJ
+     - −278.4 fJ (C·V² on the falling edge)
+   * - peak supply current, output rising / falling
+     - 432.2 / 41.5 uA
+     - 432.2 / 41.5 uA
+     - 28.8 / 474.3 uA (VSS source)
+   * - RMS supply current, output rising / falling
+     - 198.6 / 19.8 uA
+     - 198.6 / 19.8 uA
+     - 13.2 / 237.6 uA (VSS source)
+   * - fanout of four, delay rising / falling
+     - 193.123 / 153.888 ps
+     - 193.123 / 153.887 ps
+     -
+   * - fanout of four, energy rising / falling
+     - 388.508 / −16.172 fJ
+     - 388.504 / −16.172 fJ
+     - −16.172 / 388.508 fJ (swapped)
+
+The deliberate-test-bug column was printed by the same test with each patch applied to the working tree in turn, and the tests that apply the patches to a copy passed in that run.
 
 The states and side states of TH22 and of TH34W22 are checked against lists written out in the tests, and a TH22 netlist whose hold networks are replaced by an AND must fail its leakage and hold decks. ``tests/test_liberty.py`` checks both statetables row by row against a table written out in the test, and refuses results with a missing, unreachable or reordered state, a missing edge that holds, or a missing arc. ``tests/test_verilog.py`` runs each model in Icarus through a bench that powers it up on an input vector that holds, then takes each stored level through every input vector and checks Q against the statetable after each step. A TH22 model that powers up at x (``tests/cases/th22_powerup_x.v``) must fail that bench at its first check.
