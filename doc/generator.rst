@@ -6,7 +6,7 @@ A cell is built from its schematic in ``cells/NAME.spice`` in five steps: the ne
 Netlist and columns
 -------------------
 
-The schematic is read with KLayout's SPICE reader, from ``M`` cards or from the ``X`` cards that the kit's own netlists use. Only ``sg13_hv_nmos`` and ``sg13_hv_pmos`` are accepted, at the template's gate length. NMOS bulks must be VSS and PMOS bulks VDD, every port other than the supplies must reach a device, and any dot-card other than ``.subckt`` and ``.ends`` is refused with its file and line. A device gives ``ng`` fingers for each of its ``m`` copies. A finger wider than the X1 width of its row is folded into the fewest fingers that fit, each on the manufacturing grid, with the spare grid steps on the first fingers (5.99 um folds into 2.0, 1.995 and 1.995 um at a 2.2 um limit).
+The schematic is read with KLayout's SPICE reader, from ``M`` cards or from the ``X`` cards that the kit's own netlists use. Only ``sg13_hv_nmos`` and ``sg13_hv_pmos`` are accepted, at the template's gate length. NMOS bulks must be VSS and PMOS bulks VDD, every port other than the supplies must reach a device, and any dot-card other than ``.subckt`` and ``.ends`` is refused with its file and line. A device card may set ``w``, ``l``, ``ng`` and ``m``, in any case and each once, and ``w`` and ``l`` must be given. Any other parameter is refused with its file, line and name, because ngspice ignores an instance parameter that the kit's subcircuit does not declare (``nosuch=1`` runs clean), and the parameters that the kit does declare beyond these four (``as``, ``trise``, ``mm_ok`` and the others) would change a simulation of the schematic but not the layout. A device gives ``ng`` fingers for each of its ``m`` copies. A finger wider than the X1 width of its row is folded into the fewest fingers that fit, each on the manufacturing grid, with the spare grid steps on the first fingers (5.99 um folds into 2.0, 1.995 and 1.995 um at a 2.2 um limit).
 
 A column is one vertical gate with a PMOS finger above, an NMOS finger below, or one of them alone. A PMOS and an NMOS finger on one gate net may share a column or stand in columns of their own, and the placer makes that choice.
 

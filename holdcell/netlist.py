@@ -11,6 +11,12 @@ KIT_SUBCIRCUITS = frozenset(model.upper() for model in MODELS)
 BULK = {"n": "VSS", "p": "VDD"}
 SUPPLIES = ("VDD", "VSS")
 
+# every instance parameter that sg13_hv_nmos and sg13_hv_pmos declare in the kit's ngspice models
+KIT_PARAMETERS = frozenset("w l ng m mm_ok as ad pd ps trise z1 z2 wmin rfmode pre_layout".split())
+# ngspice drops an unknown instance parameter without a word, and a kit parameter that the
+# layout does not carry would change a simulation of the schematic only, so both are refused
+PARAMETERS = ("w", "l", "ng", "m")
+
 
 class NetlistError(Exception):
     def __init__(self, path, reason: str, line: int | None = None):
@@ -59,7 +65,7 @@ class _Block:
     name: str
     line: int
     elements: dict[str, tuple[str, int, str]] = field(default_factory=dict)
-    written: dict[str, set[str]] = field(default_factory=dict)
+    written: dict[str, list[str]] = field(default_factory=dict)
     spelling: dict[str, str] = field(default_factory=dict)
 
 
@@ -143,7 +149,7 @@ def _scan(path: Path, text: str) -> dict[str, _Block]:
         if head[0] in "mx":
             for node in [t for t in tokens[1:] if "=" not in t][:5]:
                 block.spelling.setdefault(node.upper(), node)
-            block.written[key] = {t.split("=")[0].upper() for t in tokens if "=" in t}
+            block.written[key] = [t for t in tokens if "=" in t]
 
     if block is not None:
         raise NetlistError(path, f"subcircuit {block.name} has no .ends", block.line)
@@ -198,6 +204,25 @@ def _whole(path, line, device, key, value):
     if value != int(value):
         raise NetlistError(path, f"device {device} has {key}={value:g}, not a whole number", line)
     return int(value)
+
+
+def _parameters(path, line, device, model, tokens) -> set[str]:
+    """The parameter names of a card in lower case, each known and given once."""
+    found = set()
+    for token in tokens:
+        written, _, value = token.partition("=")
+        if not written or not value:
+            raise NetlistError(path, f"device {device} has {token}, not a parameter=value pair", line)
+        name = written.lower()
+        if name not in KIT_PARAMETERS:
+            raise NetlistError(path, f"device {device} has parameter {written}, which {model} does not declare", line)
+        if name not in PARAMETERS:
+            raise NetlistError(path, f"device {device} has parameter {written}, which the layout does not carry "
+                               f"(only {', '.join(PARAMETERS)})", line)
+        if name in found:
+            raise NetlistError(path, f"device {device} has parameter {written} twice", line)
+        found.add(name)
+    return found
 
 
 def read_spice(path: Path, cell: str | None = None) -> Circuit:
@@ -256,13 +281,14 @@ def read_spice(path: Path, cell: str | None = None) -> Circuit:
             raise NetlistError(path, f"device {name} uses model {spelling(model)}, "
                                "not sg13_hv_nmos or sg13_hv_pmos", line)
         kind = MODELS[model]
+        written = _parameters(path, line, name, model, block.written.get(key, ()))
         if bulk != BULK[kind]:
             raise NetlistError(path, f"{kind.upper()}MOS {name} has bulk {bulk}, must be {BULK[kind]}", line)
         # The reader fills in its own default for a missing w or l, so the
         # written line is checked instead.
-        for size in ("W", "L"):
-            if size not in block.written.get(key, ()):
-                raise NetlistError(path, f"device {name} has no {size.lower()}", line)
+        for size in ("w", "l"):
+            if size not in written:
+                raise NetlistError(path, f"device {name} has no {size}", line)
         w = _positive(path, line, name, "w", parameters.get("W"))
         l = _positive(path, line, name, "l", parameters.get("L"))
         devices.append(Device(

@@ -1,4 +1,5 @@
 import os
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from holdcell import netlist
 from holdcell.netlist import Circuit, Device, NetlistError, read_spice
 
 CASES = Path(__file__).parent / "cases"
+PROJECT = Path(__file__).resolve().parent.parent
 KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
@@ -96,6 +98,9 @@ def test_not_a_text_file(tmp_path):
     ("x_twice.spice", 5, "XMN0 writes device MN0 a second time"),
     ("x_no_name.spice", 3, "element X has no name"),
     ("x_shadow.spice", 2, "subcircuit sg13_hv_nmos has the name of a kit device"),
+    ("unknown_parameter.spice", 3, "device MN0 has parameter nosuch, which sg13_hv_nmos does not declare"),
+    ("misspelt_width.spice", 4, "device MP0 has parameter wdith, which sg13_hv_pmos does not declare"),
+    ("area_parameter.spice", 3, r"device MN0 has parameter as, which the layout does not carry \(only w, l, ng, m\)"),
 ])
 def test_rejected_cells(name, line, reason):
     with pytest.raises(NetlistError, match=reason) as caught:
@@ -118,6 +123,77 @@ def test_device_parameters(tmp_path, nmos, pmos, reason):
                     ".ends\n")
     with pytest.raises(NetlistError, match=reason):
         read_spice(path)
+
+
+def inverter_with(tmp_path, card):
+    path = tmp_path / "inverter.spice"
+    path.write_text(".subckt hc_inv_x1 A Y VDD VSS\n"
+                    "MP0 Y A VDD VDD sg13_hv_pmos w=2.2u l=0.45u\n"
+                    f"{card}\n"
+                    ".ends\n")
+    return path
+
+
+@pytest.mark.parametrize("parameters, reason", [
+    ("w=1u l=0.45u nf=2", "parameter nf, which sg13_hv_nmos does not declare"),
+    ("w=1u l=0.45u mult=2", "parameter mult, which sg13_hv_nmos does not declare"),
+    ("w=1u l=0.45u TRISE=5", "parameter TRISE, which the layout does not carry"),
+    ("w=1u l=0.45u w=2u", "parameter w twice"),
+    ("w=1u l=0.45u ng=1 NG=2", "parameter NG twice"),
+])
+@pytest.mark.parametrize("element", ["MN0", "XMN0"])
+def test_parameters_the_reader_refuses(tmp_path, parameters, reason, element):
+    path = inverter_with(tmp_path, f"{element} Y A VSS VSS sg13_hv_nmos {parameters}")
+    with pytest.raises(NetlistError, match=reason) as caught:
+        read_spice(path)
+    assert str(caught.value).startswith(f"{path}:3: device MN0 has ")
+
+
+@pytest.mark.parametrize("element, reason", [
+    ("MN0", "device MN0 has =, not a parameter=value pair"),
+    ("XMN0", "element XMN0 instantiates 1u"),
+])
+def test_spaced_parameter_is_refused(tmp_path, element, reason):
+    path = inverter_with(tmp_path, f"{element} Y A VSS VSS sg13_hv_nmos w = 1u l=0.45u")
+    with pytest.raises(NetlistError, match=reason) as caught:
+        read_spice(path)
+    assert caught.value.line == 3
+
+
+def test_parameters_in_any_case():
+    upper = read_spice(CASES / "upper_case_parameters.spice")
+    assert upper == replace(read_spice(CASES / "inv.spice"), path=str(CASES / "upper_case_parameters.spice"))
+
+
+def test_kit_declares_the_parameters_the_reader_knows():
+    models = KIT_CDL.parents[3] / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mod.lib"
+    declared = {}
+    for statement in netlist._statements(models.read_text()):
+        words = statement[1].split()
+        if words[0].lower() == ".subckt" and words[1].lower() in netlist.MODELS:
+            declared[words[1].lower()] = {word.split("=")[0].lower() for word in words if "=" in word}
+    assert declared == {model: netlist.KIT_PARAMETERS for model in netlist.MODELS}
+    assert set(netlist.PARAMETERS) <= netlist.KIT_PARAMETERS
+
+
+def schematics():
+    """(path, cell) of every library cell and every probe, from their lists."""
+    with open(PROJECT / "cells" / "library.toml", "rb") as handle:
+        found = [(PROJECT / "cells" / f"{cell['name']}.spice", cell["name"]) for cell in tomllib.load(handle)["cell"]]
+    with open(CASES / "probes.toml", "rb") as handle:
+        for probe in tomllib.load(handle)["cell"]:
+            found.append((PROJECT / probe.get("schematic", f"tests/cases/{probe['name']}.spice"), probe["name"]))
+    return found
+
+
+def test_schematic_list_is_whole():
+    listed = {path for path, _ in schematics()}
+    assert listed >= set(PROJECT.glob("cells/*.spice")) | set(CASES.glob("hc_probe_*.spice"))
+
+
+@pytest.mark.parametrize("path, cell", schematics(), ids=lambda value: getattr(value, "name", value))
+def test_committed_schematics_still_read(path, cell):
+    assert read_spice(path, cell).name == cell
 
 
 def test_supply_ports_may_stay_unused(tmp_path):
