@@ -5,24 +5,17 @@ from pathlib import Path
 import pytest
 
 from holdcell import liberty
-from holdcell import characterise as c
-from holdcell.characterise import Corner, Logic, corners, states
+from holdcell.characterise import Corner, corners
 from holdcell.gates import Gate
 from holdcell.liberty import LibertyError, function, middle_delays, parse, write_library
 from holdcell.verilog import parse_expression
+from characterised import LOADS, SLEWS, TH22, TH22_ENTRY, TYPICAL, grid, th22_result
 from conftest import INVERTER_LIBRARY
 
 ROOT = Path(__file__).resolve().parent.parent
-TYPICAL = Corner("typ_3p3V_25C", "tt", 3.3, 25.0)
-SLEWS = [20e-12, 63e-12, 200e-12, 630e-12, 2e-9]
-LOADS = [6e-15, 12e-15, 24e-15, 60e-15, 192e-15]
 ENTRIES = [{"name": "hc_inv_x1", "inputs": ["A"], "outputs": {"Y": "~A"}},
            {"name": "hc_tap", "inputs": [], "outputs": {}}]
 AREAS = {"hc_inv_x1": 7.8624, "hc_tap": 5.2416}
-
-
-def grid(base, step):
-    return [[base + step * (row + column) for column in range(5)] for row in range(5)]
 
 
 def inverter(corner=TYPICAL, loads=LOADS):
@@ -204,9 +197,7 @@ def test_stage_drops_a_library_with_a_hole(tmp_path):
 
 # NCL gates
 
-TH22 = Gate("th22", (("A", 1), ("B", 1)), 2)
 TH34W22 = Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)
-TH22_ENTRY = {"name": "hc_th22_x1", "gate": "th22", "inputs": ["A", "B"], "outputs": {"Q": "(A & B) | Q & (A | B)"}}
 
 
 def test_th22_statetable():
@@ -228,25 +219,6 @@ def test_th34w22_statetable():
     text = liberty.statetable(TH34W22)
     assert text[0] == '    statetable ("A B C D", "IQ") {'
     assert [line.strip().strip('table :"').rstrip('", \\;') for line in text[1:-1]] == rows
-
-
-def th22_result(corner=TYPICAL):
-    """A characterised TH22 as characterise.characterise would give it."""
-    logic = Logic.from_entry(TH22_ENTRY, TH22)
-    leakage = [{"inputs": dict(zip(logic.inputs, vector)), "outputs": {"Q": held[0]}, "watts": (1 + at) * 1e-12}
-               for at, (vector, held) in enumerate(states(logic))]
-    holds = []
-    for (pin, rising), paths in sorted(c.holds(logic).items()):
-        for path in paths:
-            level = c.held_levels(logic, path)[0]
-            holds.append({"pin": pin, "rise": rising, "side_state": dict(zip(logic.inputs, path[-2])),
-                          "outputs": {"Q": level}, "energy": [(2 + level + 0.5 * rising) * 1e-15] * 5, "deck": ""})
-    edges = {edge: {"delay": grid(base, 10e-12), "slew": grid(base, 20e-12), "energy": grid(30e-15, 1e-15),
-                    "side_states": [], "slowest": {}, "decks": []} for edge, base in (("rise", 180e-12), ("fall", 150e-12))}
-    return {"cell": "hc_th22_x1", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "slews": SLEWS,
-            "loads": LOADS, "inputs": {pin: {"rise_capacitance": 5e-15, "fall_capacitance": 5e-15} for pin in "AB"},
-            "leakage": leakage, "holds": holds,
-            "arcs": [{"related": pin, "pin": "Q", "sense": "positive_unate", **edges} for pin in "AB"]}
 
 
 def th22_library(tmp_path, result=None):

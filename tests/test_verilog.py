@@ -9,7 +9,7 @@ from holdcell.__main__ import main
 from holdcell.characterise import Corner
 from holdcell.gates import Gate
 from holdcell.liberty import typical_library, write_library
-from test_liberty import th22_result
+from characterised import th22_result
 from holdcell.verilog import VerilogError, write_model
 
 
