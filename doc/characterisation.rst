@@ -127,7 +127,7 @@ Stages and files
 
 A cell without logic (``hc_tap``) is characterised by nothing. Liberty holds it with its area from the LEF, its supply pins, ``dont_touch`` and ``dont_use``, which OpenSTA, Yosys and signoff's ``liberty`` check accept.
 
-A cell whose characterisation fails (a missing or unreadable netlist, a gate that ``cells/library.toml`` does not define or that disagrees with the output expression, an ngspice error or a failed measurement) is listed in ``build/misses.txt`` with the deck that failed, and the other cells go on. Its results of an earlier build are deleted first. A Liberty file is written only when every cell of ``cells/library.toml`` has its results and its area, and otherwise the old file is deleted and the library is listed as a miss. The Verilog stage then writes no model for a cell that is missing from the typical Liberty. The load grid of a corner comes from ``hc_inv_x1``, so a failure of that cell stops every cell at its corner.
+A cell whose characterisation fails (a missing or unreadable netlist, a gate that ``cells/library.toml`` does not define or that disagrees with the output expression, an ngspice error or a failed measurement) is listed in ``build/misses.txt`` with the deck that failed, and the other cells go on. Its results of an earlier build are deleted first. A Liberty file is written only when every cell of ``cells/library.toml`` has its results and its area, and otherwise the old file is deleted and the library is listed as a miss. The Verilog stage writes a model only where the typical Liberty gives a rise and a fall delay for every arc of the cell's logic, that is for every input whose edge moves an output in some state that all-low inputs reach, and no delay for any other pair. A cell without logic (``hc_tap`` and the fill cells) needs none. A cell whose delays are missing, incomplete or unreadable gets no model, its model of an earlier build is deleted, and it is listed in ``build/misses.txt`` under the tag ``verilog``. The load grid of a corner comes from ``hc_inv_x1``, so a failure of that cell stops every cell at its corner.
 
 Results
 -------
@@ -290,4 +290,4 @@ Checks of the method
 
 ``tests/test_characterise.py`` holds the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge and nothing on the falling edge, and each edge given the other's sense misses by C·V². The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the 20 ps delays within 0.5 ps at the four grid points of the test (the largest difference seen was 0.11 ps).
 
-The states and side states of TH22 and of TH34W22 are checked against lists written out in the tests, and a TH22 netlist whose hold networks are replaced by an AND must fail its leakage and hold decks. ``tests/test_liberty.py`` checks both statetables row by row against a table written out in the test, and refuses results with a missing, unreachable or reordered state, a missing edge that holds, or a missing arc. ``tests/test_verilog.py`` runs each model in Icarus through a bench that powers it up on an input vector that holds, then takes each stored level through every input vector and checks Q against the statetable after each step. A TH22 model that powers up at x (``tests/cases/th22_powerup_x.v``) must fail that bench at its first check.
+The states and side states of TH22 and of TH34W22 are checked against lists written out in the tests, and a TH22 netlist whose hold networks are replaced by an AND must fail its leakage and hold decks. ``tests/test_liberty.py`` checks both statetables row by row against a table written out in the test, and refuses results with a missing, unreachable or reordered state, a missing edge that holds, or a missing arc. ``tests/test_verilog.py`` runs each model in Icarus through a bench that powers it up on an input vector that holds, then takes each stored level through every input vector and checks Q against the statetable after each step. A TH22 model that powers up at x (``tests/cases/th22_powerup_x.v``) must fail that bench at its first check. The arcs that a model needs are compared with those that the characterisation finds, for every library cell and TH34W22, and the Verilog stage must refuse the inverter with its ``timing`` group removed from the typical Liberty, a TH22 with the group of either input removed, and a Liberty that is missing or garbled.

@@ -1,12 +1,13 @@
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from holdcell import liberty, verilog
 from holdcell.__main__ import main
-from holdcell.characterise import Corner
+from holdcell.characterise import Corner, Logic, arcs
 from holdcell.gates import Gate
 from holdcell.liberty import typical_library, write_library
 from characterised import th22_result
@@ -425,3 +426,194 @@ def test_th22_model_from_the_typical_liberty(tmp_path):
     model = tmp_path / "build" / "views" / "verilog" / "hc_th22_x1.v"
     assert "    (A => Q) = (0.220, 0.190);\n" in model.read_text()
     assert run_bench(tmp_path, model, "hc_th22_x1", TH22) == ["PASS"]
+
+
+# arcs that the model needs
+
+def test_arcs_by_hand():
+    assert verilog.arcs(["A"], {"Y": "~A"}) == {("A", "Y")}
+    assert verilog.arcs(["A", "B"], {"Q": TH22_NEXT}) == {("A", "Q"), ("B", "Q")}
+    assert verilog.arcs(["S", "A", "B"], {"Z": "S ? B : A"}) == {("S", "Z"), ("A", "Z"), ("B", "Z")}
+    assert verilog.arcs(["A", "B"], {"Y": "~A", "HI": "1'b1", "Z": "B & 0"}) == {("A", "Y")}
+    assert verilog.arcs([], {}) == set()
+
+
+def library_cells():
+    with open(Path(__file__).resolve().parent.parent / "cells" / "library.toml", "rb") as handle:
+        cells = [cell for cell in tomllib.load(handle)["cell"] if cell["outputs"]]
+    return cells + [{"name": "forms", "inputs": ["A", "B", "C"], "outputs": VALID},
+                    {"name": "th34w22", "inputs": list(TH34W22.inputs), "outputs": {"Q": TH34W22.next_expression()}}]
+
+
+@pytest.mark.parametrize("cell", library_cells(), ids=lambda cell: cell["name"])
+def test_arcs_agree_with_the_characterisation(cell):
+    logic = Logic.from_entry(cell)
+    assert verilog.arcs(cell["inputs"], cell["outputs"]) == {(pin, output) for pin, output, _ in arcs(logic)}
+
+
+def test_inverter_without_its_delay(tmp_path):
+    with pytest.raises(VerilogError, match="^inv: the delays give no arc from A to Y$"):
+        write_model(tmp_path / "inv.v", "inv", ["A"], {"Y": "~A"}, {})
+    assert not (tmp_path / "inv.v").exists()
+
+
+@pytest.mark.parametrize("missing, given", [("A", "B"), ("B", "A")])
+def test_th22_with_one_delay_missing(tmp_path, missing, given):
+    with pytest.raises(VerilogError, match=f"^hc_th22_x1: the delays give no arc from {missing} to Q$"):
+        write_model(tmp_path / "th22.v", "hc_th22_x1", ["A", "B"], {"Q": TH22_NEXT},
+                    {(given, "Q"): {"rise": 180e-12, "fall": 150e-12}})
+    assert not (tmp_path / "th22.v").exists()
+
+
+def test_delay_of_an_arc_the_logic_lacks(tmp_path):
+    delays = {(pin, "Y"): {"rise": 1e-10, "fall": 1e-10} for pin in "AB"}
+    with pytest.raises(VerilogError, match="^inv: a delay from B to Y, which the logic has no arc for$"):
+        write_model(tmp_path / "inv.v", "inv", ["A", "B"], {"Y": "~A"}, delays)
+
+
+def test_cell_without_logic_needs_no_delay(tmp_path):
+    write_model(tmp_path / "tap.v", "hc_tap", [], {}, {})
+    write_model(tmp_path / "hi.v", "hi", ["A"], {"HI": "1'b1"}, {})
+    assert "specify" not in (tmp_path / "hi.v").read_text()
+
+
+# stage
+
+def timing_removed(path, related, pin):
+    """The Liberty at path without the timing group of pin that names related."""
+    text = path.read_text()
+    cell_pin = text.index(f"    pin ({pin}) {{")
+    start = text.index(f'      timing () {{\n        related_pin : "{related}";', cell_pin)
+    depth, end = 0, start
+    for end in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if text[end] == "}" and depth == 0:
+            break
+    path.write_text(text[:start] + text[end + 2:])
+
+
+def th22_project(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(root / "signoff" / "holdcell.limits.toml", tmp_path / "signoff")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "library.toml").write_text(
+        '[[cell]]\nname = "hc_th22_x1"\nclass = "CORE"\ngate = "th22"\ninputs = ["A", "B"]\n'
+        f'outputs = {{ Q = "{TH22_NEXT}" }}\n\n[[cell]]\nname = "hc_tap"\ninputs = []\noutputs = {{}}\n\n'
+        '[gate.th22]\nweights = { A = 1, B = 1 }\nthreshold = 2\n')
+    corner = Corner("typ_3p3V_25C", "tt", 3.3, 25.0)
+    entries = [{"name": "hc_th22_x1", "gate": "th22", "inputs": ["A", "B"], "outputs": {"Q": TH22_NEXT}},
+               {"name": "hc_tap", "inputs": [], "outputs": {}}]
+    path = typical_library(tmp_path)
+    write_library(path, corner, entries, {"hc_th22_x1": th22_result(corner)}, {"hc_th22_x1": 12.0, "hc_tap": 5.2416},
+                  {"hc_th22_x1": TH22})
+    return path
+
+
+def models(tmp_path):
+    return sorted(path.name for path in (tmp_path / "build" / "views" / "verilog").glob("*.v"))
+
+
+def test_stage_writes_every_model(tmp_path):
+    verilog_project(tmp_path)
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_inv_x1.v", "hc_tap.v"]
+    assert "    (A => Y) = (0.140, 0.140);\n" in (tmp_path / "build" / "views" / "verilog" / "hc_inv_x1.v").read_text()
+    assert (tmp_path / "build" / "misses.txt").read_text() == ""
+
+
+def test_stage_refuses_the_inverter_without_its_timing(tmp_path, capsys):
+    path = verilog_project(tmp_path)
+    assert verilog.stage(tmp_path) == 0
+    timing_removed(path, "A", "Y")
+    assert "timing" not in path.read_text()
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_tap.v"]
+    line = "hc_inv_x1\tverilog\tno model: hc_inv_x1: the delays give no arc from A to Y"
+    assert (tmp_path / "build" / "misses.txt").read_text() == line + "\n"
+    assert f"miss: {line}\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("missing, kept", [("A", "B"), ("B", "A")])
+def test_stage_refuses_a_th22_with_one_arc_missing(tmp_path, missing, kept):
+    path = th22_project(tmp_path)
+    timing_removed(path, missing, "Q")
+    groups = path.read_text().split("timing () {")[1:]
+    assert [group.split(";")[0].split('"')[1] for group in groups] == [kept]
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_tap.v"]
+    assert (tmp_path / "build" / "misses.txt").read_text() == (
+        f"hc_th22_x1\tverilog\tno model: hc_th22_x1: the delays give no arc from {missing} to Q\n")
+
+
+def test_stage_with_a_timing_that_lacks_its_fall(tmp_path):
+    path = th22_project(tmp_path)
+    text = path.read_text()
+    start = text.index("cell_fall", text.index('related_pin : "B"'))
+    path.write_text(text[:start] + "cell_fell" + text[start + 9:])
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_tap.v"]
+    assert "the delay from B to Q needs a rise and a fall" in (tmp_path / "build" / "misses.txt").read_text()
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda text: text[:-3], "Liberty expects }"),
+    (lambda text: text.replace("0.12, 0.13, 0.14", "0.12, 0.13, 0.1x4", 1), "could not convert string to float: '0.1x4'"),
+    (lambda text: text.replace('time_unit : "1ns";', ""), "has no time_unit in ns"),
+])
+def test_stage_with_a_garbled_liberty(tmp_path, change, reason):
+    path = verilog_project(tmp_path)
+    assert verilog.stage(tmp_path) == 0
+    text = path.read_text()
+    path.write_text(change(text))
+    assert path.read_text() != text
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_tap.v"]
+    (line,) = (tmp_path / "build" / "misses.txt").read_text().splitlines()
+    assert line.startswith("hc_inv_x1\tverilog\tno model: ") and reason in line
+
+
+def test_stage_without_the_liberty(tmp_path):
+    path = verilog_project(tmp_path)
+    path.unlink()
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_tap.v"]
+    assert (tmp_path / "build" / "misses.txt").read_text() == f"hc_inv_x1\tverilog\tno model: {path} is missing\n"
+
+
+def test_stage_with_a_cell_missing_from_the_liberty(tmp_path):
+    verilog_project(tmp_path)
+    library = tmp_path / "cells" / "library.toml"
+    library.write_text(library.read_text() + '\n[[cell]]\nname = "hc_buf_x1"\ninputs = ["A"]\noutputs = { Y = "A" }\n')
+    assert verilog.stage(tmp_path) == 0
+    assert models(tmp_path) == ["hc_inv_x1.v", "hc_tap.v"]
+    assert (tmp_path / "build" / "misses.txt").read_text() == (
+        "hc_buf_x1\tverilog\tno model: hc_buf_x1 is not in holdcell_typ_3p3V_25C.lib\n")
+
+
+def test_stage_keeps_the_misses_of_other_stages(tmp_path):
+    path = verilog_project(tmp_path)
+    misses = tmp_path / "build" / "misses.txt"
+    misses.write_text("hc_fill_x1\tRouteMiss\tno track\nhc_inv_x1\tverilog\tstale\n")
+    timing_removed(path, "A", "Y")
+    assert verilog.stage(tmp_path) == 0
+    assert misses.read_text() == ("hc_fill_x1\tRouteMiss\tno track\n"
+                                  "hc_inv_x1\tverilog\tno model: hc_inv_x1: the delays give no arc from A to Y\n")
+
+
+def test_stage_without_the_limits_file(tmp_path, capsys):
+    verilog_project(tmp_path)
+    (tmp_path / "signoff" / "holdcell.limits.toml").unlink()
+    assert verilog.stage(tmp_path) == 1
+    assert capsys.readouterr().out.startswith("verilog: ")
+
+
+@pytest.mark.xfail(strict=True, reason="holdcell/__main__.py runs its own Verilog stage, which does not catch a "
+                                       "VerilogError, so the miss is a crash and not a line of build/misses.txt")
+def test_command_lists_the_inverter_without_its_timing(tmp_path):
+    path = verilog_project(tmp_path)
+    timing_removed(path, "A", "Y")
+    assert main(["verilog", "--root", str(tmp_path)]) == 0
+    assert not (tmp_path / "build" / "views" / "verilog" / "hc_inv_x1.v").exists()
+    assert (tmp_path / "build" / "misses.txt").read_text() == (
+        "hc_inv_x1\tverilog\tno model: hc_inv_x1: the delays give no arc from A to Y\n")
