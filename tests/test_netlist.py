@@ -10,7 +10,8 @@ from holdcell.netlist import Circuit, Device, NetlistError, read_spice
 
 CASES = Path(__file__).parent / "cases"
 PROJECT = Path(__file__).resolve().parent.parent
-KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_CDL = KIT / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
 def test_inverter():
@@ -165,11 +166,11 @@ def test_parameters_in_any_case():
     assert upper == replace(read_spice(CASES / "inv.spice"), path=str(CASES / "upper_case_parameters.spice"))
 
 
-def test_kit_declares_the_parameters_the_reader_knows():
-    models = KIT_CDL.parents[3] / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mod.lib"
+@pytest.mark.parametrize("models", ["sg13g2_moshv_mod.lib", "sg13g2_moshv_mod_mismatch.lib"])
+def test_kit_declares_the_parameters_the_reader_knows(models):
     declared = {}
-    for statement in netlist._statements(models.read_text()):
-        words = statement[1].split()
+    for _, statement in netlist._statements((KIT / "libs.tech/ngspice/models" / models).read_text()):
+        words = statement.split()
         if words[0].lower() == ".subckt" and words[1].lower() in netlist.MODELS:
             declared[words[1].lower()] = {word.split("=")[0].lower() for word in words if "=" in word}
     assert declared == {model: netlist.KIT_PARAMETERS for model in netlist.MODELS}
