@@ -127,7 +127,7 @@ Stages and files
 
 A cell without logic (``hc_tap``) is characterised by nothing. Liberty holds it with its area from the LEF, its supply pins, ``dont_touch`` and ``dont_use``, which OpenSTA, Yosys and signoff's ``liberty`` check accept.
 
-A cell whose characterisation fails (a missing or unreadable netlist, a gate that ``cells/library.toml`` does not define or that disagrees with the output expression, an ngspice error or a failed measurement) is listed in ``build/misses.txt`` with the deck that failed, and the other cells go on. Its results of an earlier build are deleted first. A Liberty file is written only when every cell of ``cells/library.toml`` has its results and its area, and otherwise the old file is deleted and the library is listed as a miss. The Verilog stage then writes no model for a cell that is missing from the typical Liberty. The load grid of a corner comes from ``hc_inv_x1``, so a failure of that cell stops every cell at its corner.
+A cell whose characterisation fails (a missing or unreadable netlist, a gate that ``cells/library.toml`` does not define or that disagrees with the output expression, an ngspice error or a failed measurement) is listed in ``build/misses.txt`` with the deck that failed, and the other cells go on. Its results of an earlier build are deleted first. A Liberty file is written only when every cell of ``cells/library.toml`` has its results and its area, and otherwise the old file is deleted and the library is listed as a miss. The Verilog stage writes a model only where the typical Liberty gives a rise and a fall delay for every arc of the cell's logic, that is for every input whose edge moves an output in some state that all-low inputs reach, and no delay for any other pair. A cell without logic (``hc_tap`` and the fill cells) needs none. A cell whose delays are missing, incomplete or unreadable gets no model, its model of an earlier build is deleted, and it is listed in ``build/misses.txt`` under the tag ``verilog``. The load grid of a corner comes from ``hc_inv_x1``, so a failure of that cell stops every cell at its corner.
 
 Results
 -------
@@ -348,4 +348,4 @@ A copy of the characteriser with a deliberate test bug from ``tests/faults`` mus
 
 The deliberate-test-bug column was printed by the same test with each patch applied to the working tree in turn, and the tests that apply the patches to a copy passed in that run.
 
-The states and side states of TH22 and of TH34W22 are checked against lists written out in the tests, and a TH22 netlist whose hold networks are replaced by an AND must fail its leakage and hold decks. ``tests/test_liberty.py`` checks both statetables row by row against a table written out in the test, and refuses results with a missing, unreachable or reordered state, a missing edge that holds, or a missing arc. ``tests/test_verilog.py`` runs each model in Icarus through a bench that powers it up on an input vector that holds, then takes each stored level through every input vector and checks Q against the statetable after each step. A TH22 model that powers up at x (``tests/cases/th22_powerup_x.v``) must fail that bench at its first check.
+The states and side states of TH22 and of TH34W22 are checked against lists written out in the tests, and a TH22 netlist whose hold networks are replaced by an AND must fail its leakage and hold decks. ``tests/test_liberty.py`` checks both statetables row by row against a table written out in the test, and refuses results with a missing, unreachable or reordered state, a missing edge that holds, or a missing arc. ``tests/test_verilog.py`` runs each model in Icarus through a bench that powers it up on an input vector that holds, then takes each stored level through every input vector and checks Q against the statetable after each step. A TH22 model that powers up at x (``tests/cases/th22_powerup_x.v``) must fail that bench at its first check. The arcs that a model needs are compared with those that the characterisation finds, for every library cell and TH34W22, and the Verilog stage must refuse the inverter with its ``timing`` group removed from the typical Liberty, a TH22 with the group of either input removed, and a Liberty that is missing or garbled.
