@@ -13,6 +13,7 @@ from holdcell import characterise as characteriser
 from holdcell import liberty as liberty_writer
 from holdcell import ncl
 from holdcell import rules as rule_table
+from holdcell import verilog as verilog_writer
 from holdcell.columns import fingers
 from holdcell.draw import DrawMiss, check_metal, fill_cell, logic_cell, tap_cell, write_gds
 from holdcell.files import write_text
@@ -22,7 +23,6 @@ from holdcell.netlist import NetlistError, check_lengths, read_spice
 from holdcell.place import PlacementInputError, PlacementMiss, place
 from holdcell.route import RouteMiss, Rules
 from holdcell.template import derive
-from holdcell.verilog import write_model
 
 TAP_CLASS = "CORE WELLTAP"
 FILL_CLASS = "CORE SPACER"
@@ -210,25 +210,7 @@ def lef(project):
 
 
 def verilog(project):
-    """Models with the middle delays of the typical Liberty of this build; a cell without them gets none."""
-    path = liberty_writer.typical_library(project.root)
-    try:
-        delays, reason = liberty_writer.middle_delays(path), None
-    except liberty_writer.LibertyError as error:
-        delays, reason = {}, str(error)
-    misses = []
-    for cell in project.library()["cell"]:
-        name = cell["name"]
-        model = project.build / "views" / "verilog" / f"{name}.v"
-        if cell["outputs"] and name not in delays:
-            model.unlink(missing_ok=True)
-            misses.append(f"{name}\tverilog\tno model: {reason or f'{name} is not in {path.name}'}")
-            continue
-        write_model(model, name, cell["inputs"], cell["outputs"], delays.get(name))
-    characteriser.record_misses(project.build / "misses.txt", "verilog", misses)
-    for line in misses:
-        print(f"miss: {line}")
-    return 0
+    return verilog_writer.stage(project.root)
 
 
 class ProbeListError(Exception):

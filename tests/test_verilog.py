@@ -608,8 +608,6 @@ def test_stage_without_the_limits_file(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("verilog: ")
 
 
-@pytest.mark.xfail(strict=True, reason="holdcell/__main__.py runs its own Verilog stage, which does not catch a "
-                                       "VerilogError, so the miss is a crash and not a line of build/misses.txt")
 def test_command_lists_the_inverter_without_its_timing(tmp_path):
     path = verilog_project(tmp_path)
     timing_removed(path, "A", "Y")
