@@ -425,7 +425,15 @@ def values(group):
     rows = group.attributes.get("values")
     if not rows:
         raise LibertyError(f"{group.kind} has no values")
-    return [[float(word) for word in row.replace(",", " ").split()] for row in rows]
+    table = []
+    for row in rows:
+        table.append([])
+        for word in row.replace(",", " ").split():
+            try:
+                table[-1].append(float(word))
+            except ValueError:
+                raise LibertyError(f"{group.kind} holds {word!r}, which is no number") from None
+    return table
 
 
 def middle_delays(path):

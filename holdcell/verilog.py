@@ -288,9 +288,6 @@ def stage(root) -> int:
         delays, refused = liberty.middle_delays(path), None
     except liberty.LibertyError as error:
         delays, refused = {}, str(error)
-    except ValueError as error:
-        # a table value that is not a number
-        delays, refused = {}, f"{path}: {error}"
 
     misses = []
     for cell in cells:

@@ -147,6 +147,16 @@ def test_liberty_without_time_unit(tmp_path):
         middle_delays(path)
 
 
+def test_delay_table_with_a_word_that_is_no_number(tmp_path):
+    path = written(tmp_path)
+    text = path.read_text()
+    start = text.index("values", text.index("cell_rise"))
+    number = text.index("0.", start)
+    path.write_text(text[:number] + "x" + text[number + 1:])
+    with pytest.raises(LibertyError, match="cell_rise holds 'x"):
+        middle_delays(path)
+
+
 def test_lef_areas(tmp_path):
     path = tmp_path / "cells.lef"
     path.write_text("MACRO a\n  CLASS CORE ;\n  SIZE 1.44 BY 5.46 ;\nEND a\nMACRO b\n  SIZE 0.96 BY 5.46 ;\nEND b\n")

@@ -558,7 +558,7 @@ def test_stage_with_a_timing_that_lacks_its_fall(tmp_path):
 
 @pytest.mark.parametrize("change, reason", [
     (lambda text: text[:-3], "Liberty expects }"),
-    (lambda text: text.replace("0.12, 0.13, 0.14", "0.12, 0.13, 0.1x4", 1), "could not convert string to float: '0.1x4'"),
+    (lambda text: text.replace("0.12, 0.13, 0.14", "0.12, 0.13, 0.1x4", 1), "holds '0.1x4', which is no number"),
     (lambda text: text.replace('time_unit : "1ns";', ""), "has no time_unit in ns"),
 ])
 def test_stage_with_a_garbled_liberty(tmp_path, change, reason):
