@@ -13,6 +13,9 @@ WIDTH_KEYS = {"static": ("hold",), "semistatic": (), "loop": ("hold", "loop")}
 # stated write ratios are rounded to two decimals
 RATIO_STEP = 0.01
 
+# keeper stacks: the PMOS side loses to SET, the NMOS side to RESET
+KEEPER_SIDES = ("pmos", "nmos")
+
 
 class SchematicError(ValueError):
     pass
@@ -47,7 +50,8 @@ class Sizing:
     hold: float | None = None
     loop: float | None = None
     keeper: float | None = None
-    stack: int | None = None
+    pmos_stack: int | None = None
+    nmos_stack: int | None = None
 
 
 # networks
@@ -183,23 +187,26 @@ def sizing(library: dict, cell: dict) -> Sizing:
         if keeper is not None or "write_ratio" in cell:
             raise SchematicError(f"cell {name}: only the semistatic topology has a keeper and a write ratio")
         return Sizing(output_n, output_p, **found)
-    if not isinstance(keeper, dict) or set(keeper) != {"width", "stack"}:
-        raise SchematicError(f"cell {name}: keeper must be a table of width and stack")
-    stack = keeper["stack"]
-    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
-        raise SchematicError(f"cell {name}: keeper stack {stack!r} is not a whole number of at least 1")
-    return Sizing(output_n, output_p, keeper=_width(f"cell {name}", keeper, "width", "keeper width"), stack=stack,
+    if not isinstance(keeper, dict) or set(keeper) != {"width", *KEEPER_SIDES}:
+        raise SchematicError(f"cell {name}: keeper must be a table of width, pmos and nmos")
+    stacks = {}
+    for side in KEEPER_SIDES:
+        stack = keeper[side]
+        if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+            raise SchematicError(f"cell {name}: keeper {side} stack {stack!r} is not a whole number of at least 1")
+        stacks[f"{side}_stack"] = stack
+    return Sizing(output_n, output_p, keeper=_width(f"cell {name}", keeper, "width", "keeper width"), **stacks,
                   **found)
 
 
 def write_ratios(gate: Gate, sizes: Sizing, length: float) -> dict[str, float]:
     """W/L of the weakest SET path and of RESET over the W/L of the keeper stack that
     each must overcome (SET against the PMOS side, RESET against the NMOS side)."""
-    keeper = sizes.keeper / length / sizes.stack
     set_tree = set_network(gate)
     weakest = min(conductance(set_tree, set(product), sizes.set, length) for product in gate.set_products())
     reset = conductance(reset_network(gate), set(gate.inputs), sizes.reset, length)
-    return {"set": weakest / keeper, "reset": reset / keeper}
+    return {"set": weakest / (sizes.keeper / length / sizes.pmos_stack),
+            "reset": reset / (sizes.keeper / length / sizes.nmos_stack)}
 
 
 def check_write_ratio(gate: Gate, cell: dict, sizes: Sizing, length: float) -> dict[str, float]:
@@ -262,10 +269,9 @@ def _semistatic(gate, sizes, found):
     found.named("output inverter", "n", [(0, ("Q", "qn", "VSS"))], sizes.output_n)
 
     # the keeper is a stack of template-length devices, which the netlist reader and the generator draw
-    for kind, rail, prefix in (("p", "VDD", "kp"), ("n", "VSS", "kn")):
-        nets = [rail] + [f"{prefix}{k}" for k in range(1, sizes.stack)] + ["qn"]
-        found.named(f"keeper, {sizes.stack} in series", kind,
-                    [(k + 1, (nets[k + 1], "Q", nets[k])) for k in range(sizes.stack)], sizes.keeper)
+    for kind, rail, prefix, stack in (("p", "VDD", "kp", sizes.pmos_stack), ("n", "VSS", "kn", sizes.nmos_stack)):
+        nets = [rail] + [f"{prefix}{k}" for k in range(1, stack)] + ["qn"]
+        found.named("keeper", kind, [(k + 1, (nets[k + 1], "Q", nets[k])) for k in range(stack)], sizes.keeper)
     found.network("reset", "p", reset_network(gate), "VDD", "qn", sizes.reset, "r")
     found.network("set", "n", set_network(gate), "VSS", "qn", sizes.set, "s")
 
@@ -297,7 +303,7 @@ def transistors(library: dict, cell: dict, length: float) -> list[tuple[str, lis
     if gate.output != "Q":
         raise SchematicError(f"cell {cell['name']}: the topologies are drawn with output Q, not {gate.output}")
     sizes = sizing(library, cell)
-    if sizes.stack is not None:
+    if sizes.keeper is not None:
         check_write_ratio(gate, cell, sizes, length)
     found = _Devices()
     BUILDERS[cell["topology"]](gate, sizes, found)

@@ -1,12 +1,17 @@
 import csv
 import json
 import os
+import re
 import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from holdcell import __main__ as driver
+from holdcell import characterise, keeper
+from holdcell.template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -47,14 +52,15 @@ def measure(tmp_path_factory):
         if case in found:
             return found[case]
         project = tmp_path_factory.mktemp(case)
-        for source in (LIMITS, ROOT / bench["deck"], ROOT / FLIP, CASES / f"{case}.spice"):
+        schematic = ROOT / "cells" / f"{CELL}.spice" if case == "committed" else CASES / f"{case}.spice"
+        for source in (LIMITS, ROOT / bench["deck"], ROOT / FLIP, schematic):
             target = project / source.relative_to(ROOT)
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
 
         # the project's own bench and row, with figures of both decks as stretch rows
         parts = ['include = "signoff/holdcell.limits.toml"\n',
-                 toml_table("[library]", {"cells": [CELL], "schematic": f"tests/cases/{case}.spice"}),
+                 toml_table("[library]", {"cells": [CELL], "schematic": str(schematic.relative_to(ROOT))}),
                  toml_table("[[cell]]", {"name": CELL, "ports": "A B Q VDD VSS"}),
                  toml_table("[[bench]]", bench), toml_table("[[bench]]", {"name": "flip", "deck": FLIP}),
                  toml_table("[[spec]]", row)]
@@ -165,3 +171,186 @@ def test_missing_inner_node_fails(measure):
 def test_output_that_never_switches_fails(measure, case):
     items, _ = measure(case)
     assert judged(items) != "pass"
+
+
+# keeper stacks: the search of holdcell.keeper over the generated schematic
+
+LIBRARY = driver.Project(ROOT).library()
+SEMISTATIC = keeper.semistatic_cells(LIBRARY)
+SIDES = tuple(keeper.WRITES)
+
+# a 3W22-of-4 gate of the library's sizes, whose RESET has four PMOS in series
+TH34W22 = {"name": "hc_th34w22_semistatic_x1", "gate": "th34w22", "topology": "semistatic", "drive": 1,
+           "inputs": ["A", "B", "C", "D"], "outputs": {"Q": ""}, "widths": {"set": 1.0, "reset": 2.2},
+           "keeper": {"width": 0.305, "pmos": 1, "nmos": 1}}
+
+
+@pytest.fixture(scope="module")
+def bench_setup(kit_table):
+    length = derive(kit_table, LIBRARY["template"]).gate_length / 1000
+    return length, characterise.corners(LIMITS), keeper.row_limit(CONFIG), characterise.kit()
+
+
+@pytest.fixture(scope="module")
+def searched(bench_setup, tmp_path_factory):
+    length, found_corners, limit, kit_setup = bench_setup
+    found = {}
+
+    def run(cell):
+        if cell["name"] not in found:
+            folder = tmp_path_factory.mktemp(cell["name"])
+            found[cell["name"]] = keeper.search(LIBRARY, cell, length, found_corners, limit, folder, kit_setup)
+        return found[cell["name"]]
+
+    return run
+
+
+def shorter_misses(bench_setup, cell, stacks, side, folder):
+    """Whether the write of that side misses the row at one corner or more with one device less."""
+    length, found_corners, limit, kit_setup = bench_setup
+    fewer = dict(stacks, **{side: stacks[side] - 1})
+    margins = [keeper.measure(LIBRARY, cell, fewer, length, corner, folder / corner.name, kit_setup).margin(side)
+               for corner in found_corners]
+    return min(margins) < limit, margins
+
+
+def test_every_semistatic_cell_is_searched():
+    names = {entry["cell"] for entry in tomllib.loads(CONFIG.read_text())["spec"] if entry.get("name") == BENCH}
+    assert SEMISTATIC and {cell["name"] for cell in SEMISTATIC} <= names
+
+
+@pytest.mark.parametrize("cell", SEMISTATIC, ids=lambda cell: cell["name"])
+def test_stated_stacks_are_the_shortest_that_write(cell, searched):
+    assert searched(cell).stacks == keeper.stated(LIBRARY, cell)
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("cell", SEMISTATIC, ids=lambda cell: cell["name"])
+def test_one_device_shorter_misses_the_row(cell, side, bench_setup, tmp_path):
+    stacks = keeper.stated(LIBRARY, cell)
+    if stacks[side] == 1:
+        # no shorter stack exists, so the side must be the single device
+        assert stacks[side] == 1
+        return
+    missed, margins = shorter_misses(bench_setup, cell, stacks, side, tmp_path)
+    assert missed, margins
+
+
+def test_four_series_pmos_need_three_nmos(searched, bench_setup, tmp_path):
+    # two NMOS meet the row at tt but not at ss, so the search must take three
+    found = searched(TH34W22)
+    assert found.stacks == {"pmos": 1, "nmos": 3}
+    _, found_corners, limit, _ = bench_setup
+    margins = {corner.process: found.writes[2, 2][corner.name].reset_margin for corner in found_corners}
+    assert margins["tt"] >= limit > margins["ss"]
+    assert shorter_misses(bench_setup, TH34W22, found.stacks, "nmos", tmp_path)[0]
+
+
+def test_search_count_without_a_writing_stack_fails(bench_setup, tmp_path):
+    length, found_corners, limit, kit_setup = bench_setup
+    with pytest.raises(keeper.KeeperError, match="no nmos keeper stack of 1 to 2 devices lets RESET meet"):
+        keeper.search(LIBRARY, TH34W22, length, found_corners, limit, tmp_path, kit_setup, most=2)
+    with pytest.raises(keeper.KeeperError, match="search count 0"):
+        keeper.search(LIBRARY, TH34W22, length, found_corners, limit, tmp_path, kit_setup, most=0)
+
+
+def test_search_agrees_with_the_signoff_row(searched, measure):
+    # a second simulation: signoff's own run of the configured deck on the committed schematic
+    items, values = measure("committed")
+    assert judged(items) == "pass", items[f"{BENCH}/schematic"]["text"]
+    name = {entry.name: entry.process for entry in characterise.corners(LIMITS)}
+    for cell in SEMISTATIC:
+        found = searched(cell)
+        for corner, write in found.writes[found.stacks["pmos"], found.stacks["nmos"]].items():
+            assert write.set_margin == pytest.approx(values["set_margin", name[corner]], abs=5e-3)
+            assert write.reset_margin == pytest.approx(values["reset_margin", name[corner]], abs=5e-3)
+            assert write.vm == pytest.approx(values["vm", name[corner]], abs=5e-3)
+
+
+# the search's reading of the bench and of its limit
+
+def log(vm, reset_inner, *set_inner):
+    lines = ["  Measurements for DC Analysis", "", f"vm                  =  {vm:e}",
+             f"reset_inner         =  {reset_inner:e}"]
+    lines += [f"set_inner{number}          =  {value:e}" for number, value in enumerate(set_inner, 1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_margins_from_the_log():
+    write = keeper.read_write(log(1.5, 2.9, 0.2), 1)
+    assert (write.vm, write.reset_inner, write.set_inner) == (1.5, 2.9, (0.2,))
+    assert write.reset_margin == pytest.approx(1.4) and write.set_margin == pytest.approx(1.3)
+    assert write.margin("pmos") == write.set_margin and write.margin("nmos") == write.reset_margin
+
+
+@pytest.mark.parametrize("set_inner", [(0.1, 0.3), (0.3, 0.1)], ids=["weakest_last", "weakest_first"])
+def test_weakest_set_product_sets_the_margin(set_inner):
+    assert keeper.read_write(log(1.5, 2.9, *set_inner), 2).set_margin == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("reset_inner, set_inner, meets", [
+    (1.831, 1.169, True), (1.829, 1.169, False), (1.831, 1.171, False), (1.830, 1.170, True),
+], ids=["inside", "reset_outside", "set_outside", "at_limit"])
+def test_row_limit_just_inside_and_outside(reset_inner, set_inner, meets):
+    limit = keeper.row_limit(CONFIG)
+    assert limit == configured("spec", BENCH)["min"] == 0.33
+    write = keeper.read_write(log(1.5, reset_inner, set_inner), 1)
+    margins = {1: {"tt": min(write.set_margin, write.reset_margin)}}
+    assert (keeper.shortest(margins, limit) == 1) is meets
+
+
+@pytest.mark.parametrize("margins", [{"tt": 0.5, "ss": 0.2}, {"tt": 0.2, "ss": 0.5}], ids=["slow_misses", "typical_misses"])
+def test_shortest_needs_every_corner(margins):
+    assert keeper.shortest({1: margins, 2: {"tt": 0.6, "ss": 0.4}}, 0.33) == 2
+    assert keeper.shortest({1: margins}, 0.33) is None
+
+
+def test_shortest_takes_the_least_length():
+    meets = {"tt": 0.5, "ss": 0.4}
+    assert keeper.shortest({3: meets, 2: meets, 1: {"tt": 0.1, "ss": 0.1}}, 0.33) == 2
+    assert keeper.shortest({1: meets, 2: meets}, 0.33) == 1
+    with pytest.raises(keeper.KeeperError, match="no corner"):
+        keeper.shortest({1: {}}, 0.33)
+
+
+@pytest.mark.parametrize("text, products, message", [
+    ("", 1, "prints vm 0 times"),
+    (log(1.5, 2.9, 0.2).replace("vm ", "vx "), 1, "prints vm 0 times"),
+    (log(1.5, 2.9, 0.2), 2, "prints set_inner2 0 times"),
+    (log(1.5, 2.9, 0.2) + "vm = 1.4\n", 1, "prints vm 2 times"),
+    (log(1.5, 2.9, 0.2).replace("1.500000e+00", "failed"), 1, "vm is 'failed'"),
+    (log(1.5, 2.9, 0.2).replace("2.900000e+00", "nan"), 1, "reset_inner is nan"),
+], ids=["empty", "no_vm", "one_product_short", "twice", "failed", "nan"])
+def test_missing_or_garbled_log_fails(text, products, message):
+    with pytest.raises(keeper.KeeperError, match=re.escape(message)):
+        keeper.read_write(text, products)
+
+
+class MissingModels(characterise.Kit):
+    def models(self, corner):
+        return [f".lib {self.root / 'missing' / 'cornerMOShv.lib'} mos_{corner.process}"]
+
+
+def test_bench_without_models_fails(bench_setup, tmp_path):
+    length, found_corners, _, kit_setup = bench_setup
+    cell = SEMISTATIC[0]
+    with pytest.raises(keeper.KeeperError, match="ngspice failed"):
+        keeper.measure(LIBRARY, cell, keeper.stated(LIBRARY, cell), length, found_corners[0], tmp_path,
+                       MissingModels(kit_setup.root))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("[[spec", "does not parse"),
+    ("", "holds 0 [[spec]] rows"),
+    ('[[spec]]\nname = "semistatic_write"\nmin = 0.33\nunit = "V"\n' * 2, "holds 2 [[spec]] rows"),
+    ('[[spec]]\nname = "semistatic_write"\nunit = "V"\n', "min None"),
+    ('[[spec]]\nname = "semistatic_write"\nmin = "0.33"\nunit = "V"\n', "min '0.33'"),
+    ('[[spec]]\nname = "semistatic_write"\nmin = 330\nunit = "mV"\n', "in 'mV'"),
+], ids=["missing", "garbled", "no_row", "two_rows", "no_min", "text_min", "millivolts"])
+def test_missing_or_garbled_row_fails(text, message, tmp_path):
+    path = tmp_path / "holdcell.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(keeper.KeeperError, match=re.escape(message)):
+        keeper.row_limit(path)
