@@ -16,12 +16,11 @@ from holdcell.gates import Gate, GateError, gate_of
 from holdcell.layers import read_layer_map
 from holdcell.ncl import Parallel, SchematicError, Series
 from holdcell.netlist import read_spice
-from holdcell.template import derive
+from holdcell.template import DBU, derive
 
 PROJECT = Path(__file__).resolve().parents[1]
 LIBRARY = driver.Project(PROJECT).library()
 NAMES = ["hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1"]
-LENGTH = 0.45
 
 TH22 = Gate("th22", (("A", 1), ("B", 1)), 2)
 TH34W22 = Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)
@@ -40,8 +39,13 @@ def library_with(*cells, gates=None):
     return library
 
 
-def devices(library, cell):
-    return [device for _, group in ncl.transistors(library, cell, LENGTH) for device in group]
+@pytest.fixture(scope="module")
+def length(kit_table):
+    return derive(kit_table, LIBRARY["template"]).gate_length / 1000
+
+
+def devices(library, cell, length):
+    return [device for _, group in ncl.transistors(library, cell, length) for device in group]
 
 
 # networks
@@ -92,40 +96,53 @@ def test_conductance_of_series_and_parallel():
 
 @pytest.mark.parametrize("weights", [(("A", 3), ("B", 1), ("C", 1), ("D", 1)),
                                      (("A", 1), ("B", 1), ("C", 1), ("D", 3))], ids=["heavy_first", "heavy_last"])
-def test_write_ratio_takes_the_weakest_set_path(weights):
+def test_write_ratio_takes_the_weakest_set_path(weights, length):
     # the heavy input alone sets through one device, the three light ones through three in series
     gate = Gate("g", weights, 3)
-    sizes = ncl.Sizing(1.0, 2.2, set=0.9, reset=1.8, keeper=0.3, stack=2)
-    keeper = 0.3 / LENGTH / 2
-    ratios = ncl.write_ratios(gate, sizes, LENGTH)
-    assert ratios["set"] == pytest.approx(0.9 / LENGTH / 3 / keeper)
-    assert ratios["reset"] == pytest.approx(1.8 / LENGTH / 4 / keeper)
+    sizes = ncl.Sizing(1.0, 2.2, set=0.9, reset=1.8, keeper=0.3, pmos_stack=2, nmos_stack=2)
+    keeper = 0.3 / length / 2
+    ratios = ncl.write_ratios(gate, sizes, length)
+    assert ratios["set"] == pytest.approx(0.9 / length / 3 / keeper)
+    assert ratios["reset"] == pytest.approx(1.8 / length / 4 / keeper)
+
+
+@pytest.mark.parametrize("pmos, nmos", [(2, 5), (5, 2)])
+def test_each_write_ratio_takes_its_own_keeper_side(pmos, nmos, length):
+    # TH22 by hand: SET is two 1.0 um devices in series, RESET two 2.2 um ones
+    sizes = ncl.Sizing(1.0, 2.2, set=1.0, reset=2.2, keeper=0.305, pmos_stack=pmos, nmos_stack=nmos)
+    ratios = ncl.write_ratios(TH22, sizes, length)
+    assert ratios["set"] == pytest.approx((1.0 / 2) / (0.305 / pmos))
+    assert ratios["reset"] == pytest.approx((2.2 / 2) / (0.305 / nmos))
 
 
 # topologies
 
-def test_device_counts_of_the_library_cells():
-    counts = {name: len(devices(LIBRARY, entry(name))) for name in NAMES}
-    assert counts == {"hc_th22_static_x1": 12, "hc_th22_semistatic_x1": 6 + 2 * 4, "hc_th22_loop_x1": 16}
+def test_device_counts_of_the_library_cells(length):
+    counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES}
+    assert counts == {"hc_th22_static_x1": 12, "hc_th22_semistatic_x1": 6 + 2, "hc_th22_loop_x1": 16}
 
 
-def test_3w22_counts_of_the_plan():
-    # one keeper device on each side gives the plan's 14 for the semi-static gate
-    semistatic = {"name": "s", "gate": "th34w22", "topology": "semistatic", "drive": 1,
-                  "inputs": ["A", "B", "C", "D"], "outputs": {"Q": ""},
-                  "widths": {"set": 1.0, "reset": 2.2}, "keeper": {"width": 0.305, "stack": 1}}
+def semistatic_3w22(library, length, pmos, nmos):
+    cell = {"name": "s", "gate": "th34w22", "topology": "semistatic", "drive": 1,
+            "inputs": ["A", "B", "C", "D"], "outputs": {"Q": ""},
+            "widths": {"set": 1.0, "reset": 2.2}, "keeper": {"width": 0.305, "pmos": pmos, "nmos": nmos}}
+    ratios = ncl.write_ratios(gate_of(library, cell), ncl.sizing(library, cell), length)
+    cell["write_ratio"] = {key: round(value, 2) for key, value in ratios.items()}
+    return cell
+
+
+def test_3w22_counts_of_the_paper(length):
+    # one keeper device on each side gives the paper's 14 for the semi-static gate
     library = library_with()
-    sizes = ncl.sizing(library, semistatic)
-    ratios = ncl.write_ratios(gate_of(library, semistatic), sizes, LENGTH)
-    semistatic["write_ratio"] = {key: round(value, 2) for key, value in ratios.items()}
+    semistatic = semistatic_3w22(library, length, 1, 1)
     static = dict(semistatic, name="t", topology="static", widths={"set": 1.0, "reset": 2.2, "hold": 0.305})
     del static["keeper"], static["write_ratio"]
     loop = dict(static, name="l", topology="loop", widths={"set": 1.0, "reset": 2.2, "hold": 0.305, "loop": 0.305})
-    assert [len(devices(library, cell)) for cell in (static, semistatic, loop)] == [24, 14, 28]
+    assert [len(devices(library, cell, length)) for cell in (static, semistatic, loop)] == [24, 14, 28]
 
 
-def test_static_topology():
-    found = {device.name: device for device in devices(LIBRARY, entry("hc_th22_static_x1"))}
+def test_static_topology(length):
+    found = {device.name: device for device in devices(LIBRARY, entry("hc_th22_static_x1"), length)}
     assert (found["MP0"].gate, found["MP0"].drain, found["MP0"].width) == ("qn", "Q", 2.2)
     assert (found["MN0"].gate, found["MN0"].drain, found["MN0"].width) == ("qn", "Q", 1.0)
 
@@ -138,20 +155,38 @@ def test_static_topology():
     assert sorted((d.gate, d.source) for d in hold1) == [("A", "VSS"), ("B", "VSS")]
 
 
-def test_semistatic_keeper_is_a_stack_on_q():
-    found = devices(LIBRARY, entry("hc_th22_semistatic_x1"))
+def keeper_chains(found):
+    """The keeper devices of each kind, walked from the rail to the inner node."""
+    chains = {}
     for kind, rail in (("p", "VDD"), ("n", "VSS")):
         keeper = [d for d in found if d.kind == kind and d.gate == "Q"]
-        assert len(keeper) == 4 and {d.width for d in keeper} == {0.305}
         chain = [rail]
         for device in keeper:
             assert device.source == chain[-1]
             chain.append(device.drain)
         assert chain[-1] == "qn"
+        assert {d.width for d in keeper} == {0.305}
+        chains[kind] = len(keeper)
+    return chains
 
 
-def test_loop_topology():
-    found = {device.name: device for device in devices(LIBRARY, entry("hc_th22_loop_x1"))}
+def test_semistatic_keeper_is_a_stack_on_q(length):
+    stated = entry("hc_th22_semistatic_x1")["keeper"]
+    assert keeper_chains(devices(LIBRARY, entry("hc_th22_semistatic_x1"), length)) == {
+        "p": stated["pmos"], "n": stated["nmos"]}
+
+
+@pytest.mark.parametrize("pmos, nmos", [(1, 3), (3, 1)])
+def test_keeper_sides_have_their_own_length(pmos, nmos, length):
+    library = library_with()
+    cell = semistatic_3w22(library, length, pmos, nmos)
+    found = devices(library, cell, length)
+    assert keeper_chains(found) == {"p": pmos, "n": nmos}
+    assert len(found) == 12 + pmos + nmos
+
+
+def test_loop_topology(length):
+    found = {device.name: device for device in devices(LIBRARY, entry("hc_th22_loop_x1"), length)}
     assert (found["MP0"].drain, found["MP0"].gate, found["MP0"].source) == ("Q", "sn", "VDD")
     assert (found["MN0"].drain, found["MN0"].gate, found["MN0"].source) == ("Q", "rn", "VSS")
     assert (found["MP1"].drain, found["MP1"].gate, found["MN1"].drain, found["MN1"].gate) == ("qb", "Q", "qb", "Q")
@@ -169,8 +204,8 @@ def test_widths_are_written_as_given():
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_schematic_reads_back(name, tmp_path):
-    text = ncl.schematic(LIBRARY, entry(name), LENGTH)
+def test_schematic_reads_back(name, tmp_path, length):
+    text = ncl.schematic(LIBRARY, entry(name), length)
     lines = text.splitlines()
     assert lines[0] == "* generated by holdcell.ncl from cells/library.toml"
     assert all(line.startswith(("*", ".subckt", ".ends", "XM")) for line in lines)
@@ -179,12 +214,11 @@ def test_schematic_reads_back(name, tmp_path):
     circuit = read_spice(path, name)
     assert circuit.ports == ("A", "B", "Q", "VDD", "VSS")
     assert [(d.name, d.drain, d.gate, d.source, d.w) for d in circuit.devices] == [
-        (d.name, d.drain, d.gate, d.source, d.width) for d in devices(LIBRARY, entry(name))]
-    assert {d.l for d in circuit.devices} == {LENGTH}
+        (d.name, d.drain, d.gate, d.source, d.width) for d in devices(LIBRARY, entry(name), length)]
+    assert {d.l for d in circuit.devices} == {length}
 
 
-def test_committed_schematics_are_the_generated_ones(kit_table):
-    length = derive(kit_table, LIBRARY["template"]).gate_length / 1000
+def test_committed_schematics_are_the_generated_ones(length):
     for cell in ncl.ncl_cells(LIBRARY):
         committed = (PROJECT / "cells" / f"{cell['name']}.spice").read_text()
         assert committed == ncl.schematic(LIBRARY, cell, length), cell["name"]
@@ -210,38 +244,50 @@ def garbled(name, change):
     (lambda c: c.pop("topology"), "topology None"),
     (lambda c: c.update(drive=0), "drive 0"),
     (lambda c: c.update(drive=1.5), "drive 1.5"),
-    (lambda c: c.update(keeper={"width": 0.305, "stack": 4}), "only the semistatic"),
+    (lambda c: c.update(keeper={"width": 0.305, "pmos": 1, "nmos": 1}), "only the semistatic"),
     (lambda c: c.update(outputs={"Y": "A & B"}), "lists outputs"),
     (lambda c: c.update(gate="th99"), "does not define"),
     (lambda c: c.update(inputs=["B", "A"]), "lists inputs"),
 ], ids=["no_widths", "no_hold", "zero", "negative", "text", "boolean", "unused_key", "topology", "no_topology",
         "drive_zero", "drive_fraction", "keeper_on_static", "output", "gate", "input_order"])
-def test_garbled_static_entry(change, message):
+def test_garbled_static_entry(change, message, length):
     with pytest.raises((SchematicError, GateError), match=re.escape(message)):
-        ncl.schematic(LIBRARY, garbled("hc_th22_static_x1", change), LENGTH)
+        ncl.schematic(LIBRARY, garbled("hc_th22_static_x1", change), length)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda c: c.pop("keeper"), "keeper must be"),
-    (lambda c: c["keeper"].pop("stack"), "keeper must be"),
-    (lambda c: c["keeper"].update(stack=0), "stack 0"),
+    (lambda c: c["keeper"].pop("pmos"), "keeper must be"),
+    (lambda c: c["keeper"].pop("nmos"), "keeper must be"),
+    (lambda c: c["keeper"].pop("width"), "keeper must be"),
+    (lambda c: c.update(keeper={"width": 0.305, "stack": 1}), "keeper must be"),
+    (lambda c: c["keeper"].update(stack=1), "keeper must be"),
+    (lambda c: c.update(keeper=1), "keeper must be"),
+    (lambda c: c["keeper"].update(pmos=0), "keeper pmos stack 0"),
+    (lambda c: c["keeper"].update(nmos=0), "keeper nmos stack 0"),
+    (lambda c: c["keeper"].update(nmos=-1), "keeper nmos stack -1"),
+    (lambda c: c["keeper"].update(pmos=1.5), "keeper pmos stack 1.5"),
+    (lambda c: c["keeper"].update(nmos="1"), "keeper nmos stack '1'"),
+    (lambda c: c["keeper"].update(pmos=True), "keeper pmos stack True"),
     (lambda c: c["keeper"].update(width=0.0), "keeper width is 0.0"),
     (lambda c: c.pop("write_ratio"), "must state set and reset"),
     (lambda c: c["write_ratio"].pop("reset"), "must state set and reset"),
-    (lambda c: c["write_ratio"].update(set="6.56"), "not a number"),
+    (lambda c: c["write_ratio"].update(set="1.64"), "not a number"),
     (lambda c: c["widths"].update(hold=0.305), "width hold is not used"),
-], ids=["no_keeper", "no_stack", "stack_zero", "keeper_zero", "no_ratio", "one_ratio", "ratio_text", "hold"])
-def test_garbled_semistatic_entry(change, message):
+], ids=["no_keeper", "no_pmos", "no_nmos", "no_width", "one_stack", "extra_key", "keeper_number", "pmos_zero",
+        "nmos_zero", "nmos_negative", "pmos_fraction", "nmos_text", "pmos_boolean", "keeper_zero", "no_ratio",
+        "one_ratio", "ratio_text", "hold"])
+def test_garbled_semistatic_entry(change, message, length):
     with pytest.raises(SchematicError, match=re.escape(message)):
-        ncl.schematic(LIBRARY, garbled("hc_th22_semistatic_x1", change), LENGTH)
+        ncl.schematic(LIBRARY, garbled("hc_th22_semistatic_x1", change), length)
 
 
-def test_stated_write_ratio_within_its_rounding():
+def test_stated_write_ratio_within_its_rounding(length):
     cell = entry("hc_th22_semistatic_x1")
     sizes = ncl.sizing(LIBRARY, cell)
-    ratios = ncl.write_ratios(TH22, sizes, LENGTH)
+    ratios = ncl.write_ratios(TH22, sizes, length)
     assert cell["write_ratio"] == {key: round(value, 2) for key, value in ratios.items()}
-    assert ncl.check_write_ratio(TH22, cell, sizes, LENGTH) == ratios
+    assert ncl.check_write_ratio(TH22, cell, sizes, length) == ratios
 
     # one step of the stated rounding off, either way and on either ratio
     for key in ("set", "reset"):
@@ -249,19 +295,21 @@ def test_stated_write_ratio_within_its_rounding():
             off = copy.deepcopy(cell)
             off["write_ratio"][key] = round(off["write_ratio"][key] + step, 2)
             with pytest.raises(SchematicError, match=f"write_ratio {key} is stated"):
-                ncl.check_write_ratio(TH22, off, sizes, LENGTH)
+                ncl.check_write_ratio(TH22, off, sizes, length)
 
 
-def test_keeper_change_needs_a_new_ratio():
+@pytest.mark.parametrize("side, write", [("pmos", "set"), ("nmos", "reset")])
+def test_keeper_change_needs_a_new_ratio(side, write, length):
     cell = entry("hc_th22_semistatic_x1")
-    cell["keeper"]["stack"] = 5
-    with pytest.raises(SchematicError, match="write_ratio set is stated as 6.56, the widths give 8.20"):
-        ncl.schematic(LIBRARY, cell, LENGTH)
+    stated = cell["write_ratio"][write]
+    cell["keeper"][side] += 1
+    with pytest.raises(SchematicError, match=f"write_ratio {write} is stated as {stated}, the widths give "):
+        ncl.schematic(LIBRARY, cell, length)
 
 
-def test_cell_without_gate():
+def test_cell_without_gate(length):
     with pytest.raises(SchematicError, match="names no gate"):
-        ncl.transistors(LIBRARY, entry("hc_inv_x1"), LENGTH)
+        ncl.transistors(LIBRARY, entry("hc_inv_x1"), length)
 
 
 # the schematics stage
@@ -366,13 +414,13 @@ def test_cell_sets_holds_and_resets(name, corner, tmp_path):
     assert levels_of(samples, corner.vdd) == walk(TH22)[0], samples
 
 
-def test_bench_refuses_a_wrong_gate(tmp_path):
+def test_bench_refuses_a_wrong_gate(tmp_path, length):
     # with threshold 1 one high input sets Q, which the 2-of-2 walk must see
     gates = copy.deepcopy(LIBRARY["gate"])
     gates["th22"]["threshold"] = 1
     cell = entry("hc_th22_static_x1")
     netlist = tmp_path / "wrong.spice"
-    netlist.write_text(ncl.schematic(library_with(cell, gates=gates), cell, LENGTH))
+    netlist.write_text(ncl.schematic(library_with(cell, gates=gates), cell, length))
     typical = characterise.typical(CORNERS)
     assert levels_of(bench(tmp_path / "run", netlist, cell["name"], typical), typical.vdd) != walk(TH22)[0]
 
@@ -384,7 +432,7 @@ def test_bench_fails_without_a_netlist(tmp_path):
 
 # the planted placer fault
 
-def drawn(root, patch=None):
+def drawn(root, spacing, patch=None):
     shutil.copytree(PROJECT / "holdcell", root / "holdcell", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(PROJECT / "cells", root / "cells")
     if patch:
@@ -398,13 +446,21 @@ def drawn(root, patch=None):
     layout.read(str(root / "build" / "gds" / "hc_th22_static_x1.gds"))
     top = layout.top_cell()
     activ = db.Region(top.begin_shapes_rec(layout.layer(*read_layer_map()["Activ.drawing"]))).merged()
-    return activ.isolated_check(210, False, db.Metrics.Euclidian)
+    close = activ.isolated_check(round(spacing / layout.dbu), False, db.Metrics.Euclidian)
+    return [edge_pair.distance() * layout.dbu for edge_pair in close.each()]
 
 
-def test_short_break_fault_still_draws_the_static_gate(tmp_path):
-    # Act.b asks 0.21 um between diffusions; the patched placer must still write a layout that breaks it
+def test_short_break_fault_still_draws_the_static_gate(tmp_path, kit_table):
+    # the patched placer must still write a layout whose diffusions break Act.b by the patch's
+    # shortening, which is in the template's units of 1 / DBU um
     assert shutil.which("patch"), "patch is not installed"
-    assert drawn(tmp_path / "clean").count() == 0
-    close = drawn(tmp_path / "faulty", PROJECT / "tests" / "faults" / "flipped_sharing_sign.patch")
-    assert close.count() > 0
-    assert {edge_pair.distance() for edge_pair in close.each()} == {105}
+    patch = PROJECT / "tests" / "faults" / "flipped_sharing_sign.patch"
+    shortenings = {int(value) for value in re.findall(r"^\+.*pitches\.broken - (\d+)", patch.read_text(), re.M)}
+    assert len(shortenings) == 1, f"{patch.name} shortens the break pitch by {sorted(shortenings)}"
+    assert kit_table.relation_rules("activ_space") == ("Act.b",)
+    spacing = kit_table.relation("activ_space")
+
+    assert drawn(tmp_path / "clean", spacing) == []
+    close = drawn(tmp_path / "faulty", spacing, patch)
+    assert close
+    assert close == pytest.approx([spacing - shortenings.pop() / DBU] * len(close), abs=1e-6)
