@@ -16,7 +16,7 @@ module hc_th22_semistatic_x1 (A, B, Q);
   assign Q = IQ;
 
   specify
-    (A => Q) = (0.240, 0.309);
-    (B => Q) = (0.277, 0.335);
+    (A => Q) = (0.237, 0.408);
+    (B => Q) = (0.269, 0.426);
   endspecify
 endmodule
