@@ -155,17 +155,14 @@ def measure(library, cell, stacks, length, corner, folder, kit_setup) -> Write:
     name = entry["name"]
     folder = Path(folder)
     netlist = folder / f"{name}.spice"
-    write_text(netlist, ncl.schematic(library, entry, length))
-    write_text(folder / ".spiceinit", kit_setup.init())
     path = folder / "write.sp"
+    write_text(netlist, ncl.schematic(library, entry, length))
     try:
+        write_text(folder / ".spiceinit", kit_setup.init())
         ports = characterise.subcircuit_ports(netlist, name)
-    except characterise.MeasurementError as error:
-        raise KeeperError(str(error)) from None
-    write_text(path, deck(name, gate, ports, netlist.resolve(), corner, kit_setup.models(corner)))
-    try:
+        write_text(path, deck(name, gate, ports, netlist.resolve(), corner, kit_setup.models(corner)))
         characterise.ngspice(path)
-    except characterise.CharacterisationError as error:
+    except (characterise.MeasurementError, characterise.CharacterisationError) as error:
         raise KeeperError(str(error)) from None
     return read_write(path.with_suffix(".log").read_text(errors="replace"), len(gate.set_products()), path)
 

@@ -339,6 +339,39 @@ def test_bench_without_models_fails(bench_setup, tmp_path):
                        MissingModels(kit_setup.root))
 
 
+def test_bench_without_the_kit_fails(bench_setup, tmp_path):
+    length, found_corners, _, _ = bench_setup
+    cell = SEMISTATIC[0]
+    with pytest.raises(keeper.KeeperError, match="spiceinit is missing"):
+        keeper.measure(LIBRARY, cell, keeper.stated(LIBRARY, cell), length, found_corners[0], tmp_path,
+                       characterise.Kit(tmp_path / "nokit"))
+
+
+def command_project(root, change=None):
+    for folder in ("cells", "signoff"):
+        shutil.copytree(ROOT / folder, root / folder)
+    if change:
+        table = root / "cells" / "library.toml"
+        old, new = change
+        assert table.read_text().count(old) == 1
+        table.write_text(table.read_text().replace(old, new))
+    return ["--root", str(root)]
+
+
+def test_command_accepts_the_stated_stacks(tmp_path, capsys):
+    assert keeper.main(command_project(tmp_path)) == 0
+    assert "found pmos 1 nmos 1" in capsys.readouterr().out
+
+
+def test_command_refuses_other_stated_stacks(tmp_path, capsys):
+    # two PMOS with the write ratio that they give, so only the search can object
+    change = ("keeper = { width = 0.305, pmos = 1, nmos = 1 }\nwrite_ratio = { set = 1.64, reset = 3.61 }",
+              "keeper = { width = 0.305, pmos = 2, nmos = 1 }\nwrite_ratio = { set = 3.28, reset = 3.61 }")
+    assert keeper.main(command_project(tmp_path, change)) == 1
+    out = capsys.readouterr().out
+    assert "found pmos 1 nmos 1" in out and "the gate table states pmos 2 nmos 1" in out
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "is missing"),
     ("[[spec", "does not parse"),
