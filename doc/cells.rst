@@ -63,14 +63,14 @@ The least tree is found by building every function that a tree of n devices can 
      - 24
    * - ``hc_th22_semistatic_x1``
      - RESET pulls qn up and SET pulls it down, a weak keeper from Q holds qn, and the output inverter drives Q
-     - 14
-     - 20
+     - 8
+     - 16
    * - ``hc_th22_loop_x1``
      - SET with HOLD0 drives sn, the gate of P0, RESET with HOLD1 drives rn, the gate of N0, and P0 and N0 drive Q. P1-N1 and P3-N3 form the hold loop, and P2 (gate rn) and N2 (gate sn) cut P3-N3 on the side that P0 or N0 drives
      - 16
      - 28
 
-The semi-static count holds a keeper of four devices on each side (below). With one device on each side it would be 8 and 14, as in the paper.
+The semi-static counts hold the keeper stacks that the write bench finds (below). TH22 takes one device on each side, as in the paper. The 3W22-of-4 gate takes one PMOS and three NMOS, two devices more than the paper's 14.
 
 Sizing
 ------
@@ -100,7 +100,7 @@ HOLD0, HOLD1, the Q devices of the static cell, the hold loop and the keeper tak
      - 2.2
      -
      -
-     - 4 × 0.305 on each side
+     - 0.305, PMOS 1, NMOS 1
    * - ``hc_th22_loop_x1``
      - 0.8
      - 0.9
@@ -113,7 +113,77 @@ Every device has the template gate length of 0.45 um, and widths are in um.
 Semi-static keeper
 ------------------
 
-The keeper must lose every write. The plan asks for a long-channel keeper, and a semi-static TH22 with a 0.3 um wide, 2.0 um long keeper, SET of 1.0 um and RESET of 2.0 um switched in signoff's ``logic`` check at both corners. The netlist reader refuses any gate length but the template's, and the generator draws only that length, so the keeper is drawn instead as a stack of four 0.305 um devices in series on each side, gates on Q. Four 0.45 um channels in series give 1.8 um of channel and a W/L of 0.169, against 0.15 for the long device. A stack of short devices is not the same device as one long one, so the DC write bench of the semi-static cell, not this estimate, judges the margin. The stack shares its inner diffusions without contacts, at the uncontacted pitch of 0.70 um.
+The keeper must lose every write. A single minimum device is too strong against a long series write, because four 3.3 V PMOS in series need about 2.5 um each to pull the inner node past a 0.3 um keeper. The netlist reader refuses any gate length but the template's, and the generator draws only that length, so the keeper is weakened by stacking 0.305 um devices in series on each side, gates on Q. The stack shares its inner diffusions without contacts, at the uncontacted pitch of 0.70 um.
+
+SET pulls qn down against the PMOS stack and RESET pulls it up against the NMOS stack, so each side has its own length, given as ``pmos`` and ``nmos`` in the cell's ``keeper`` entry (``keeper = { width = 0.305, pmos = 1, nmos = 1 }``). A longer stack writes more easily but holds qn more weakly against coupling, leakage and supply noise, so each side takes the shortest stack whose write meets the ``semistatic_write`` row at both corners.
+
+Write bench
+~~~~~~~~~~~
+
+The DC write bench holds Q at its stored level with a source, so the keeper stays fully on and the bench measures the fight against it rather than the flip. The output inverter's switching point V\ :sub:`M` is found by sweeping qn in a copy of the cell. The RESET margin is the level of qn over V\ :sub:`M` with every input low and Q at VDD, and the SET margin is V\ :sub:`M` over the level of qn with the inputs of a set product high and Q at VSS. The ``semistatic_write`` row of ``signoff/holdcell.toml`` asks for 0.33 V in the weaker write, a tenth of the nominal supply, to leave room for mismatch, supply noise and input coupling, which a DC bench does not simulate. signoff runs ``benches/semistatic_write.sp`` for the row on the extracted cell at tt 3.3 V 25 C and ss 3.0 V 125 C. That deck drives A and B high, the only set product of TH22.
+
+``python3 -m holdcell.keeper [CELL]`` finds the stacks. It writes the schematic with both stacks at 1, 2 and so on up to 6 devices, runs the same bench in ngspice at every corner of ``signoff/holdcell.limits.toml``, and takes for each side the first length whose margin meets the row's ``min`` at every corner. The search runs one SET write for each product of the set function and takes the weakest. Both stacks share a length in one run, because the stack that a write does not fight is off in that write. The chosen pair must then meet the row on both sides, in a run of its own where its lengths differ. A side that finds no stack within six devices is an error, and so is a gate table that states other lengths. Each run has its own folder under ``build/keeper/CELL/`` and one ngspice thread, with the kit's models loaded as in characterisation.
+
+The margins below are from ``python3 -m holdcell.keeper`` on 2026-12-20 for ``hc_th22_semistatic_x1``, and from the same search (``holdcell.keeper.search``) on a 3W22-of-4 entry with the library's widths (SET 1.0 um, RESET 2.2 um, the entry of ``tests/test_benches.py``). Margins are in V, and a negative margin means that the keeper wins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 14 12 12 12
+
+   * - cell
+     - PMOS
+     - NMOS
+     - write
+     - tt 3.3 V 25 C
+     - ss 3.0 V 125 C
+     - taken
+   * - ``hc_th22_semistatic_x1``
+     - 1
+     -
+     - SET
+     - 1.295
+     - 1.233
+     - yes
+   * - ``hc_th22_semistatic_x1``
+     -
+     - 1
+     - RESET
+     - 0.772
+     - 0.535
+     - yes
+   * - 3W22-of-4
+     - 1
+     -
+     - SET
+     - 1.295
+     - 1.233
+     - yes
+   * - 3W22-of-4
+     -
+     - 1
+     - RESET
+     - −0.775
+     - −0.798
+     - no
+   * - 3W22-of-4
+     -
+     - 2
+     - RESET
+     - 0.367
+     - 0.243
+     - no
+   * - 3W22-of-4
+     -
+     - 3
+     - RESET
+     - 0.875
+     - 0.750
+     - yes
+
+A RESET of four series PMOS against two NMOS meets the row at tt and misses it at ss, so both corners are needed to choose three. TH22 meets the row with one device on each side, so no shorter stack exists.
+
+Write ratio
+~~~~~~~~~~~
 
 The write ratio is stated in the cell's entry as ``write_ratio``. It is the W/L of the weakest conducting SET path over the W/L of the PMOS keeper stack that SET overcomes, and the W/L of RESET over that of the NMOS keeper stack. Devices in series add as conductances in series, and mobility is left out.
 
@@ -124,21 +194,21 @@ The write ratio is stated in the cell's entry as ``write_ratio``. It is the W/L 
      - path W/L
      - keeper W/L
      - write ratio
-   * - SET (two 1.0 um NMOS in series)
+   * - SET (two 1.0 um NMOS in series, one 0.305 um PMOS keeper)
      - 1.111
-     - 0.169
-     - 6.56
-   * - RESET (two 2.2 um PMOS in series)
+     - 0.678
+     - 1.64
+   * - RESET (two 2.2 um PMOS in series, one 0.305 um NMOS keeper)
      - 2.444
-     - 0.169
-     - 14.43
+     - 0.678
+     - 3.61
 
 ``holdcell.ncl`` computes both ratios from the widths and stops when a stated value differs from them by more than its rounding to two decimals, so a new keeper needs a new stated ratio.
 
 Layouts
 -------
 
-The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original`` in a copy of the project on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). All three cells passed drc, abutment, lvs, pex, lef and original. The area is signoff's ``CELL.area_um2``. The placement time is one call of ``place`` (width proof and second solve, one worker, seed 1), and the cell time is ``python3 -m holdcell gds CELL``, which also reads the rule table, routes and writes the GDS.
+The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original`` in a copy of the project on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). All three cells passed drc, abutment, lvs, pex, lef and original. The semi-static row was measured again on the same day after its keeper became one device on each side, from ``make`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,spec,arcs,liberty,rebuilt,routed``, which passed every check that it ran, while other jobs shared the machine. The area is signoff's ``CELL.area_um2``. The placement time is one call of ``place`` (width proof and second solve, one worker, seed 1), and the cell time is ``python3 -m holdcell gds CELL``, which also reads the rule table, routes and writes the GDS.
 
 .. list-table::
    :header-rows: 1
@@ -163,14 +233,14 @@ The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml
      - 1.9
      - 3.8
    * - ``hc_th22_semistatic_x1``
-     - 14
-     - 7
-     - 12
-     - 5.76
-     - 31.45
+     - 8
+     - 4
+     - 8
+     - 3.84
+     - 20.97
      - OPTIMAL, OPTIMAL
-     - 2.9
-     - 5.7
+     - 0.3
+     - 3.0
    * - ``hc_th22_loop_x1``
      - 16
      - 9
@@ -186,11 +256,13 @@ Q is listed in ``full_strips`` of every cell, so its strips take contacts over t
 Tests
 -----
 
-``tests/test_library.py`` checks each cell's candidate count first, the closed form against a count by enumeration (2,880, 120,960 and 161,280 orders before merging for the static, semi-static and hold-loop cells), then requires the solver's verdict OPTIMAL and its width equal to that of the exhaustive search, which builds its own pairings. A conflict limit that the proof cannot meet is a miss and fails. The file took about 50 s on the machine above, about 25 s of it for the three cells and about 24 s for the 24-device netlist.
+``tests/test_library.py`` checks each cell's candidate count first, the closed form against a count by enumeration (2,880, 24 and 161,280 orders before merging for the static, semi-static and hold-loop cells), then requires the solver's verdict OPTIMAL and its width equal to that of the exhaustive search, which builds its own pairings. A conflict limit that the proof cannot meet is a miss and fails. The file took about 50 s on the machine above, about 25 s of it for the three cells and about 24 s for the 24-device netlist.
 
 ``tests/test_ncl.py`` checks the networks against the gate for every input vector, the topologies device by device, the gate table entries with each key missing or garbled, the stated write ratio one rounding step off either way, and that the committed schematics are the generated ones. It also runs each committed schematic in ngspice at both corners through every input vector from each stored state, from the all-low reset, with 10 fF on Q, and requires Q within 10 % of the expected rail after each step. The same bench must reject a schematic generated with threshold 1. The file took about 30 s.
+
+``tests/test_benches.py`` runs the keeper search on every semi-static cell of the gate table and requires the stated stacks to be the ones found. For each side longer than one device it runs the bench with one device less and requires a miss at one corner or more, and a side of one device is checked to be exactly one. The search on the 3W22-of-4 entry must take three NMOS, where two meet the row at tt alone, and the search must fail when its count stops at two. signoff's own run of the configured deck on the committed schematic must pass and agree with the search's margins and V\ :sub:`M` within 5 mV at both corners. The margin comparison is checked on written logs just inside and just outside 0.33 V, the weakest set product in both orders, and a missing, repeated, failed or non-numeric figure, a missing model file and a missing or garbled row must each fail. The file took about 80 s, most of it in ngspice and signoff.
 
 Planted fault
 -------------
 
-``tests/faults/flipped_sharing_sign.patch`` makes the placer's diffusion-break pitch 105 nm short in both the CP-SAT model and the placement rebuilt from its answer, so the width proof still closes and the router still writes the layout. A break then fits within the 12 sites of ``hc_th22_static_x1``, where the clean placer shares every diffusion, and the second solve takes one. Its two diffusions stand 0.105 um apart, and the kit's DRC fails the cell on ``Act.b`` (0.21 um). The ``[[fault]]`` entry redraws only that cell's GDS with ``python3 -m holdcell gds hc_th22_static_x1`` and names ``drc:hc_th22_static_x1``. ``tests/test_ncl.py`` applies the patch to a copy and measures the diffusions of the written layout.
+``tests/faults/flipped_sharing_sign.patch`` makes the placer's diffusion-break pitch 105 nm short in both the CP-SAT model and the placement rebuilt from its answer, so the width proof still closes and the router still writes the layout. A break then fits within the 12 sites of ``hc_th22_static_x1``, where the clean placer shares every diffusion, and the second solve takes one. Its two diffusions stand 0.105 um apart, and the kit's DRC fails the cell on ``Act.b`` (0.21 um). The ``[[fault]]`` entry redraws only that cell's GDS with ``python3 -m holdcell gds hc_th22_static_x1`` and names ``drc:hc_th22_static_x1``. ``tests/test_ncl.py`` applies the patch to a copy and requires the diffusions of the written layout to stand exactly the patch's shortening below ``Act.b``, with both values read from the patch and the rule table.
