@@ -21,7 +21,7 @@ The architecture was reviewed before design work began. Each finding below was f
      - Hysteresis models that start at X kept every register, completion and acknowledge of the pipeline at X through NULL and DATA.
      - high
      - Models power up at 0. The bench starts with a NULL phase and fails on X after it. The undefined power-up state of silicon stays listed in ``signoff/pending`` until resettable variants exist.
-     - Not yet covered (2-of-2 gate issue for the models, the NCL pipeline block for the bench).
+     - ``tests/test_verilog.py`` runs the TH22 and 3W22-of-4 models of the Verilog writer in an Icarus bench from power-up (``test_model_sets_holds_and_resets_as_its_statetable``), and a TH22 model that powers up at X (``test_model_that_powers_up_at_x_fails_the_bench``) must fail it. The pipeline bench is not yet covered (the NCL pipeline block).
    * - R3
      - ``hc_inv_x4`` drove the output acknowledge that the bench also drove, and a correct three-stage pipeline failed on its first NULL wavefront.
      - high
@@ -30,8 +30,8 @@ The architecture was reviewed before design work began. Each finding below was f
    * - R4
      - ``hc_th34w22_semistatic_x1`` with a minimum keeper does not reset at ss 3.0 V 125 C or at tt.
      - medium
-     - Long-channel keeper, write ratio stated in the gate table, own DC write bench with its margin as a ``[[spec]]`` row at both corners.
-     - Not yet covered (2-of-2 gate issue).
+     - A keeper of series minimum devices on each side, each side the shortest stack that meets the write-margin row at both corners, write ratios stated in the gate table, own DC write bench with its margin as a ``[[spec]]`` row at both corners.
+     - ``signoff run`` checks ``logic`` and ``spec`` (``semistatic_write``) for ``hc_th22_semistatic_x1``. ``tests/test_benches.py`` finds the stacks with the write bench and requires a 3W22-of-4 entry to take three NMOS, two missing the row at ss. The 3W22-of-4 cells themselves are not yet covered (3W22-of-4 gate).
    * - R5
      - Subtracting the load's C·V² on every arc made the falling-arc energy of ``hc_inv_x1`` negative.
      - medium
@@ -66,7 +66,7 @@ The architecture was reviewed before design work began. Each finding below was f
      - A 14-pitch row held only a small X1, and folding X1 grew the exhaustive search of the hold-loop 2-of-2 cell to 58 million candidates.
      - medium
      - X1 widths are fixed in the gate table before the row is derived and X1 is one finger. Identical fingers are interchangeable in the exhaustive search, and the test checks the candidate count.
-     - ``cells/library.toml`` holds the X1 widths and ``tests/test_template.py`` the derived row. ``tests/test_place.py`` checks the candidate count of the inverter and of test netlists up to the static 2-of-2 gate. The three 2-of-2 library cells are not yet covered (2-of-2 gate issue).
+     - ``cells/library.toml`` holds the X1 widths and ``tests/test_template.py`` the derived row. ``tests/test_place.py`` checks the candidate count of the inverter and of test netlists up to the static 2-of-2 gate, and ``tests/test_library.py`` that of the three 2-of-2 library cells before it compares their widths with the exhaustive search.
    * - B3
      - The peak and RMS check drove a resistor with a ramp that then held, so the 1 % window never closed.
      - medium
@@ -107,3 +107,43 @@ The changed parts of the plan (the row template with ``DigiBnd`` and layers past
      - medium
      - Every Metal2 segment is at least ``M2.d`` over its width long, and minimum area is in the pre-draw check.
      - Every Metal2 end runs past its end cap so that a one-track hop meets ``M2.d``, and ``tests/test_draw.py`` (``test_metal2_area_just_past_the_limit``) holds the pre-draw check one grid step past it. The probes with Metal2 pass the kit's DRC.
+
+Third review
+------------
+
+The parts that changed after the first library was signed off (the second solve's verdicts, two levers for cells of 20 or more devices, the keeper stack, the study's loads, drives and cycle energy, and second checks of the cell-level figures) were reviewed once more. The generated 3W22-of-4 cells were placed and routed in a copy, and the write bench and FO4 decks were run in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Four real X1 inverters load a rising output more than a capacitor of four input capacitances (``hc_inv_x1`` at tt rose in 233 ps into real inverters and in 204 ps into 29.4 fF), so FO4 figures checked against the Liberty table at 5 % fail a correct build.
+     - high
+     - The study's FO4 load is a capacitor of four times the input capacitance of the inverter of the same drive at that corner. FO4 figures are checked by ngspice ``.meas`` on the same deck, each edge on its own.
+     - ``tests/test_second_runs.py`` (``test_fo4_against_meas``) measures both edges of the FO4 deck again with ``.meas`` within 1 ps and 2 %. The study is not yet covered (topology study).
+   * - U2
+     - Widening by a new solve depends on a FEASIBLE answer, and an unpinned OR-Tools can move the pins and the size of a cell of an unchanged commit.
+     - high
+     - Widening at the router's overflow gap, keeping the least-width order. The exact OR-Tools and KLayout releases are pinned and recorded in ``build/cells.json``.
+     - ``tests/test_build.py`` (``test_every_dependency_is_pinned``, ``test_releases_are_recorded_and_pinned``) and ``signoff run`` check ``rebuilt``. Widening is not yet covered (3W22-of-4 gate).
+   * - U3
+     - A Via1 landing drawn long in y is 0.17 um from horizontal Metal2 on the next track, under ``M2.b``.
+     - medium
+     - A via that ends horizontal Metal2 gets its landing long in x, and the template's pitch check covers that landing beside a line.
+     - Not yet covered (3W22-of-4 gate, which adds horizontal Metal2).
+   * - U4
+     - One keeper length for both sides, never checked to be the shortest. The landed TH22 had four devices a side where one meets the write margin.
+     - medium
+     - A stack length for each side, the shortest that meets the row at both corners, and a test with each side one device shorter that must miss the row. TH22 is regenerated with one device a side.
+     - ``tests/test_benches.py`` (``test_stated_stacks_are_the_shortest_that_write``, ``test_one_device_shorter_misses_the_row``, ``test_four_series_pmos_need_three_nmos``) and ``signoff run`` check ``spec`` for ``hc_th22_semistatic_x1``.
+   * - U5
+     - The study covers TH22 at X4, but no X4 cell was listed, signed off, characterised or placed.
+     - medium
+     - ``hc_th22_{static,semistatic,loop}_x4`` are library cells like the others, with ``hc_inv_x4`` for their load.
+     - Not yet covered (topology study with the X4 2-of-2 gates).

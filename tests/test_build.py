@@ -201,11 +201,11 @@ def test_device_of_another_length_is_a_miss(tmp_path):
 
 def test_cell_widths_are_the_drawn_outlines(library_build):
     # sites of 0.48 um: one and two for the fill cells, three for the inverter, two for the tap,
-    # twelve for the static and semi-static 2-of-2 gates and sixteen for the hold-loop one
+    # twelve for the static 2-of-2 gate, eight for the semi-static one and sixteen for the hold-loop one
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     assert {name: entry["width_um"] for name, entry in cells.items()} == {
         "hc_fill_x1": 0.48, "hc_fill_x2": 0.96, "hc_inv_x1": 1.44, "hc_tap": 0.96,
-        "hc_th22_static_x1": 5.76, "hc_th22_semistatic_x1": 5.76, "hc_th22_loop_x1": 7.68}
+        "hc_th22_static_x1": 5.76, "hc_th22_semistatic_x1": 3.84, "hc_th22_loop_x1": 7.68}
 
 
 def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):

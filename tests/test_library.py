@@ -44,7 +44,7 @@ def template(kit_table):
 # identical columns and mirror images are merged
 TWO_OF_TWO = {
     "hc_th22_static_x1": (4, 6, (2_880, 1_440)),
-    "hc_th22_semistatic_x1": (24, 7, (120_960, 60_480)),
+    "hc_th22_semistatic_x1": (1, 4, (24, 12)),
     "hc_th22_loop_x1": (4, 8, (161_280, 80_640)),
 }
 SOLVED = {}
