@@ -1,4 +1,5 @@
 import heapq
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -42,6 +43,12 @@ class Shape:
     layer: str
     box: tuple
     net: str | None
+
+
+def positive(cost):
+    """True for a finite cost above zero. The search settles each node on its first pop, which
+    a negative step would undo, and a step for nothing would let a net take metal it has no use for."""
+    return math.isfinite(cost) and cost > 0
 
 
 def box_distance(a, b):
@@ -430,7 +437,11 @@ class TrackGraph:
         return (left, bottom, right, top)
 
     def add(self, kind, a, b, shapes, base, owner=None, slots=()):
-        self.edges.append(Edge(kind, a, b, tuple(shapes), float(base), owner, slots))
+        base = float(base)
+        if not positive(base):
+            raise RouteMiss(self.cell, f"{kind} edge from {a} to {b} costs {base}, and every edge must cost "
+                                       f"more than zero")
+        self.edges.append(Edge(kind, a, b, tuple(shapes), base, owner, slots))
 
     def build(self):
         xs, ys, top = self.xs, self.ys, self.top
@@ -583,6 +594,7 @@ class Wires:
     joins: tuple
     labels: dict
     rounds: int
+    straps: tuple = ()
 
     def metal2_wires(self):
         region = db.Region()
@@ -656,6 +668,9 @@ class Router:
                 turn = graph.heading[index]
                 if heading and turn and turn != heading:
                     price += BEND_COST
+                if not positive(price):
+                    raise RouteMiss(graph.cell, f"step over {graph.edges[index].kind} edge {index} costs {price} "
+                                                f"for {net}, and every step must cost more than zero")
                 following = (other, turn)
                 step = cost + price
                 if following not in done and step < best.get(following, float("inf")):
@@ -844,6 +859,7 @@ def wires_of(graph, router, strip_list, activ, round_number):
     gate_poly = []
     contacted = set()
     joins = set()
+    straps = set()
     labels = {}
     for strip in strip_list:
         shapes.append(Shape("strip", strip.metal, strip.net))
@@ -864,6 +880,7 @@ def wires_of(graph, router, strip_list, activ, round_number):
                 contacted.add(edge.slots[0])
             elif edge.kind == "strap":
                 joins.add(edge.slots)
+                straps.update(box for layer, box in edge.shapes if layer == "poly")
     shapes = fill_notches(shapes, rules)
 
     # no Metal2 over a pin's Via1 landing, whatever its net
@@ -873,7 +890,25 @@ def wires_of(graph, router, strip_list, activ, round_number):
             if shape.layer == "metal2" and box_distance(shape.box, keepout) < rules.metal2_space:
                 raise RouteMiss(graph.cell, f"Metal2 of {shape.net} over the pin landing of {net} at ({x}, {y})")
     return Wires(tuple(shapes), tuple(activ), tuple(gate_poly), tuple(sorted(contacted)), tuple(sorted(joins)),
-                 labels, round_number)
+                 labels, round_number, tuple(sorted(straps)))
+
+
+def routing_figures(wires):
+    """GatPoly join length and Metal2 length in nm, and the Via1 count, of one routed cell.
+    Each merged Metal2 shape runs along one site centre and counts its longer side."""
+    region = db.Region()
+    vias = set()
+    for shape in wires.shapes:
+        if shape.layer == "metal2":
+            region.insert(db.Box(*shape.box))
+        elif shape.layer == "via1":
+            vias.add(shape.box)
+    metal2 = sum(max(piece.bbox().width(), piece.bbox().height()) for piece in region.merged().each())
+    for box in wires.straps:
+        if box[2] <= box[0]:
+            raise ValueError(f"strap {box} has no length")
+    strap = sum(box[2] - box[0] for box in wires.straps)
+    return {"strap_nm": strap, "metal2_nm": metal2, "vias": len(vias)}
 
 
 def fill_notches(shapes, rules):

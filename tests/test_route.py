@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,12 +12,13 @@ from holdcell import __main__ as driver
 from holdcell.draw import check_metal, draw_cell, logic_cell
 from holdcell.netlist import read_spice
 from holdcell.place import place
-from holdcell.route import (Router, RouteMiss, Rules, TrackGraph, box_distance, conflict_pairs, gate_pad, joined,
-                            route_cell, strips)
+from holdcell.route import (Router, RouteMiss, Rules, Shape, TrackGraph, Wires, box_distance, conflict_pairs,
+                            gate_pad, joined, route_cell, routing_figures, strips)
 from holdcell.template import derive
 
 PROJECT = Path(__file__).resolve().parents[1]
 CASES = PROJECT / "tests" / "cases"
+FAULTS = PROJECT / "tests" / "faults"
 
 
 @pytest.fixture(scope="module")
@@ -259,8 +264,11 @@ def test_no_metal2_over_a_pin_landing(rules, template):
     for case in ("hc_probe_th22_static.spice", "hc_probe_th22_loop.spice"):
         circuit, placement, wires = routed(template, rules, case)
         assert metal2_pieces(wires)
+        # the Metal2 landing over a pin: M2.c1 endcaps and the hop extension past the via
+        half_width = rules.metal2_width // 2
+        half_length = (rules.via + 2 * rules.metal2_enclosure[0]) // 2 + rules.metal2_extension(template.metal1_pitch)
         for net, (x, y) in wires.labels.items():
-            landing = (x - 100, y - 150, x + 100, y + 150)
+            landing = (x - half_width, y - half_length, x + half_width, y + half_length)
             for shape in wires.shapes:
                 if shape.layer == "metal2":
                     assert box_distance(shape.box, landing) >= rules.metal2_space, (net, shape)
@@ -311,3 +319,131 @@ def test_two_routes_identical(rules, template):
     first = routed(template, rules, "hc_probe_th22_semistatic.spice")[2]
     second = routed(template, rules, "hc_probe_th22_semistatic.spice")[2]
     assert first == second
+
+
+# edge costs
+
+def inverter_graph(template, rules):
+    circuit, placement = placed(template, "inv.spice")
+    activ, found = strips(placement, template, rules)
+    return TrackGraph(circuit.name, placement, template, rules, found)
+
+
+@pytest.mark.parametrize("cost", [0, -1, float("nan"), float("inf")])
+def test_graph_refuses_an_edge_that_costs_nothing_or_less(rules, template, cost):
+    graph = inverter_graph(template, rules)
+    count = len(graph.edges)
+    with pytest.raises(RouteMiss, match=r"metal1 edge from .* costs .*, and every edge must cost more than zero"):
+        graph.add("metal1", ("m1", 240, 5), ("m1", 720, 5), [], cost)
+    assert len(graph.edges) == count
+
+
+def test_graph_takes_the_least_positive_cost(rules, template):
+    graph = inverter_graph(template, rules)
+    graph.add("metal1", ("m1", 240, 5), ("m1", 720, 5), [], 1)
+    assert graph.edges[-1].base == 1.0
+    assert all(edge.base > 0 for edge in graph.edges)
+
+
+class FlatRouter(Router):
+    """Every step at one price, to reach the search's own check past the graph's."""
+
+    def __init__(self, graph, nets, price):
+        super().__init__(graph, nets)
+        self.flat = price
+
+    def cost(self, index, net, factor):
+        return self.flat
+
+
+@pytest.mark.parametrize("price, refused", [(0.0, True), (-1.0, True), (1.0, False)])
+def test_search_refuses_a_step_that_costs_nothing_or_less(rules, template, price, refused):
+    graph = inverter_graph(template, rules)
+    router = FlatRouter(graph, ["Y"], price)
+    start, target = {("m1", 925, 5)}, {("m1", 1200, 5)}
+    if refused:
+        with pytest.raises(RouteMiss, match="every step must cost more than zero"):
+            router.search("Y", start, target, set(), 0.5)
+    else:
+        assert router.search("Y", start, target, set(), 0.5)
+
+
+def probe_copy(root, patch=None):
+    shutil.copytree(PROJECT / "holdcell", root / "holdcell", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(PROJECT / "cells", root / "cells")
+    shutil.copytree(CASES, root / "tests" / "cases")
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(patch)], cwd=root,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    done = subprocess.run([sys.executable, "-m", "holdcell", "probes", "hc_probe_inv_folded"], cwd=root,
+                          env=dict(os.environ, PYTHONPATH=str(root)), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def test_negative_strap_cost_is_refused(tmp_path):
+    # the folded inverter joins its two gates with GatPoly, whose cost the patch makes -1360
+    assert shutil.which("patch"), "patch is not installed"
+    assert "miss:" not in probe_copy(tmp_path / "clean")
+    assert (tmp_path / "clean" / "build" / "probes" / "gds" / "hc_probe_inv_folded.gds").is_file()
+
+    printed = probe_copy(tmp_path / "faulty", FAULTS / "negative_strap_cost.patch")
+    assert "miss: hc_probe_inv_folded\tRouteMiss\tstrap edge from ('stem', 0) to ('stem', 1) costs -1360.0" in printed
+    assert not (tmp_path / "faulty" / "build" / "probes" / "gds" / "hc_probe_inv_folded.gds").exists()
+
+
+# routing figures
+
+def wires_with(shapes, straps=()):
+    return Wires(tuple(shapes), (), (), (), (), {}, 1, tuple(straps))
+
+
+def test_figures_by_hand():
+    shapes = [
+        # two overlapping pieces make one 1.0 um wire
+        Shape("metal2", (140, 0, 340, 600), "A"),
+        Shape("metal2", (140, 400, 340, 1000), "A"),
+        # a wire wider than tall counts its width
+        Shape("metal2", (1000, 0, 1500, 200), "B"),
+        # the same via drawn twice is one via
+        Shape("via1", (145, 55, 335, 245), "A"),
+        Shape("via1", (145, 55, 335, 245), "A"),
+        Shape("via1", (145, 755, 335, 945), "A"),
+        Shape("metal1", (0, 0, 5000, 160), "A"),
+        Shape("poly", (0, 2000, 3000, 2130), "A"),
+    ]
+    straps = [(560, 1615, 1840, 1745), (3000, 1615, 3700, 1745)]
+    assert routing_figures(wires_with(shapes, straps)) == {"strap_nm": 1280 + 700, "metal2_nm": 1000 + 500,
+                                                           "vias": 2}
+    assert routing_figures(wires_with(shapes[::-1], straps[::-1])) == routing_figures(wires_with(shapes, straps))
+    assert routing_figures(wires_with([])) == {"strap_nm": 0, "metal2_nm": 0, "vias": 0}
+
+
+@pytest.mark.parametrize("wires", [None, "wires"])
+def test_figures_of_no_wires_fail(wires):
+    with pytest.raises(AttributeError):
+        routing_figures(wires)
+
+
+def test_figures_refuse_a_garbled_strap():
+    with pytest.raises(ValueError, match="strap"):
+        routing_figures(wires_with([], [(1840, 1615, 560, 1745)]))
+
+
+def test_folded_inverter_figures(rules, template):
+    # two columns of A one contacted pitch apart, joined by GatPoly from the outer edge of one
+    # gate to the outer edge of the other: 0.83 + 0.45 um, with no Metal2 and no via
+    circuit, placement, wires = routed(template, rules, "hc_probe_inv_folded.spice")
+    assert [slot.x for slot in placement.slots] == [785, 1615] and wires.joins == ((0, 1),)
+    assert routing_figures(wires) == {"strap_nm": 830 + 450, "metal2_nm": 0, "vias": 0}
+
+
+def test_follower_figures(rules, template):
+    # Y of the NMOS follower climbs from track 1 to the gap track 4 on Metal2: three pitches of
+    # 0.42 um between two vias, and a 0.29 um landing (0.19 um via, two 0.05 um endcaps) with
+    # 5 nm more at each end
+    circuit, placement, wires = routed(template, rules, "vdd_on_n_row.spice")
+    vias = sorted(shape.box for shape in wires.shapes if shape.layer == "via1")
+    assert [(box[1] + box[3]) // 2 for box in vias] == [420, 1680]
+    assert routing_figures(wires) == {"strap_nm": 0, "metal2_nm": 3 * 420 + 190 + 2 * 50 + 2 * 5, "vias": 2}
