@@ -1,11 +1,17 @@
 import json
+import os
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from holdcell import __main__ as driver
+from holdcell.layers import read_layer_map
+from holdcell.template import derive
 
 PROJECT = Path(__file__).resolve().parents[1]
 CASES = PROJECT / "tests" / "cases"
@@ -159,3 +165,29 @@ def test_probe_placement_matches_exhaustive_search(entry, kit_table):
     # the exhaustive comparison covers probes of eight columns or fewer
     if len(solved.slots) <= 8:
         assert solved.sites == search(circuit, found, template.pitches).sites
+
+
+# the planted sharing-sign fault of the probe sign-off
+
+def test_sharing_sign_fault_still_draws_the_nand(tmp_path, kit_table):
+    # the kit's DRC can only judge the fault while the generator still writes the probe
+    assert shutil.which("patch"), "patch is not installed"
+    copy = tmp_path / "copy"
+    shutil.copytree(PROJECT / "holdcell", copy / "holdcell", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(PROJECT / "cells", copy / "cells")
+    shutil.copytree(CASES, copy / "tests" / "cases")
+    patch = PROJECT / "tests" / "faults" / "sharing_gap_sign.patch"
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    done = subprocess.run([sys.executable, "-m", "holdcell", "probes", "hc_probe_nand2"], cwd=copy,
+                          env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "probes: 1 of 1 closed" in done.stdout and "miss:" not in done.stdout, done.stdout
+
+    # B stands in two columns, so the cell is a site wider than the clean 5
+    layout = db.Layout()
+    layout.read(str(copy / "build" / "probes" / "gds" / "hc_probe_nand2.gds"))
+    outline = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*read_layer_map()["prBoundary.drawing"])))
+    site = derive(kit_table, driver.Project(PROJECT).library()["template"]).site_width
+    assert outline.bbox().width() == 6 * site
