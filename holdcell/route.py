@@ -51,6 +51,15 @@ def positive(cost):
     return math.isfinite(cost) and cost > 0
 
 
+def on_path(previous, state, edges):
+    """True where the search's path into state takes one of the edges."""
+    while state in previous:
+        state, index = previous[state]
+        if index in edges:
+            return True
+    return False
+
+
 def box_distance(a, b):
     """Euclidean distance between two boxes, -1 where they touch or overlap."""
     dx = max(b[0] - a[2], a[0] - b[2], 0)
@@ -551,6 +560,19 @@ class TrackGraph:
                 self.near[i].add(j)
                 self.near[j].add(i)
 
+        # two gate contacts of one net that neither coincide nor keep Cnt.b
+        contacts = {}
+        for index, edge in enumerate(self.edges):
+            if edge.kind == "gate":
+                contacts.setdefault(edge.owner, []).append((index, dict(edge.shapes)["cont"]))
+        self.apart = [set() for _ in range(count)]
+        for members in contacts.values():
+            for position, (i, a) in enumerate(members):
+                for j, b in members[position + 1:]:
+                    if a != b and box_distance(a, b) < rules.cont_space:
+                        self.apart[i].add(j)
+                        self.apart[j].add(i)
+
         # a pin's keep-out stays clear of Metal2, whatever the net
         self.keepout = {}
         for index, edge in enumerate(self.edges):
@@ -613,6 +635,7 @@ class Router:
         self.present = [dict() for _ in range(count)]
         self.used = {}
         self.allow = {net: [graph.allowed(i, net) for i in range(count)] for net in nets}
+        self.strict = False
 
     def occupy(self, net, edges, sign):
         graph = self.graph
@@ -659,6 +682,9 @@ class Router:
                 if not allow[index] or graph.near[index] & tree:
                     continue
                 if index in graph.keepout and graph.keepout[index] & tree:
+                    continue
+                if self.strict and graph.apart[index] and (graph.apart[index] & tree
+                                                           or on_path(previous, state, graph.apart[index])):
                     continue
                 if other[0] == "pin" and ("pin",) not in targets:
                     continue
@@ -779,6 +805,27 @@ class Router:
             if not changed:
                 return
 
+    def separate(self, order, wanted, ports):
+        """Two gate contacts of one net that overlap in part draw one oblong contact, which the
+        deck takes for a ContBar. A net with such a pair is rerouted at base cost around the others,
+        with every pair that neither coincides nor keeps Cnt.b barred within the path and the tree.
+        The bar stays out of the negotiation, so that nets that never meet it keep their trees."""
+        graph = self.graph
+        self.strict = True
+        for net in order:
+            old = self.used[net]
+            pair = next(((index, other) for index in sorted(old) for other in sorted(graph.apart[index] & old)), None)
+            if pair is None:
+                continue
+            self.occupy(net, self.used.pop(net), -1)
+            new = self.route_net(net, wanted[net], net in ports, None)
+            if new is None:
+                boxes = " and ".join(str(graph.edges[index].shapes[0][1]) for index in pair)
+                raise RouteMiss(graph.cell, f"gate contacts of {net} at {boxes} overlap in part, and no route "
+                                            f"keeps them apart")
+            self.used[net] = new
+            self.occupy(net, new, 1)
+
     def price(self, tree):
         return (sum(self.graph.edges[index].base for index in tree), sorted(tree))
 
@@ -843,6 +890,7 @@ def route_cell(cell, placement, template, rules, ports, rounds=None, full_strips
         clashes = router.overflow()
         if not clashes:
             router.tidy(order, wanted, ports)
+            router.separate(order, wanted, ports)
             return wires_of(graph, router, strip_list, activ, round_number)
         for _, _, index in clashes:
             router.history[index] += HISTORY_STEP

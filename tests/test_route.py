@@ -11,7 +11,8 @@ import pytest
 from holdcell import __main__ as driver
 from holdcell.draw import check_metal, draw_cell, logic_cell
 from holdcell.netlist import read_spice
-from holdcell.place import place
+from holdcell.columns import Column
+from holdcell.place import build_placement, contact_free_nets, place
 from holdcell.route import (Router, RouteMiss, Rules, Shape, TrackGraph, Wires, box_distance, conflict_pairs,
                             gate_pad, joined, route_cell, routing_figures, strips)
 from holdcell.template import derive
@@ -236,6 +237,56 @@ def test_no_gap_track(kit_table, template):
     circuit, placement = placed(template, "inv.spice")
     with pytest.raises(RouteMiss, match="no Metal1 track"):
         logic_cell(circuit.name, circuit, placement, replace(template, gap_tracks=()), kit_table)
+
+
+# gate contacts of one net
+
+def split_nand(template):
+    """The NAND with the P and N fingers of B in two columns side by side, one uncontacted pitch
+    apart, as the placer gives it with one sign of its sharing gap flipped."""
+    circuit, placement = placed(template, "hc_probe_nand2.spice")
+    a, b = (slot.column for slot in placement.slots)
+    order = [a, Column("B", None, b.n), Column("B", b.p, None)]
+    sides = [(("Y", "VDD"), ("Y", "n1")), (None, ("n1", "VSS")), (("VDD", "Y"), None)]
+    for column, (p_sides, n_sides) in zip(order, sides):
+        assert sorted(p_sides or ()) == sorted(column.p.nets if column.p else ())
+        assert sorted(n_sides or ()) == sorted(column.n.nets if column.n else ())
+    free = contact_free_nets(circuit, order)
+    return circuit, build_placement(circuit.name, order, sides, free, template.pitches, "OPTIMAL")
+
+
+def assert_contacts_apart(wires, rules):
+    contacts = sorted({shape.box for shape in wires.shapes if shape.layer == "cont"})
+    for index, one in enumerate(contacts):
+        for other in contacts[index + 1:]:
+            assert box_distance(one, other) >= rules.cont_space, (one, other)
+
+
+@pytest.mark.parametrize("case", ["split nand", "split_pair.spice", "semistatic_keeper.spice"])
+def test_gate_contacts_of_one_net_never_merge(rules, template, case):
+    # The deck takes two contacts drawn into one for a ContBar (CntB.a1, CntB.h1), and Cnt.b holds
+    # between contacts of one net as between any two. Each case drew such a pair before the bar.
+    if case == "split nand":
+        circuit, placement = split_nand(template)
+        assert [slot.x for slot in placement.slots][1:] == [1440, 2140]
+    else:
+        circuit, placement = placed(template, case)
+    wires = route_cell(circuit.name, placement, template, rules, signals(circuit))
+    assert_contacts_apart(wires, rules)
+    shapes, labels = draw_cell(circuit.name, placement, wires, template)
+    check_metal(circuit.name, shapes, rules)
+
+
+def test_merged_contacts_without_a_way_apart_are_a_miss(rules, template, monkeypatch):
+    circuit, placement = split_nand(template)
+    plain = Router.route_net
+
+    def barred(self, net, groups, pin, factor):
+        return None if self.strict else plain(self, net, groups, pin, factor)
+
+    monkeypatch.setattr(Router, "route_net", barred)
+    with pytest.raises(RouteMiss, match=r"gate contacts of B at \(.*\) and \(.*\) overlap in part, and no route"):
+        route_cell(circuit.name, placement, template, rules, signals(circuit))
 
 
 # routed cells
