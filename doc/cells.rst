@@ -193,4 +193,6 @@ Tests
 Planted fault
 -------------
 
-``tests/faults/flipped_sharing_sign.patch`` makes the placer's diffusion-break pitch 105 nm short in both the CP-SAT model and the placement rebuilt from its answer, so the width proof still closes and the router still writes the layout. A break then fits within the 12 sites of ``hc_th22_static_x1``, where the clean placer shares every diffusion, and the second solve takes one. Its two diffusions stand 0.105 um apart, and the kit's DRC fails the cell on ``Act.b`` (0.21 um). The ``[[fault]]`` entry redraws only that cell's GDS with ``python3 -m holdcell gds hc_th22_static_x1`` and names ``drc:hc_th22_static_x1``. ``tests/test_ncl.py`` applies the patch to a copy and measures the diffusions of the written layout.
+``tests/faults/flipped_sharing_sign.patch`` makes the placer's diffusion-break pitch 105 nm short in both the CP-SAT model and the placement rebuilt from its answer, so the width proof still closes and the router still writes the layout. Despite its name it flips no sign. A break then fits within the 12 sites of ``hc_th22_static_x1``, where the clean placer shares every diffusion, and the second solve takes one. Its two diffusions stand 0.105 um apart, and the kit's DRC fails the cell on ``Act.b`` (0.21 um). The ``[[fault]]`` entry redraws only that cell's GDS with ``python3 -m holdcell gds hc_th22_static_x1`` and names ``drc:hc_th22_static_x1``. ``tests/test_ncl.py`` applies the patch to a copy and measures the diffusions of the written layout.
+
+The literal sign flip in the sharing constraint, ``tests/faults/sharing_gap_sign.patch``, is a fault of the probe configuration and is described with the probe cells in the generator chapter. Since the router keeps the gate contacts of one net apart, every probe layout that the flipped placer still wrote passed the kit's DRC, and that fault has a row in ``signoff/pending``.

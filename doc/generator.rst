@@ -78,6 +78,24 @@ The nets are routed by negotiated congestion (PathFinder). The order is fixed: n
 
 A net's tree grows from its first group by the cheapest path to the nearest group still apart. Its pin comes last: a Via1 landing (0.29 by 0.21 um) centred on a site centre, and no Metal2 of any net within ``M2.b`` of the Metal2 landing above it. A Metal1 piece under ``M1.d`` takes the cheapest Metal1 edges beside it until it meets the area. One net never uses two Metal1 columns side by side closer than ``M1.b``, nor two GatPoly pads or joins closer than ``Gat.b``, and what gaps within a net remain closer than the layer's space are filled once the nets are routed. Every Metal2 landing runs 5 nm past the ``M2.c1`` endcaps at each end, so a hop of one track is 0.72 by 0.20 um, the ``M2.d`` area of 0.144 um². After the first round without a clash, each net in turn is rerouted at base cost around the others and keeps the new tree where it is cheaper, for up to three passes, which sheds detours taken while the nets were congested.
 
+Two gate contacts of one net that overlap in part are drawn as one oblong contact, which the kit's deck takes for a ``ContBar`` and fails on ``CntB.a1`` and ``CntB.h1``, and two that stand apart must keep ``Cnt.b`` like any other pair. The negotiation does not see this, so that nets that never meet it keep their trees. Once the tidy passes are done, a net whose tree holds such a pair is routed again at base cost around the others, with every pair of its gate contacts that neither coincide nor keep ``Cnt.b`` barred within the path being searched and against the tree. The search checks only the path that first reaches a node, so it can miss a way around such a pair, and a net that finds none makes the cell a miss. ``tests/cases/split_pair.spice`` and ``tests/cases/semistatic_keeper.spice`` drew such pairs before this reroute.
+
+The search settles each node on its first visit, which a negative step would make wrong, and a step that costs nothing would let a net take metal that it does not need. The graph therefore refuses an element whose base cost is zero, negative or not a finite number, and the search refuses any such step once congestion and bends are added, and either makes the cell a miss. A planted fault (``tests/faults/negative_strap_cost.patch``) subtracts a GatPoly join's length from its cost instead of adding it. ``tests/test_route.py`` applies it to a copy and requires ``hc_probe_inv_folded``, whose gates are joined, to be a miss.
+
+``routing_figures`` gives three figures of a routed cell, so that a change of routing shows in the cell records:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measure
+   * - ``strap_nm``
+     - summed length of the GatPoly joins, each from the outer edge of one gate to the outer edge of the other (1280 nm for gates 0.83 um apart)
+   * - ``metal2_nm``
+     - summed length of the merged Metal2 shapes, each counted along its longer side (1560 nm for a wire from track 1 to track 4)
+   * - ``vias``
+     - number of Via1 cuts
+
 ``route_cell`` returns the wires: strips and their contacts, Metal1, Via1 and Metal2, gate contacts with their pads, GatPoly joins, the Activ boxes and the pin labels. ``draw_cell`` turns the placement and the wires into shapes and never routes. ``logic_cell`` runs the two in turn.
 
 Before a layout is written the metal is checked against the rule table. The check finds shorts and opens through Metal1, Via1, Metal2, gate contacts and GatPoly, the space between nets and within a net on Metal1, Metal2, Via1 and GatPoly, the wide-metal space of ``M1.e`` and ``M2.e`` measured as the kit's deck measures it, the Via1 enclosure of ``V1.c``, ``V1.c1``, ``M2.c`` and ``M2.c1``, and the least areas ``M1.d`` and ``M2.d``. Where a net's Metal1 is in pieces joined through Metal2, the piece under its label is the pin and the others are obstructions. The LEF lists every Metal2 and Via1 shape of a cell as an obstruction.
@@ -102,6 +120,10 @@ A cell is a miss, and no layout is written, for any of these reasons:
      - ``RouteMiss``
    * - Metal2 over a pin's Via1 landing
      - ``RouteMiss``
+   * - two gate contacts of one net overlap in part and no route keeps them apart
+     - ``RouteMiss``
+   * - an element or search step that costs zero or less
+     - ``RouteMiss``
    * - a gate that reaches no contact
      - ``DrawMiss``
    * - any finding of the check before the layout is written
@@ -114,7 +136,9 @@ Probe cells
 
 The generator's reach is measured on probe cells, test netlists in ``tests/cases/`` that are built like library cells but are not part of the library. ``tests/cases/probes.toml`` lists them with the keys of ``cells/library.toml`` (name, class, inputs, outputs), and a probe's schematic is ``tests/cases/NAME.spice`` unless its entry names another in ``schematic``. ``make probes`` (``python3 -m holdcell probes``) draws every probe and ``hc_tap`` into ``build/probes/gds/`` and writes ``build/probes/views/lef/probes.lef`` from those layouts. A probe that cannot be closed is written to ``build/probes/misses.txt`` with its reason, and the others are still built. ``build/probes/cells.json`` holds the figures of the table below for every probe. The place-and-route time runs from reading the netlist to the checked metal and leaves out writing the GDS.
 
-The probes that close are listed in ``signoff/probes.toml`` and judged by ``signoff run signoff/probes.toml --only drc,lvs,abutment`` with the limits of the library and ``hc_tap`` as the tap. The set measures the generator, so no share of it has to close. Each probe that does not close has a row in ``signoff/pending``.
+The probes that close are listed in ``signoff/probes.toml`` and judged by ``signoff run signoff/probes.toml --only drc,lvs,abutment,faults`` with the limits of the library and ``hc_tap`` as the tap. The set measures the generator, so no share of it has to close. Each probe that does not close has a row in ``signoff/pending``.
+
+The probe configuration also holds the planted fault of the diffusion-sharing constraint, ``tests/faults/sharing_gap_sign.patch``. It flips one sign in the gap that the CP-SAT model adds up level by level, so that each step above the uncontacted pitch adds the level below instead of taking it away. The model then counts every shared gap too wide, while the placement rebuilt from its answer keeps the true pitches. The ``[[fault]]`` entry redraws ``hc_probe_nand2`` with ``python3 -m holdcell probes hc_probe_nand2``, which also redraws ``hc_tap`` and rewrites the probe LEF from the layouts in the copy, and names ``drc:hc_probe_nand2``. Under the patch the NAND stands 6 sites wide, with the P and N fingers of B in two columns one uncontacted pitch apart. Before the router kept gate contacts of one net apart, it merged the two gate contacts of B into one oblong contact, which the kit's DRC failed on ``CntB.a1`` and ``CntB.h1``. The router now draws the patched NAND clean, so the fault is no longer caught and has a row in ``signoff/pending``. In a ``make probes`` of a patched copy, the generator refused ``hc_probe_inv_folded`` (the model's 8 sites against the placement's 5) and five probes with router overflow (``hc_th34w22_static`` overflows on the clean generator too), and drew the other eleven, ten of them one to four sites wider than the clean ones. All eleven passed ``signoff run signoff/probes.toml --only drc,lvs`` on that copy. ``tests/test_probes.py`` applies the patch to a copy and requires the NAND to be drawn 6 sites wide, so a later change that refuses it shows up there.
 
 The table is from the ``make probes`` and ``signoff run signoff/probes.toml --only drc,lvs,abutment`` steps of ``.ci/run`` on a clean clone of commit e0429d2, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). Every probe that closed passed drc, lvs and abutment, and the run ended PARTIAL. A Metal2 wire is one merged Metal2 shape of the written layout. The time includes the second placement solve, which ends at its conflict limit on the larger probes.
 
