@@ -46,8 +46,8 @@ class Shape:
 
 
 def positive(cost):
-    """True for a finite cost above zero. The search settles each node on its first pop, which
-    a negative step would undo, and a step for nothing would let a net take metal it has no use for."""
+    """True for a finite cost above zero. The search settles each node when it is first popped,
+    which a negative step would make wrong, and a free step would let a net take metal it has no use for."""
     return math.isfinite(cost) and cost > 0
 
 
