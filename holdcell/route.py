@@ -1,4 +1,5 @@
 import heapq
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -42,6 +43,21 @@ class Shape:
     layer: str
     box: tuple
     net: str | None
+
+
+def positive(cost):
+    """True for a finite cost above zero. The search settles each node when it is first popped,
+    which a negative step would make wrong, and a free step would let a net take metal it has no use for."""
+    return math.isfinite(cost) and cost > 0
+
+
+def on_path(previous, state, edges):
+    """True where the search's path into state takes one of the edges."""
+    while state in previous:
+        state, index = previous[state]
+        if index in edges:
+            return True
+    return False
 
 
 def box_distance(a, b):
@@ -430,7 +446,11 @@ class TrackGraph:
         return (left, bottom, right, top)
 
     def add(self, kind, a, b, shapes, base, owner=None, slots=()):
-        self.edges.append(Edge(kind, a, b, tuple(shapes), float(base), owner, slots))
+        base = float(base)
+        if not positive(base):
+            raise RouteMiss(self.cell, f"{kind} edge from {a} to {b} costs {base}, and every edge must cost "
+                                       f"more than zero")
+        self.edges.append(Edge(kind, a, b, tuple(shapes), base, owner, slots))
 
     def build(self):
         xs, ys, top = self.xs, self.ys, self.top
@@ -540,6 +560,19 @@ class TrackGraph:
                 self.near[i].add(j)
                 self.near[j].add(i)
 
+        # two gate contacts of one net that neither coincide nor keep Cnt.b
+        contacts = {}
+        for index, edge in enumerate(self.edges):
+            if edge.kind == "gate":
+                contacts.setdefault(edge.owner, []).append((index, dict(edge.shapes)["cont"]))
+        self.apart = [set() for _ in range(count)]
+        for members in contacts.values():
+            for position, (i, a) in enumerate(members):
+                for j, b in members[position + 1:]:
+                    if a != b and box_distance(a, b) < rules.cont_space:
+                        self.apart[i].add(j)
+                        self.apart[j].add(i)
+
         # a pin's keep-out stays clear of Metal2, whatever the net
         self.keepout = {}
         for index, edge in enumerate(self.edges):
@@ -583,6 +616,7 @@ class Wires:
     joins: tuple
     labels: dict
     rounds: int
+    straps: tuple = ()
 
     def metal2_wires(self):
         region = db.Region()
@@ -601,6 +635,7 @@ class Router:
         self.present = [dict() for _ in range(count)]
         self.used = {}
         self.allow = {net: [graph.allowed(i, net) for i in range(count)] for net in nets}
+        self.strict = False
 
     def occupy(self, net, edges, sign):
         graph = self.graph
@@ -648,6 +683,9 @@ class Router:
                     continue
                 if index in graph.keepout and graph.keepout[index] & tree:
                     continue
+                if self.strict and graph.apart[index] and (graph.apart[index] & tree
+                                                           or on_path(previous, state, graph.apart[index])):
+                    continue
                 if other[0] == "pin" and ("pin",) not in targets:
                     continue
                 price = self.cost(index, net, factor)
@@ -656,6 +694,9 @@ class Router:
                 turn = graph.heading[index]
                 if heading and turn and turn != heading:
                     price += BEND_COST
+                if not positive(price):
+                    raise RouteMiss(graph.cell, f"step over {graph.edges[index].kind} edge {index} costs {price} "
+                                                f"for {net}, and every step must cost more than zero")
                 following = (other, turn)
                 step = cost + price
                 if following not in done and step < best.get(following, float("inf")):
@@ -764,6 +805,27 @@ class Router:
             if not changed:
                 return
 
+    def separate(self, order, wanted, ports):
+        """Two gate contacts of one net that overlap in part draw one oblong contact, which the
+        deck takes for a ContBar. A net with such a pair is rerouted at base cost around the others,
+        with every pair that neither coincides nor keeps Cnt.b barred within the path and the tree.
+        The bar stays out of the negotiation, so that nets that never meet it keep their trees."""
+        graph = self.graph
+        self.strict = True
+        for net in order:
+            old = self.used[net]
+            pair = next(((index, other) for index in sorted(old) for other in sorted(graph.apart[index] & old)), None)
+            if pair is None:
+                continue
+            self.occupy(net, self.used.pop(net), -1)
+            new = self.route_net(net, wanted[net], net in ports, None)
+            if new is None:
+                boxes = " and ".join(str(graph.edges[index].shapes[0][1]) for index in pair)
+                raise RouteMiss(graph.cell, f"gate contacts of {net} at {boxes} overlap in part, and no route "
+                                            f"keeps them apart")
+            self.used[net] = new
+            self.occupy(net, new, 1)
+
     def price(self, tree):
         return (sum(self.graph.edges[index].base for index in tree), sorted(tree))
 
@@ -828,6 +890,7 @@ def route_cell(cell, placement, template, rules, ports, rounds=None, full_strips
         clashes = router.overflow()
         if not clashes:
             router.tidy(order, wanted, ports)
+            router.separate(order, wanted, ports)
             return wires_of(graph, router, strip_list, activ, round_number)
         for _, _, index in clashes:
             router.history[index] += HISTORY_STEP
@@ -844,6 +907,7 @@ def wires_of(graph, router, strip_list, activ, round_number):
     gate_poly = []
     contacted = set()
     joins = set()
+    straps = set()
     labels = {}
     for strip in strip_list:
         shapes.append(Shape("strip", strip.metal, strip.net))
@@ -864,6 +928,7 @@ def wires_of(graph, router, strip_list, activ, round_number):
                 contacted.add(edge.slots[0])
             elif edge.kind == "strap":
                 joins.add(edge.slots)
+                straps.update(box for layer, box in edge.shapes if layer == "poly")
     shapes = fill_notches(shapes, rules)
 
     # no Metal2 over a pin's Via1 landing, whatever its net
@@ -873,7 +938,25 @@ def wires_of(graph, router, strip_list, activ, round_number):
             if shape.layer == "metal2" and box_distance(shape.box, keepout) < rules.metal2_space:
                 raise RouteMiss(graph.cell, f"Metal2 of {shape.net} over the pin landing of {net} at ({x}, {y})")
     return Wires(tuple(shapes), tuple(activ), tuple(gate_poly), tuple(sorted(contacted)), tuple(sorted(joins)),
-                 labels, round_number)
+                 labels, round_number, tuple(sorted(straps)))
+
+
+def routing_figures(wires):
+    """GatPoly join length and Metal2 length in nm, and the Via1 count, of one routed cell.
+    Each merged Metal2 shape runs along one site centre and counts its longer side."""
+    region = db.Region()
+    vias = set()
+    for shape in wires.shapes:
+        if shape.layer == "metal2":
+            region.insert(db.Box(*shape.box))
+        elif shape.layer == "via1":
+            vias.add(shape.box)
+    metal2 = sum(max(piece.bbox().width(), piece.bbox().height()) for piece in region.merged().each())
+    for box in wires.straps:
+        if box[2] <= box[0]:
+            raise ValueError(f"strap {box} has no length")
+    strap = sum(box[2] - box[0] for box in wires.straps)
+    return {"strap_nm": strap, "metal2_nm": metal2, "vias": len(vias)}
 
 
 def fill_notches(shapes, rules):
