@@ -68,4 +68,4 @@ probes:
 	$(PYTHON) -m holdcell probes
 
 probes-signoff: probes
-	signoff run signoff/probes.toml --only drc,lvs,abutment
+	signoff run signoff/probes.toml --only drc,lvs,abutment,faults

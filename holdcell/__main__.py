@@ -15,13 +15,13 @@ from holdcell import ncl
 from holdcell import rules as rule_table
 from holdcell import verilog as verilog_writer
 from holdcell.columns import fingers
-from holdcell.draw import DrawMiss, check_metal, fill_cell, logic_cell, tap_cell, write_gds
+from holdcell.draw import DrawMiss, check_metal, draw_cell, fill_cell, tap_cell, write_gds
 from holdcell.files import write_text
 from holdcell.gates import GateError
 from holdcell.lef import Site, write_lef
 from holdcell.netlist import NetlistError, check_lengths, read_spice
 from holdcell.place import PlacementInputError, PlacementMiss, place
-from holdcell.route import RouteMiss, Rules
+from holdcell.route import SUPPLIES, RouteMiss, Rules, route_cell, routing_figures
 from holdcell.template import derive
 
 TAP_CLASS = "CORE WELLTAP"
@@ -96,7 +96,12 @@ def layout(project, cell, table, template, found=None):
     placement = place(circuit, column_options(circuit, template), template.pitches)
     if found is not None:
         found["placement"] = placement
-    shapes, labels = logic_cell(name, circuit, placement, template, table, full_strips=cell.get("full_strips", ()))
+    ports = sorted(port for port in circuit.ports if port not in SUPPLIES)
+    wires = route_cell(name, placement, template, Rules.from_table(table, template), ports,
+                       full_strips=cell.get("full_strips", ()))
+    if found is not None:
+        found["wires"] = wires
+    shapes, labels = draw_cell(name, placement, wires, template)
     return shapes, labels, circuit, placement
 
 
@@ -150,7 +155,8 @@ def draw(project, names):
         # a cell that fails must leave no layout behind for later stages
         gds = project.build / "gds" / f"{name}.gds"
         gds.unlink(missing_ok=True)
-        shapes, labels, circuit, placement, miss = closed(project, cell, table, template, rules)
+        found = {}
+        shapes, labels, circuit, placement, miss = closed(project, cell, table, template, rules, found)
         if miss:
             misses.append("\t".join((name,) + miss))
             continue
@@ -160,6 +166,7 @@ def draw(project, names):
         if placement:
             entry.update(verdict=placement.verdict, second_verdict=placement.second_verdict, sites=placement.sites,
                          cut=placement.cut, span=placement.span, order=[s.column.gate for s in placement.slots])
+            entry.update(routing_figures(found["wires"]))
         report[name] = entry
 
     # a fault build redraws some cells only and leaves the full build's lists alone
@@ -261,6 +268,8 @@ def probe_layout(project, probe, table, template, rules):
     if placement:
         entry.update(columns=len(placement.slots), sites=placement.sites, verdict=placement.verdict,
                      second_verdict=placement.second_verdict)
+    if miss is None and "wires" in found:
+        entry.update(routing_figures(found["wires"]))
     entry.update(routed=miss is None, miss=": ".join(miss) if miss else None, seconds=round(seconds, 2))
     return shapes, labels, circuit, entry, miss
 

@@ -217,6 +217,17 @@ def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):
     assert all(isinstance(cells[name]["cut"], int) for name in placed)
 
 
+def test_routing_figures_of_every_placed_cell_are_recorded(library_build):
+    # a change in the router shows here first, even where DRC and LVS stay clean
+    cells = json.loads((library_build / "cells.json").read_text())["cells"]
+    figures = {name: (entry["strap_nm"], entry["metal2_nm"], entry["vias"]) for name, entry in cells.items()
+               if "order" in entry}
+    assert figures == {"hc_inv_x1": (0, 0, 0), "hc_th22_static_x1": (0, 1140, 2),
+                       "hc_th22_semistatic_x1": (0, 0, 0), "hc_th22_loop_x1": (0, 1140, 2)}
+    assert not any(key in entry for entry in cells.values() if "order" not in entry
+                   for key in ("strap_nm", "metal2_nm", "vias"))
+
+
 def test_releases_are_recorded_and_pinned(library_build):
     releases = json.loads((library_build / "cells.json").read_text())["releases"]
     assert releases == driver.releases() == pins()

@@ -33,7 +33,7 @@ The project needs the `signoff` command installed on the machine. `signoff run s
 | `make signoff` | the whole sign-off run |
 | `make views-update` | copies the LEF, Liberty and Verilog of `build/views/` into the committed `views/` |
 | `make probes` | the probe cells of `tests/cases/probes.toml` under `build/probes/`, with their misses |
-| `make probes-signoff` | `signoff run signoff/probes.toml --only drc,lvs,abutment` on the probe cells |
+| `make probes-signoff` | `signoff run signoff/probes.toml --only drc,lvs,abutment,faults` on the probe cells |
 
 A cell that cannot be closed (a solver verdict other than OPTIMAL, a routing failure or a metal short found before drawing) is written to `build/misses.txt`, printed at the end of `make`, and the other cells are still built.
 
