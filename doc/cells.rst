@@ -251,6 +251,33 @@ The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml
      - 10.3
      - 11.3
 
+The routing figures below are from ``python3 -m holdcell gds`` on commit e82e7db, which writes them into ``build/cells.json`` for every placed cell. The strap length is the drawn GatPoly joining the gates of neighbouring columns, and the Metal2 length is the longer side of each merged Metal2 shape. ``tests/test_build.py`` holds these figures, so a change in routing shows there even where the kit's DRC and LVS stay clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - cell
+     - GatPoly strap (nm)
+     - Metal2 (nm)
+     - Via1
+   * - ``hc_inv_x1``
+     - 0
+     - 0
+     - 0
+   * - ``hc_th22_static_x1``
+     - 0
+     - 1140
+     - 2
+   * - ``hc_th22_semistatic_x1``
+     - 0
+     - 0
+     - 0
+   * - ``hc_th22_loop_x1``
+     - 0
+     - 1140
+     - 2
+
 Q is listed in ``full_strips`` of every cell, so its strips take contacts over the whole finger. The hold-loop cell places P3 and N3 in columns of their own, so nine columns hold its 16 devices.
 
 Tests
