@@ -232,6 +232,17 @@ def check_metal(cell, shapes, rules):
     for pair in region_of(s.box for s in layers["Via1"]).space_check(rules.via_space).each():
         problems.append(f"Via1 space {pair.distance()} nm < {rules.via_space} at {where(pair)}")
 
+    # Two contacts drawn into one make a bar that the deck judges by the ContBar rules, so contacts
+    # keep the contact space whatever their nets. A region would merge them, hence the pairs.
+    contacts = sorted({s.box for s in shapes if s.layer == "cont"})
+    for i, a in enumerate(contacts):
+        for b in contacts[i + 1:]:
+            distance = box_distance(a, b)
+            if distance < 0:
+                problems.append(f"Cont at {a} touches or overlaps Cont at {b}")
+            elif distance < rules.cont_space:
+                problems.append(f"Cont space {distance:.0f} nm < {rules.cont_space} between {a} and {b}")
+
     # wide metal, measured as the deck does it: parts wider than the limit against all metal
     for name, wide, run, needed in (("Metal1", rules.metal1_wide_width, rules.metal1_wide_run, rules.metal1_wide_space),
                                     ("Metal2", rules.metal2_wide_width, rules.metal2_wide_run, rules.metal2_wide_space)):

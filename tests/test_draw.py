@@ -95,6 +95,26 @@ def test_metal2_area_just_past_the_limit():
     check_metal("c", ELSEWHERE + [metal2("A", 0, 0, 200, 720)], RULES)
 
 
+def cont(net, x, y):
+    return Shape("cont", (x - 80, y - 80, x + 80, y + 80), net)
+
+
+@pytest.mark.parametrize("nets", [("A", "A"), ("A", "B")])
+def test_contact_space_just_past_the_limit(nets):
+    bar = [wire("A", 0, 0, 2000, 160), wire("B", 0, 600, 2000, 760)]
+    with pytest.raises(DrawMiss, match="Cont space 175 nm < 180"):
+        check_metal("c", bar + [cont(nets[0], 400, 80), cont(nets[1], 735, 80)], RULES)
+    check_metal("c", bar + [cont(nets[0], 400, 80), cont(nets[1], 740, 80)], RULES)
+
+
+def test_contacts_that_overlap_in_part_are_refused():
+    # two gate contacts of one net drawn 15 nm into each other read as one oblong contact
+    bar = [wire("A", 0, 0, 2000, 160)]
+    with pytest.raises(DrawMiss, match=r"Cont at \(320, 0, 480, 160\) touches or overlaps Cont at \(465, 0, 625, 160\)"):
+        check_metal("c", ELSEWHERE + bar + [cont("A", 400, 80), cont("A", 545, 80)], RULES)
+    check_metal("c", ELSEWHERE + bar + [cont("A", 400, 80), cont("A", 400, 80)], RULES)
+
+
 def test_via_space_just_past_the_limit():
     bars = [wire("A", 0, 0, 2000, 210), metal2("A", 0, -5, 2000, 215)]
     with pytest.raises(DrawMiss, match="Via1 space 219"):
