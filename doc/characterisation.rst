@@ -251,7 +251,7 @@ The input capacitance of ``hc_inv_x1`` lies 12 % below the gate area times the o
 Fanout of four
 --------------
 
-The figures of this section come from ``make`` followed by ``python3 -m holdcell fo4`` on 2026-12-20 on the same machine, in a clone of commit 68df9a9 with the characteriser added. ``python3 -m holdcell fo4`` drives each inverter with a copy of itself that also drives four, and loads it with four copies whose outputs are open. The cell under test has a supply of its own. The energy is the mean of that supply's energy over a rising and a falling output, less leakage, with the load's charge included. ``hc_inv_x1`` is simulated on its extracted netlist and the kit's ``sg13g2_inv_1`` on the kit's ``sg13g2_stdcell.spice`` with ``cornerMOSlv.lib`` at tt, 1.2 V, 25 C.
+The figures of this section come from ``python3 -m holdcell fo4`` on commit fc34029 on 2026-12-20 on the same machine, on the extracted netlists of a ``make`` of commit 689392a, whose inverter layout is unchanged since. ``python3 -m holdcell fo4`` drives each inverter with a copy of itself that also drives four, and loads it with four copies whose outputs are open. The cell under test has a supply of its own. The energy is the mean of that supply's energy over a rising and a falling output, less leakage, with the load's charge included. ``hc_inv_x1`` is simulated on its extracted netlist and the kit's ``sg13g2_inv_1`` on the kit's ``sg13g2_stdcell.spice`` with ``cornerMOSlv.lib`` at tt, 1.2 V, 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -264,14 +264,14 @@ The figures of this section come from ``make`` followed by ``python3 -m holdcell
      - energy
    * - ``hc_inv_x1``
      - tt, 3.3 V, 25 C
-     - 130.6 ps
-     - 156.9 ps
-     - 154.4 fJ
+     - 133.0 ps
+     - 159.6 ps
+     - 157.3 fJ
    * - ``hc_inv_x1``
      - ss, 3.0 V, 125 C
-     - 198.6 ps
-     - 226.6 ps
-     - 121.8 fJ
+     - 202.5 ps
+     - 230.6 ps
+     - 124.2 fJ
    * - ``sg13g2_inv_1``
      - tt, 1.2 V, 25 C
      - 79.3 ps
