@@ -132,7 +132,7 @@ A cell whose characterisation fails (a missing or unreadable netlist, a gate tha
 Results
 -------
 
-The figures below come from a run on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz) in a copy of the working tree on commit f25c4ff, with the TH22 schematics written by ``python3 -m holdcell schematics``: ``make gds lef``, ``signoff extract signoff/holdcell.toml``, then ``python3 -m holdcell characterise``, ``liberty`` and ``verilog``. They are read from ``build/characterise/CORNER/NAME.json`` at the middle point of the grid. For the TH22 cells a pair gives input A, then input B, and the hold energy is the sum of the rise and fall energy of one ``internal_power`` group of an input pin, over the four groups. ``signoff run signoff/holdcell.toml --only logic,liberty,arcs`` on that build passed ``liberty`` (70 items), ``logic`` (17 items) and ``arcs`` (191 items) for the four cells at both corners.
+The figures below come from a run on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz) in a copy of the working tree on commit f25c4ff, with the TH22 schematics written by ``python3 -m holdcell schematics``: ``make gds lef``, ``signoff extract signoff/holdcell.toml``, then ``python3 -m holdcell characterise``, ``liberty`` and ``verilog``. They are read from ``build/characterise/CORNER/NAME.json`` at the middle point of the grid. For the TH22 cells a pair gives input A, then input B, and the hold energy is the sum of the rise and fall energy of one ``internal_power`` group of an input pin, over the four groups. ``signoff run signoff/holdcell.toml --only logic,liberty,arcs`` on that build passed ``liberty`` (70 items), ``logic`` (17 items) and ``arcs`` (191 items) for the four cells at both corners. The semi-static column is from the ``make`` step of ``.ci/run`` on a clean clone of commit bc8d18b, after its keeper became one device on each side, and that run's ``signoff run signoff/holdcell.toml`` passed every check. The other columns of that run equal the ones above. The one-device keeper fights the write harder than the four-device stack did, so the falling output of the semi-static cell is now about 100 ps slower at tt and 180 ps slower at ss.
 
 .. list-table:: typ_3p3V_25C (loads 6.1 to 196.5 fF)
    :header-rows: 1
@@ -146,47 +146,47 @@ The figures below come from a run on 2026-12-20 on this machine (8 cores, Intel 
    * - input capacitance
      - 6.14 fF
      - 9.09 / 8.20 fF
-     - 5.78 / 6.14 fF
+     - 5.79 / 6.00 fF
      - 6.04 / 5.91 fF
    * - delay, output rising
      - 177.5 ps
      - 237.0 / 267.1 ps
-     - 239.6 / 277.2 ps
+     - 236.7 / 268.9 ps
      - 215.2 / 222.3 ps
    * - delay, output falling
      - 147.2 ps
      - 284.3 / 302.4 ps
-     - 309.0 / 335.1 ps
+     - 407.6 / 425.8 ps
      - 310.4 / 320.7 ps
    * - slew, output rising / falling
      - 154.3 / 132.0 ps
      - 161.2 / 137.4 ps
-     - 188.8 / 164.5 ps
+     - 164.6 / 170.9 ps
      - 170.9 / 157.9 ps
    * - energy, output rising
      - 61.2 fJ
      - 51.9 / 76.4 fJ
-     - 95.4 / 121.6 fJ
+     - 88.4 / 110.1 fJ
      - 84.0 / 91.3 fJ
    * - energy, output falling
      - −7.7 fJ
      - 169.8 / 159.8 fJ
-     - 208.7 / 202.7 fJ
+     - 303.5 / 291.9 fJ
      - 146.9 / 143.5 fJ
    * - hold energy
      - none
      - 0.2 to 5.3 fJ
-     - 0.1 to 3.3 fJ
+     - 0.0 to 3.2 fJ
      - 77.0 to 94.9 fJ
    * - peak supply current, output rising / falling
      - 425 / 32 uA
      - 407 / 209 uA
-     - 396 / 224 uA
+     - 421 / 240 uA
      - 400 / 104 uA
    * - leakage over the states
      - 0.39 to 0.78 pW
      - 0.88 to 1.43 pW
-     - 0.85 to 1.25 pW
+     - 0.99 to 1.43 pW
      - 1.28 to 1.71 pW
 
 .. list-table:: slow_3p0V_125C (loads 5.9 to 188.1 fF)
@@ -201,47 +201,47 @@ The figures below come from a run on 2026-12-20 on this machine (8 cores, Intel 
    * - input capacitance
      - 5.88 fF
      - 8.78 / 7.89 fF
-     - 5.52 / 5.91 fF
+     - 5.53 / 5.74 fF
      - 5.83 / 5.77 fF
    * - delay, output rising
      - 228.2 ps
      - 360.7 / 393.8 ps
-     - 365.0 / 408.9 ps
+     - 352.0 / 388.0 ps
      - 327.7 / 334.0 ps
    * - delay, output falling
      - 191.2 ps
      - 412.1 / 427.9 ps
-     - 444.8 / 471.5 ps
+     - 621.6 / 635.5 ps
      - 455.9 / 459.0 ps
    * - slew, output rising / falling
      - 219.1 / 167.4 ps
      - 241.6 / 197.4 ps
-     - 282.1 / 236.4 ps
+     - 246.4 / 254.8 ps
      - 256.7 / 229.8 ps
    * - energy, output rising
      - 44.9 fJ
      - 42.7 / 62.5 fJ
-     - 76.6 / 97.2 fJ
+     - 66.6 / 83.5 fJ
      - 66.6 / 71.8 fJ
    * - energy, output falling
      - −9.6 fJ
      - 134.4 / 127.6 fJ
-     - 162.0 / 157.8 fJ
+     - 249.1 / 239.8 fJ
      - 117.0 / 114.4 fJ
    * - hold energy
      - none
      - 0.5 to 4.7 fJ
-     - 0.3 to 3.0 fJ
+     - 0.1 to 3.0 fJ
      - 59.5 to 74.0 fJ
    * - peak supply current, output rising / falling
      - 269 / 26 uA
      - 238 / 117 uA
-     - 232 / 119 uA
+     - 247 / 138 uA
      - 234 / 62 uA
    * - leakage over the states
      - 26.2 to 116.6 pW
      - 117 to 222 pW
-     - 109 to 204 pW
+     - 128 to 222 pW
      - 136 to 258 pW
 
 Input B is the slower input of every TH22 cell at the middle point. The hold-loop cell pays 60 to 95 fJ for an input edge that moves no output, because every such edge moves the gate of P0 or N0 and a gate of the loop (the node that drives P0 also drives N2, and the one that drives N0 also drives P2).
