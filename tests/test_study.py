@@ -1,4 +1,7 @@
 import copy
+import os
+import re
+import subprocess
 import json
 import math
 from pathlib import Path
@@ -502,3 +505,131 @@ def test_generated_part_is_replaced_between_its_markers():
     for broken in ("no markers\n", text.replace(study.GENERATED_END, "end"), text + text):
         with pytest.raises(study.StudyError):
             study.replace_generated(broken, new)
+
+
+# ngspice: the study's own decks against .meas, and the tables against a simulation at the point
+
+TH22_ENTRY = {"name": "hc_th22_x1", "gate": "th22", "inputs": ["A", "B"], "outputs": {"Q": "(A & B) | Q & (A | B)"}}
+POINT_SLEW, POINT_LOAD = 150e-12, 20e-15
+
+
+@pytest.fixture(scope="module")
+def th22_netlist(tmp_path_factory):
+    """The static TH22 schematic with the kit's X cards, which ngspice needs."""
+    path = tmp_path_factory.mktemp("netlist") / "th22.spice"
+    path.write_text(re.sub(r"(?m)^M", "XM", (CASES / "th22.spice").read_text()))
+    return path
+
+
+def simulator(netlist, folder):
+    return study.Simulator(TH22_ENTRY, GATES["th22"], netlist, TYPICAL, folder, c.kit())
+
+
+def meas_run(deck, start, stop, rising, vdd):
+    """deck with its wrdata replaced by .meas: delay at 50 %, supply energy from the edge on, peak."""
+    folder = deck.parent
+    half = vdd / 2
+    way = "RISE" if rising else "FALL"
+    measured = ["let supply = -i(vsupply_vdd)", "let magnitude = abs(supply)",
+                "let standing = supply[length(supply) - 1]",
+                f"meas tran delay TRIG v(a) VAL={half:g} {way}=LAST TARG v(q) VAL={half:g} {way}=LAST",
+                f"meas tran charge INTEG supply from={start:.12g} to={stop:.12g}",
+                f"meas tran peak MAX magnitude from={start:.12g} to={stop:.12g}",
+                "set numdgt=9", "print delay charge standing peak"]
+    lines = deck.read_text().splitlines()
+    recorded = [at for at, line in enumerate(lines) if line.startswith("wrdata ")]
+    assert len(recorded) == 1
+    lines[recorded[0]:recorded[0] + 1] = measured
+    second = folder / "meas.sp"
+    second.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", second.name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?im)^\s*error|failed!|not available", log), log[-2000:]
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+    assert {"delay", "charge", "standing", "peak"} <= set(printed), log[-2000:]
+    found = {name: float(printed[name]) for name in ("delay", "charge", "standing", "peak")}
+    return {"delay": found["delay"], "energy": vdd * (found["charge"] - found["standing"] * (stop - start)),
+            "peak": found["peak"]}
+
+
+def misses_meas(project, second):
+    missed = []
+    if abs(project["delay"] - second["delay"]) > 1e-12:
+        missed.append("delay")
+    if abs(project["energy"] - second["energy"]) > 0.02 * abs(second["energy"]):
+        missed.append("energy")
+    if abs(project["peak"] - second["peak"]) > 0.01 * second["peak"]:
+        missed.append("peak")
+    return missed
+
+
+@pytest.fixture(scope="module")
+def simulated_edges(tmp_path_factory, th22_netlist):
+    """A to Q of the TH22 at one point outside any table, by the study's simulator and by .meas."""
+    folder = tmp_path_factory.mktemp("study")
+    found = {}
+    for rising in (True, False):
+        runner = simulator(th22_netlist, folder)
+        key = ("A", "Q", rising)
+        figures = runner.arc(key, POINT_SLEW, POINT_LOAD)
+        path = c.arcs(runner.logic)[key][0]
+        _, start = c.walk(runner.logic, path, POINT_LOAD, POINT_SLEW)
+        stop = start + c.ramp(POINT_SLEW) + c.settle(POINT_LOAD)
+        project = {"delay": figures["delay"], "peak": figures["peak"],
+                   "energy": study.supply_energy(figures, POINT_LOAD, TYPICAL.vdd, rising)}
+        found[rising] = project, meas_run(Path(runner.decks[0]), start, stop, rising, TYPICAL.vdd), figures
+    return found
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_study_edge_against_meas(simulated_edges, rising):
+    project, second, _ = simulated_edges[rising]
+    print(f"{'rise' if rising else 'fall'}: delay {project['delay'] * 1e12:.3f} against {second['delay'] * 1e12:.3f} ps, "
+          f"energy {project['energy'] * 1e15:.3f} against {second['energy'] * 1e15:.3f} fJ, "
+          f"peak {project['peak'] * 1e6:.2f} against {second['peak'] * 1e6:.2f} uA")
+    assert misses_meas(project, second) == []
+
+
+def test_study_edges_swapped_miss_meas(simulated_edges):
+    rise, fall = simulated_edges[True], simulated_edges[False]
+    assert misses_meas(fall[0], rise[1]) == ["delay", "energy", "peak"]
+    assert misses_meas(rise[0], fall[1]) == ["delay", "energy", "peak"]
+
+    # the load's charge on the falling edge instead of the rising one misses both energies
+    for rising, (_, second, figures) in simulated_edges.items():
+        wrong = {"delay": figures["delay"], "peak": figures["peak"],
+                 "energy": study.supply_energy(figures, POINT_LOAD, TYPICAL.vdd, not rising)}
+        assert misses_meas(wrong, second) == ["energy"]
+
+
+def test_meas_misses_just_past_the_tolerance():
+    second = {"delay": 250e-12, "energy": 300e-15, "peak": 400e-6}
+    close = {"delay": 250e-12 + 0.99e-12, "energy": 300e-15 * 1.0199, "peak": 400e-6 * 0.9901}
+    far = {"delay": 250e-12 - 1.01e-12, "energy": 300e-15 * 0.9799, "peak": 400e-6 * 1.0101}
+    assert misses_meas(close, second) == []
+    assert misses_meas(far, second) == ["delay", "energy", "peak"]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_tables_interpolated_against_a_simulation_at_the_point(tmp_path, th22_netlist, simulated_edges, rising):
+    runner = simulator(th22_netlist, tmp_path)
+    key = ("A", "Q", rising)
+    path = c.arcs(runner.logic)[key][0]
+    slews, loads = (63e-12, 200e-12), (12e-15, 24e-15)
+    tables = runner.run(runner.job("arc", "grid", arc=key, path=path, slews=slews, loads=loads))
+    result = {"cell": "hc_th22_x1", "corner": TYPICAL.name, "slews": list(slews), "loads": list(loads),
+              "arcs": {key: {name: tables[name] for name in study.TABLES}}}
+    interpolated = study.Figures(result).at(key, POINT_SLEW, POINT_LOAD)
+    simulated = simulated_edges[rising][2]
+    print(f"{'rise' if rising else 'fall'}: " + ", ".join(
+        f"{name} {interpolated[name]:.5g} against {simulated[name]:.5g}" for name in study.TABLES))
+    assert interpolated["delay"] == pytest.approx(simulated["delay"], rel=0.02)
+    # the figure the study reports is the supply's energy, the load's charge included
+    assert study.supply_energy(interpolated, POINT_LOAD, TYPICAL.vdd, rising) == pytest.approx(
+        study.supply_energy(simulated, POINT_LOAD, TYPICAL.vdd, rising), rel=0.02)
+
+    # a falling output's peak is the crowbar current, which the grid follows only within about a third
+    if rising:
+        assert interpolated["peak"] == pytest.approx(simulated["peak"], rel=0.02)
