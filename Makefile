@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all rules schematics gds lef extract characterise lib verilog block misses test signoff views-update \
-	schematics-update clean
+	schematics-update clean study
 
 all: verilog block
 	@$(PYTHON) -m holdcell misses
@@ -43,6 +43,10 @@ block: lib
 
 misses:
 	@$(PYTHON) -m holdcell misses
+
+# reads the characterisation of the last build, so it runs after make, and rewrites the tables of doc/study.rst
+study:
+	$(PYTHON) -m holdcell.study --rst
 
 test:
 	$(PYTHON) -m pytest -q tests
