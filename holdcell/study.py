@@ -654,18 +654,18 @@ def heading(text, mark):
 
 def generated_rst(outcome, found_corners, commit):
     """The generated part of doc/study.rst, its first line naming the command."""
-    lines = [GENERATED, f".. from the build of commit {commit}", ""]
+    lines = [GENERATED, f".. on commit {commit}, over the build folder of that working tree", ""]
     for gate, drive in STUDIED:
         title = f"{TITLES[gate]} X{drive}"
         lines += heading(title, "-")
         keys = keys_of(outcome.rows, gate, drive, found_corners)
         if keys:
-            loads = ", ".join(
-                f"{corner.name} {outcome.rows[key].load * 1e15:.2f} fF with input slews of "
-                f"{outcome.rows[key].slews['rise'] * 1e12:.1f} ps rising and "
-                f"{outcome.rows[key].slews['fall'] * 1e12:.1f} ps falling"
-                for corner in found_corners for key in keys[:] if key[3] == corner.name and key is next(
-                    k for k in keys if k[3] == corner.name))
+            first = {}
+            for key in keys:
+                first.setdefault(key[3], outcome.rows[key])
+            loads = ", ".join(f"{corner} {found.load * 1e15:.2f} fF with input slews of "
+                              f"{found.slews['rise'] * 1e12:.1f} ps rising and {found.slews['fall'] * 1e12:.1f} ps falling"
+                              for corner, found in first.items())
             lines += [f"FO4 load of ``hc_inv_x{drive}``: {loads}. Each figure is followed by its percentage "
                       f"of the hold-loop topology at the same corner.", ""]
             header = ["topology", "corner"] + [f"{label} ({unit})" for _, _, label, unit, _, _ in COLUMNS]
@@ -727,7 +727,8 @@ def commit_of(root):
                                  check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
-    return head + (" with uncommitted changes" if changed else "")
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    return head + (" with uncommitted changes" if changed else "") + f" at {stamp}"
 
 
 def main(argv=None):

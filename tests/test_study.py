@@ -24,6 +24,11 @@ GATES = {"th22": Gate("th22", (("A", 1), ("B", 1)), 2),
          "th34w22": Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)}
 
 
+def near(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any femto or pico figure."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def plane(base, per_slew=0.0, per_load=0.0):
     """A table that bilinear interpolation reproduces exactly."""
     return [[base + per_slew * slew + per_load * load for load in LOADS] for slew in SLEWS]
@@ -119,7 +124,7 @@ def test_bilinear_is_exact_on_a_plane_and_at_the_corners():
     rows = plane(1.0, 1e9, 1e13)
     for slew in (20e-12, 100e-12, 2e-9):
         for load in (6e-15, 30e-15, 192e-15):
-            assert study.bilinear(SLEWS, LOADS, rows, slew, load) == pytest.approx(1.0 + 1e9 * slew + 1e13 * load)
+            assert study.bilinear(SLEWS, LOADS, rows, slew, load) == near(1.0 + 1e9 * slew + 1e13 * load)
 
 
 @pytest.mark.parametrize("slew, load", [(SLEWS[0] * 0.999, 24e-15), (SLEWS[-1] * 1.001, 24e-15),
@@ -129,7 +134,7 @@ def test_point_just_outside_the_table_is_not_interpolated(slew, load):
 
 
 def test_point_just_inside_the_table_is_interpolated():
-    assert study.bilinear(SLEWS, LOADS, plane(1.0), SLEWS[-1] * 0.999, LOADS[-1] * 0.999) == pytest.approx(1.0)
+    assert study.bilinear(SLEWS, LOADS, plane(1.0), SLEWS[-1] * 0.999, LOADS[-1] * 0.999) == near(1.0)
 
 
 def read(tmp_path, result, name):
@@ -210,7 +215,7 @@ def test_garbled_sizes_fail(tmp_path, text):
 def test_areas_are_width_times_height(tmp_path):
     (tmp_path / "cells.json").write_text('{"cells": {"hc_inv_x1": {"width_um": 1.44, "height_um": 5.46}, '
                                          '"hc_tap": {"width_um": 0.96, "height_um": 5.46}}}')
-    assert study.read_areas(tmp_path / "cells.json") == pytest.approx({"hc_inv_x1": 1.44 * 5.46, "hc_tap": 0.96 * 5.46})
+    assert study.read_areas(tmp_path / "cells.json") == near({"hc_inv_x1": 1.44 * 5.46, "hc_tap": 0.96 * 5.46})
     with pytest.raises(study.StudyError, match="missing"):
         study.read_areas(tmp_path / "none.json")
 
@@ -220,9 +225,9 @@ def test_areas_are_width_times_height(tmp_path):
 def test_fo4_load_is_four_worst_inverter_inputs(tmp_path):
     result = inverter_result()
     result["inputs"]["A"] = {"rise_capacitance": 6.2e-15, "fall_capacitance": 6.0e-15}
-    assert study.fo4_load(study.Figures(read(tmp_path, result, "hc_inv_x1"))) == pytest.approx(24.8e-15)
+    assert study.fo4_load(study.Figures(read(tmp_path, result, "hc_inv_x1"))) == near(24.8e-15)
     result["inputs"]["A"] = {"rise_capacitance": 6.0e-15, "fall_capacitance": 6.2e-15}
-    assert study.fo4_load(study.Figures(read(tmp_path, result, "hc_inv_x1"))) == pytest.approx(24.8e-15)
+    assert study.fo4_load(study.Figures(read(tmp_path, result, "hc_inv_x1"))) == near(24.8e-15)
 
 
 def test_fo4_slews_are_the_fixed_point_of_an_inverter_chain(tmp_path):
@@ -235,12 +240,12 @@ def test_fo4_slews_are_the_fixed_point_of_an_inverter_chain(tmp_path):
     expected_rise = (a_rise + b * a_fall) / (1 - b * b)
     expected_fall = (a_fall + b * a_rise) / (1 - b * b)
     slews = study.fo4_slews(figures, load)
-    assert slews["rise"] == pytest.approx(expected_rise, abs=0.01e-12)
-    assert slews["fall"] == pytest.approx(expected_fall, abs=0.01e-12)
+    assert slews["rise"] == near(expected_rise, abs=0.01e-12)
+    assert slews["fall"] == near(expected_fall, abs=0.01e-12)
 
     # the edges swapped give other slews, so a swapped edge cannot pass
     swapped = study.fo4_slews(study.Figures(read(tmp_path, inverter_result(rise=fall, fall=rise), "hc_inv_x1")), load)
-    assert swapped["rise"] == pytest.approx(expected_fall, abs=0.01e-12)
+    assert swapped["rise"] == near(expected_fall, abs=0.01e-12)
     assert abs(swapped["rise"] - slews["rise"]) > 30e-12
 
 
@@ -267,12 +272,11 @@ def make_row(tmp_path, result, gate="th22", topology="loop"):
     return study.row(cell["name"], TYPICAL.name, 10.0, figures, LOAD, FO4_SLEWS, logic, GATES[gate])
 
 
-def arcs_with(delays=None, energies=None, peaks=None):
+def arcs_with(delays=None, energies=None, peaks=None, rms=None):
     found = {}
     for key in (("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")):
-        tables = edge_tables(delay=(delays or {}).get(key, 200e-12), energy=(energies or {}).get(key, 50e-15),
-                             peak=(peaks or {}).get(key, 300e-6))
-        found[key] = tables
+        found[key] = edge_tables(delay=(delays or {}).get(key, 200e-12), energy=(energies or {}).get(key, 50e-15),
+                                 peak=(peaks or {}).get(key, 300e-6), rms=(rms or {}).get(key, 150e-6))
     return found
 
 
@@ -286,36 +290,38 @@ def test_mean_and_worst_delay_in_both_orders(tmp_path, slow):
     delays = {(slow, "fall"): 350e-12, (slow, "rise"): 250e-12, (fast, "fall"): 300e-12, (fast, "rise"): 200e-12}
     found = make_row(tmp_path, gate_result(entry("th22", "loop"), "th22", arcs=arcs_with(delays)))
     by_hand = [at_point(delay, way) for (_, way), delay in delays.items()]
-    assert found.delay_worst == pytest.approx(at_point(350e-12, "fall"))
-    assert found.delay_mean == pytest.approx(sum(by_hand) / 4)
-    assert found.delay_mean == pytest.approx(275e-12 + 0.2 * 135e-12 + 48e-12)
+    assert found.delay_worst == near(at_point(350e-12, "fall"))
+    assert found.delay_mean == near(sum(by_hand) / 4)
+    assert found.delay_mean == near(275e-12 + 0.2 * 135e-12 + 48e-12)
 
 
 @pytest.mark.parametrize("high", ["A", "B"])
-def test_worst_peak_in_both_orders(tmp_path, high):
+@pytest.mark.parametrize("name", ["peak", "rms"])
+def test_worst_supply_current_in_both_orders(tmp_path, high, name):
     low = "B" if high == "A" else "A"
-    peaks = {(high, "rise"): 520e-6, (low, "rise"): 480e-6, (high, "fall"): 100e-6, (low, "fall"): 90e-6}
-    assert make_row(tmp_path, gate_result(entry("th22", "loop"), "th22", arcs=arcs_with(peaks=peaks))).peak == \
-        pytest.approx(520e-6)
+    currents = {(high, "rise"): 520e-6, (low, "rise"): 480e-6, (high, "fall"): 100e-6, (low, "fall"): 90e-6}
+    found = make_row(tmp_path, gate_result(entry("th22", "loop"), "th22", arcs=arcs_with(**{name + "s" if name == "peak"
+                                                                                             else name: currents})))
+    assert getattr(found, name) == near(520e-6)
 
 
 @pytest.mark.parametrize("capacitance", [{"A": 7e-15, "B": 5e-15}, {"A": 5e-15, "B": 7e-15}])
 def test_worst_input_capacitance_in_both_orders(tmp_path, capacitance):
     assert make_row(tmp_path, gate_result(entry("th22", "loop"), "th22", capacitance=capacitance)).capacitance == \
-        pytest.approx(7e-15)
+        near(7e-15)
 
 
 @pytest.mark.parametrize("leakage", [(1e-12, 3e-12, 2e-12), (3e-12, 2e-12, 1e-12)])
 def test_mean_and_worst_leakage_in_both_orders(tmp_path, leakage):
     found = make_row(tmp_path, gate_result(entry("th22", "loop"), "th22", leakage=leakage))
-    assert (found.leakage_mean, found.leakage_worst) == pytest.approx((2e-12, 3e-12))
+    assert (found.leakage_mean, found.leakage_worst) == near((2e-12, 3e-12))
 
 
 def test_energy_per_transition_adds_the_load_charge_on_rising_outputs_only(tmp_path):
     energies = {("A", "rise"): 100e-15, ("A", "fall"): 50e-15, ("B", "rise"): 80e-15, ("B", "fall"): 40e-15}
     found = make_row(tmp_path, gate_result(entry("th22", "loop"), "th22", arcs=arcs_with(energies=energies)))
-    assert found.energy == pytest.approx((100e-15 + 50e-15 + 80e-15 + 40e-15 + 2 * CV2) / 4)
-    assert found.speed_energy == pytest.approx(1 / (found.delay_mean * found.energy))
+    assert found.energy == near((100e-15 + 50e-15 + 80e-15 + 40e-15 + 2 * CV2) / 4)
+    assert found.speed_energy == near(1 / (found.delay_mean * found.energy))
 
 
 def hold_energies(result, energies):
@@ -333,7 +339,7 @@ def test_cycle_energy_of_th22_by_hand(tmp_path):
     # A rises while B and Q are low, at the rising slew, and falls while B and Q are high
     hold_energies(result, {("A", True, 0): lambda slew: slew * 1e-4, ("A", False, 1): 11e-15})
     found = make_row(tmp_path, result)
-    assert found.cycle == pytest.approx(150e-12 * 1e-4 + 80e-15 + CV2 + 11e-15 + 40e-15)
+    assert found.cycle == near(150e-12 * 1e-4 + 80e-15 + CV2 + 11e-15 + 40e-15)
 
 
 def test_cycle_edges_of_th34w22():
@@ -400,11 +406,11 @@ def test_run_decides_the_rule_and_agrees_with_the_record(tmp_path):
     assert len(outcome.rows) == 18
     assert outcome.winner == "loop"
     assert outcome.tie == ["loop", "static"]
-    assert outcome.rule["semistatic"][0] == pytest.approx(430e-6)
+    assert outcome.rule["semistatic"][0] == near(430e-6)
 
     # the X4 load is four inputs of hc_inv_x4, four times those of hc_inv_x1 here
-    assert outcome.rows["th22", 4, "loop", TYPICAL.name].load == pytest.approx(16 * INVERTER_CAPACITANCE)
-    assert outcome.rows["th22", 1, "loop", TYPICAL.name].load == pytest.approx(4 * INVERTER_CAPACITANCE)
+    assert outcome.rows["th22", 4, "loop", TYPICAL.name].load == near(16 * INVERTER_CAPACITANCE)
+    assert outcome.rows["th22", 1, "loop", TYPICAL.name].load == near(4 * INVERTER_CAPACITANCE)
 
 
 def test_run_fails_where_the_record_differs(tmp_path):
@@ -490,7 +496,7 @@ def test_reports_of_a_whole_run(tmp_path):
     header = lines[0].split(",")
     static = dict(zip(header, lines[1].split(",")))
     assert static["topology"] == "static" and static["corner"] == TYPICAL.name
-    assert float(static["peak_percent_of_loop"]) == pytest.approx(100 * 400 / 405, abs=0.01)
+    assert float(static["peak_percent_of_loop"]) == near(100 * 400 / 405, abs=0.01)
     generated = study.generated_rst(outcome, CORNERS, "abc1234")
     assert generated.splitlines()[0] == study.GENERATED
     assert generated.rstrip().splitlines()[-1] == study.GENERATED_END
@@ -625,11 +631,11 @@ def test_tables_interpolated_against_a_simulation_at_the_point(tmp_path, th22_ne
     simulated = simulated_edges[rising][2]
     print(f"{'rise' if rising else 'fall'}: " + ", ".join(
         f"{name} {interpolated[name]:.5g} against {simulated[name]:.5g}" for name in study.TABLES))
-    assert interpolated["delay"] == pytest.approx(simulated["delay"], rel=0.02)
+    assert interpolated["delay"] == near(simulated["delay"], rel=0.02)
     # the figure the study reports is the supply's energy, the load's charge included
-    assert study.supply_energy(interpolated, POINT_LOAD, TYPICAL.vdd, rising) == pytest.approx(
+    assert study.supply_energy(interpolated, POINT_LOAD, TYPICAL.vdd, rising) == near(
         study.supply_energy(simulated, POINT_LOAD, TYPICAL.vdd, rising), rel=0.02)
 
     # a falling output's peak is the crowbar current, which the grid follows only within about a third
     if rising:
-        assert interpolated["peak"] == pytest.approx(simulated["peak"], rel=0.02)
+        assert interpolated["peak"] == near(simulated["peak"], rel=0.02)
