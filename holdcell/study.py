@@ -256,21 +256,24 @@ class Simulator:
                 figures[name] = max(figures.get(name, -math.inf), result[name][0][0])
         return figures
 
-    def hold(self, pin, rising, side_state, slew, load):
+    def hold(self, pin, rising, side_state, outputs, slew, load):
         for side, path in enumerate(characteriser.holds(self.logic).get((pin, rising), [])):
-            if dict(zip(self.logic.inputs, path[-2])) == side_state:
+            held = dict(zip(self.logic.outputs, characteriser.held_levels(self.logic, path)))
+            if dict(zip(self.logic.inputs, path[-2])) == side_state and held == outputs:
                 label = f"{pin}_hold_{'rise' if rising else 'fall'}_{side}"
                 return self.run(self.job("hold", label, arc=(pin, rising), path=path, slews=(slew,),
                                          loads=(load,)))["energy"][0]
-        raise StudyError(f"{self.cell}: {pin} {'rising' if rising else 'falling'} from {side_state} moves an output")
+        raise StudyError(f"{self.cell}: {pin} {'rising' if rising else 'falling'} from {side_state} "
+                         f"holding {outputs} moves an output or is never reached")
 
 
 class Figures:
     """One cell at one corner: its tables where they hold a point, its simulator elsewhere."""
 
-    def __init__(self, result, simulator=None):
+    def __init__(self, result, simulator=None, direct=False):
         self.result = result
         self.simulator = simulator
+        self.direct = direct
         self.simulated = {}
 
     def outside(self, what):
@@ -284,7 +287,7 @@ class Figures:
         if arc is None:
             raise StudyError(f"{self.result['cell']} at {self.result['corner']} has no arc {key}")
         found = {name: bilinear(self.result["slews"], self.result["loads"], arc[name], slew, load) for name in TABLES}
-        if all(value is not None for value in found.values()):
+        if all(value is not None for value in found.values()) and not self.direct:
             return found
         self.outside(f"{slew * 1e12:.4g} ps into {load * 1e15:.4g} fF")
         if (key, slew, load) not in self.simulated:
@@ -295,10 +298,10 @@ class Figures:
         for hold in self.result["holds"]:
             if (hold["pin"], hold["rise"], hold["side_state"], hold["outputs"]) == (pin, rising, side_state, outputs):
                 value = linear(self.result["slews"], hold["energy"], slew)
-                if value is not None:
+                if value is not None and not self.direct:
                     return value
                 self.outside(f"a hold edge at {slew * 1e12:.4g} ps")
-                return self.simulator.hold(pin, rising, side_state, slew, self.result["loads"][0])
+                return self.simulator.hold(pin, rising, side_state, outputs, slew, self.result["loads"][0])
         raise StudyError(f"{self.result['cell']} at {self.result['corner']} has no record of {pin} "
                          f"{'rising' if rising else 'falling'} from {side_state} holding {outputs}")
 
@@ -377,6 +380,11 @@ class Row:
     def speed_energy(self):
         """The NCL paper's GTPS/EPT: transitions per second over joules per transition."""
         return 1 / (self.delay_mean * self.energy)
+
+    @property
+    def speed_leakage(self):
+        """The NCL paper's GTPS over the mean leakage."""
+        return 1 / (self.delay_mean * self.leakage_mean)
 
 
 def row(cell, corner, area, figures, load, slews, logic, gate):
@@ -479,7 +487,7 @@ def characterisation_misses(path):
     return found
 
 
-def run(root, found_corners, library, kit_setup=None, folder=None):
+def run(root, found_corners, library, kit_setup=None, folder=None, direct=False):
     """Every studied cell at every corner, and the winner. A listed cell without results is an error,
     except a TH34W22 x1 whose characterisation failed: the rule leaves its topology out."""
     root = Path(root)
@@ -507,7 +515,7 @@ def run(root, found_corners, library, kit_setup=None, folder=None):
         if kit_setup is not None:
             simulator = Simulator(entries[name], gate_of(library, entries[name]),
                                   build / "extracted" / f"{name}.spice", corner, folder / corner.name / name, kit_setup)
-        return Figures(result, simulator)
+        return Figures(result, simulator, direct)
 
     for gate_name, drive in STUDIED:
         inverter = f"hc_inv_x{drive}"
@@ -603,6 +611,7 @@ COLUMNS = (
     ("peak", "peak_current_uA", "peak supply current", "uA", 1e6, 1),
     ("rms", "rms_current_uA", "RMS supply current", "uA", 1e6, 1),
     ("speed_energy", "gtps_per_pj", "GTPS/EPT", "GTPS/pJ", 1e-21, 2),
+    ("speed_leakage", "gtps_per_pw", "GTPS/leakage", "GTPS/pW", 1e-21, 3),
 )
 TITLES = {"th22": "TH22 (2-of-2)", "th34w22": "TH34W22 (3W22-of-4)"}
 
@@ -735,6 +744,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m holdcell.study")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--rst", action="store_true", help="rewrite the generated part of doc/study.rst")
+    parser.add_argument("--direct", action="store_true",
+                        help="simulate every FO4 point, also inside the tables, into build/study/direct/")
     args = parser.parse_args(argv)
     root = Path(args.root)
     begin = time.perf_counter()
@@ -752,7 +763,12 @@ def main(argv=None):
         return 1
 
     folder = root / "build" / "study"
-    outcome = run(root, found_corners, library, kit_setup, folder)
+    if args.direct:
+        if args.rst:
+            print("study: --direct writes no doc")
+            return 1
+        folder = folder / "direct"
+    outcome = run(root, found_corners, library, kit_setup, folder, args.direct)
     for old in folder.glob("*.csv"):
         old.unlink()
     for gate, drive in STUDIED:

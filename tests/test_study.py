@@ -639,3 +639,50 @@ def test_tables_interpolated_against_a_simulation_at_the_point(tmp_path, th22_ne
     # a falling output's peak is the crowbar current, which the grid follows only within about a third
     if rising:
         assert interpolated["peak"] == near(simulated["peak"], rel=0.02)
+
+
+class Recorder:
+    """A simulator that records what it is asked and answers with fixed figures."""
+
+    def __init__(self):
+        self.asked = []
+
+    def arc(self, key, slew, load):
+        self.asked.append(("arc", key, slew, load))
+        return {"delay": 1e-9, "slew": 1e-9, "energy": 1e-12, "peak": 1e-3, "rms": 1e-3}
+
+    def hold(self, pin, rising, side_state, outputs, slew, load):
+        self.asked.append(("hold", pin, rising, slew, load))
+        return 2e-12
+
+
+def test_points_outside_the_tables_are_simulated_once(tmp_path):
+    recorder = Recorder()
+    figures = study.Figures(read(tmp_path, gate_result(entry("th22", "loop"), "th22"), "hc_th22_loop_x1"), recorder)
+    inside = figures.at(("A", "Q", True), 150e-12, 24e-15)
+    assert inside["delay"] == near(200e-12 + 0.2 * 150e-12 + 2000.0 * 24e-15)
+    for _ in range(2):
+        assert figures.at(("A", "Q", True), 150e-12, LOADS[-1] * 1.001)["delay"] == 1e-9
+    assert figures.hold_energy("A", True, {"A": 0, "B": 0}, {"Q": 0}, SLEWS[-1] * 1.001) == 2e-12
+    assert recorder.asked == [("arc", ("A", "Q", True), 150e-12, LOADS[-1] * 1.001),
+                              ("hold", "A", True, SLEWS[-1] * 1.001, LOADS[0])]
+
+
+def test_direct_figures_simulate_inside_the_tables_too(tmp_path):
+    recorder = Recorder()
+    result = read(tmp_path, gate_result(entry("th22", "loop"), "th22"), "hc_th22_loop_x1")
+    figures = study.Figures(result, recorder, direct=True)
+    assert figures.at(("B", "Q", False), 150e-12, 24e-15)["delay"] == 1e-9
+    assert figures.hold_energy("A", True, {"A": 0, "B": 0}, {"Q": 0}, 150e-12) == 2e-12
+    assert [asked[0] for asked in recorder.asked] == ["arc", "hold"]
+
+
+def test_simulated_hold_edge(tmp_path, th22_netlist):
+    runner = simulator(th22_netlist, tmp_path)
+    # each edge couples into the supply through the gates, and only the pair is a loss: a few fJ in the static gate
+    rise = runner.hold("A", True, {"A": 0, "B": 0}, {"Q": 0}, POINT_SLEW, POINT_LOAD)
+    fall = runner.hold("A", False, {"A": 1, "B": 0}, {"Q": 0}, POINT_SLEW, POINT_LOAD)
+    print(f"hold pair: {rise * 1e15:.3f} and {fall * 1e15:.3f} fJ")
+    assert abs(rise) > 10e-15 and 0 <= rise + fall < 10e-15
+    with pytest.raises(study.StudyError, match="moves an output"):
+        runner.hold("A", True, {"A": 0, "B": 1}, {"Q": 0}, POINT_SLEW, POINT_LOAD)
