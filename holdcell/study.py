@@ -666,7 +666,7 @@ def generated_rst(outcome, found_corners, commit):
     lines = [GENERATED, f".. on commit {commit}, over the build folder of that working tree", ""]
     for gate, drive in STUDIED:
         title = f"{TITLES[gate]} X{drive}"
-        lines += heading(title, "-")
+        lines += heading(title, "~")
         keys = keys_of(outcome.rows, gate, drive, found_corners)
         if keys:
             first = {}
@@ -701,7 +701,7 @@ def generated_rst(outcome, found_corners, commit):
                            f"at 65 nm, 1 V, 25 C",
                            ["drive", "topology", *PAPER_COLUMNS], [[drive_name, topology, *values]
                                                                    for drive_name, topology, values in paper_rows])
-    lines += heading("Winner", "-")
+    lines += heading("Recomputed winner", "~")
     if outcome.rule:
         body = [[topology, f"{peak * 1e6:.1f}", f"{speed * 1e-21:.2f}", "yes" if topology in outcome.tie else "no"]
                 for topology, (peak, speed) in outcome.rule.items()]
