@@ -378,7 +378,7 @@ Area agrees. The static TH22 takes 75.0 % of the hold-loop area and the semi-sta
 
 GTPS/EPT agrees in order. The semi-static TH22 reaches 61.9 % of the hold loop at tt and 59.1 % at ss, against 58.4 % at the paper's X2, because its falling output must overcome the keeper: its mean delay is 123.6 % and its energy per output transition 130.7 % of the hold loop at tt. The static TH22 reaches 97.8 % and 99.0 %, close to the paper's X2 (102.3 %) and well above its X7 and X13 (74.9 % and 69.4 %). The 2.2 % between the static and the hold-loop TH22 at tt is larger than the study's own error on that ratio (below).
 
-Input capacitance differs. In the paper the semi-static gate has about 59 % of the hold loop's input capacitance and the static gate about the same as the hold loop. Here the semi-static TH22 has 99.4 % and the static 150.5 %. Each input of the semi-static cell drives SET and RESET devices of 1.0 and 2.2 um, as wide as those of the static cell, so that they overcome the keeper, while the hold-loop cell's are 0.8 and 0.9 um. Per input, the static cell has 3.81 um of gate, the semi-static 3.2 um and the hold loop 2.31 um, two minimum hold devices included. The measured capacitances of the semi-static and hold-loop cells are equal although their gate widths are not, which this study did not pursue.
+Input capacitance differs. In the paper the semi-static gate has about 59 % of the hold loop's input capacitance and the static gate about the same as the hold loop. Here the semi-static TH22 has 99.4 % and the static 150.5 %. Each input of the semi-static cell drives SET and RESET devices of 1.0 and 2.2 um, as wide as those of the static cell, while the hold-loop cell's are 0.8 and 0.9 um, because they drive only P0 or N0 and one gate of the loop. Per input, the static cell has 3.81 um of gate, the semi-static 3.2 um and the hold loop 2.31 um, two minimum hold devices included. The measured capacitances of the semi-static and hold-loop cells are equal although their gate widths are not, which this study did not pursue.
 
 Leakage differs in part. The hold-loop TH22 leaks the most (the static cell's mean leakage is 78.8 % of it at tt), so the static cell's GTPS over leakage is 123.6 %, in the same direction as the paper's X2 (108.3 %). The semi-static cell reaches 99.4 % here against 58.3 % in the paper, because its leakage is close to that of the other two.
 
@@ -396,7 +396,7 @@ Interpolation error
 
 ``python3 -m holdcell.study --direct`` simulates every FO4 point, inside the tables too, including the inverter's slews, and writes its tables to ``build/study/direct/``. On commit 0436d6c over the build named above it took 42.6 s for 82 decks. Against the interpolated tables, the FO4 slews moved by up to 3.5 %, the mean delays by up to 0.5 %, the worst delays by up to 1.2 %, the energies per output transition and per cycle by up to 0.6 %, the worst peak supply current by up to 0.3 % and GTPS/EPT by up to 1.0 %. The static TH22's GTPS/EPT was 97.8 % of the hold loop's at tt both ways.
 
-A falling output's peak is the current through both devices of the output stage, which the grid follows only roughly: interpolated, it lay up to 19 % above a simulation at the point on these cells. It never sets the worst peak of a TH22 X1, whose rising output draws about twice as much. The X4 point lies between the grid's columns of 10 and 32 inverter loads, wider apart than at X1, so ``--direct`` should be compared once the X4 cells are built.
+A falling output's peak is the current through both devices of the output stage, which the grid follows only roughly. A one-off comparison of every arc of these cells, by a script (not committed) that called the study's simulator at the FO4 points, found it up to 19 % above the simulation when interpolated. It never sets the worst peak of a TH22 X1, whose rising output draws 1.7 to 3.8 times as much at the middle point of the grid. The X4 point lies between the grid's columns of 10 and 32 inverter loads, wider apart than at X1, so ``--direct`` should be compared once the X4 cells are built.
 
 Run time
 --------
