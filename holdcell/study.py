@@ -148,7 +148,10 @@ def read_result(path, cell, corner):
         side, outputs = field_of(hold, "side_state", label), field_of(hold, "outputs", label)
         if not isinstance(side, dict) or not isinstance(outputs, dict):
             raise StudyError(f"{label} has no side state")
-        result["holds"].append({"pin": field_of(hold, "pin", label), "rise": bool(field_of(hold, "rise", label)),
+        rise = field_of(hold, "rise", label)
+        if not isinstance(rise, bool):
+            raise StudyError(f"{label} rises {rise!r}, neither true nor false")
+        result["holds"].append({"pin": field_of(hold, "pin", label), "rise": rise,
                                 "side_state": side, "outputs": outputs,
                                 "energy": [finite(value, f"{label} energy") for value in energy]})
     return result
@@ -200,8 +203,6 @@ def linear(points, values, at):
     if found is None:
         return None
     index, share = found
-    if share == 0:
-        return values[index]
     return values[index] + share * (values[index + 1] - values[index])
 
 
@@ -211,9 +212,8 @@ def bilinear(slews, loads, rows, slew, load):
     if row is None or column is None:
         return None
     (i, s), (j, t) = row, column
-    i1, j1 = min(i + 1, len(slews) - 1), min(j + 1, len(loads) - 1)
-    return ((1 - s) * (1 - t) * rows[i][j] + (1 - s) * t * rows[i][j1]
-            + s * (1 - t) * rows[i1][j] + s * t * rows[i1][j1])
+    return ((1 - s) * (1 - t) * rows[i][j] + (1 - s) * t * rows[i][j + 1]
+            + s * (1 - t) * rows[i + 1][j] + s * t * rows[i + 1][j + 1])
 
 
 # figures at one point

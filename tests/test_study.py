@@ -171,6 +171,8 @@ GARBLES = {
     "leakage without watts": lambda r: r["leakage"][0].pop("watts"),
     "no peak": lambda r: r["arcs"][0]["rise"].pop("peak"),
     "hold without energy": lambda r: r["holds"][0].__setitem__("energy", [1e-15]),
+    "hold that rises maybe": lambda r: r["holds"][0].__setitem__("rise", "maybe"),
+    "hold without side state": lambda r: r["holds"][1].pop("side_state"),
     "other cell": lambda r: r.__setitem__("cell", "hc_th22_static_x1"),
     "other corner": lambda r: r.__setitem__("corner", SLOW.name),
 }
