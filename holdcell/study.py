@@ -412,9 +412,17 @@ def row(cell, corner, area, figures, load, slews, logic, gate):
                 raise StudyError(f"{cell} at {corner}: the cycle moves {output} by {pin}, which has no arc")
             cycle += supply_energy(at_fo4[key], load, vdd, key[2])
 
-    return Row(cell, corner, area, worst_capacitance(result), sum(delays) / len(delays), max(delays),
-               sum(energies) / len(energies), cycle, sum(result["leakage"]) / len(result["leakage"]),
-               max(result["leakage"]), max(peaks), max(rms), load, dict(slews))
+    found = Row(cell, corner, area, worst_capacitance(result), sum(delays) / len(delays), max(delays),
+                sum(energies) / len(energies), cycle, sum(result["leakage"]) / len(result["leakage"]),
+                max(result["leakage"]), max(peaks), max(rms), load, dict(slews))
+
+    # the paper's ratios divide by these, so a figure at or below zero is a broken result
+    if min(delays) <= 0:
+        raise StudyError(f"{cell} at {corner}: a delay is not above zero")
+    for name in ("area", "capacitance", "energy", "leakage_mean", "peak", "rms"):
+        if getattr(found, name) <= 0:
+            raise StudyError(f"{cell} at {corner}: {name} is not above zero")
+    return found
 
 
 # the winner

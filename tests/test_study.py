@@ -688,3 +688,13 @@ def test_simulated_hold_edge(tmp_path, th22_netlist):
     assert abs(rise) > 10e-15 and 0 <= rise + fall < 10e-15
     with pytest.raises(study.StudyError, match="moves an output"):
         runner.hold("A", True, {"A": 0, "B": 1}, {"Q": 0}, POINT_SLEW, POINT_LOAD)
+
+
+@pytest.mark.parametrize("change", [
+    lambda r: r["arcs"][0]["rise"].__setitem__("delay", plane(-400e-12)),
+    lambda r: [arc[way].__setitem__("energy", plane(-1e-12)) for arc in r["arcs"] for way in ("rise", "fall")],
+    lambda r: r.__setitem__("leakage", [{"watts": 0.0}]),
+])
+def test_figures_at_or_below_zero_fail(tmp_path, change):
+    with pytest.raises(study.StudyError, match="not above zero"):
+        make_row(tmp_path, garbled(gate_result(entry("th22", "loop"), "th22"), change))
