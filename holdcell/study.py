@@ -680,9 +680,8 @@ def generated_rst(outcome, found_corners, commit):
             first = {}
             for key in keys:
                 first.setdefault(key[3], outcome.rows[key])
-            loads = ", ".join(f"{corner} {found.load * 1e15:.2f} fF with input slews of "
-                              f"{found.slews['rise'] * 1e12:.1f} ps rising and {found.slews['fall'] * 1e12:.1f} ps falling"
-                              for corner, found in first.items())
+            loads = ", ".join(f"{corner} {found.load * 1e15:.2f} fF with input slews of {found.slews['rise'] * 1e12:.1f} "
+                              f"ps rising and {found.slews['fall'] * 1e12:.1f} ps falling" for corner, found in first.items())
             lines += [f"FO4 load of ``hc_inv_x{drive}``: {loads}. Each figure is followed by its percentage "
                       f"of the hold-loop topology at the same corner.", ""]
             header = ["topology", "corner"] + [f"{label} ({unit})" for _, _, label, unit, _, _ in COLUMNS]
@@ -696,13 +695,13 @@ def generated_rst(outcome, found_corners, commit):
                     cells.append(value if share is None else f"{value} ({share:.1f} %)")
                 body.append(cells)
             lines += rst_table(f"{title}, extracted, into FO4", header, body)
-        missing = sorted({(topology, reason) for g, d, topology, _, reason in outcome.untabled if (g, d) == (gate, drive)})
+        missing = {}
+        for untabled_gate, untabled_drive, topology, corner, reason in outcome.untabled:
+            if (untabled_gate, untabled_drive) == (gate, drive):
+                missing.setdefault((topology, reason), []).append(corner)
         if missing:
             lines += ["Not tabled:", ""]
-            for topology, reason in missing:
-                corners_of = sorted({corner for g, d, t, corner, r in outcome.untabled
-                                     if (g, d, t, r) == (gate, drive, topology, reason)})
-                lines.append(f"- {topology} at {', '.join(corners_of)}: {reason}")
+            lines += [f"- {topology} at {', '.join(corners)}: {reason}" for (topology, reason), corners in missing.items()]
             lines.append("")
         paper_gate, paper_rows = PAPER[gate]
         lines += rst_table(f"NCL paper, Table I, {paper_gate}: percent of the proposed (hold-loop) topology "

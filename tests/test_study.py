@@ -1,9 +1,9 @@
 import copy
+import json
+import math
 import os
 import re
 import subprocess
-import json
-import math
 from pathlib import Path
 
 import pytest
