@@ -74,7 +74,7 @@ Results
 -------
 
 .. tables written by python3 -m holdcell.study --rst
-.. on commit 0436d6c at 2026-12-20 10:11 UTC, over the build folder of that working tree
+.. on commit d5e7d67 at 2026-12-20 10:14 UTC, over the build folder of that working tree
 
 TH22 (2-of-2) X1
 ~~~~~~~~~~~~~~~~
@@ -241,9 +241,9 @@ TH34W22 (3W22-of-4) X1
 
 Not tabled:
 
-- loop at slow_3p0V_125C, typ_3p3V_25C: not in cells/library.toml
-- semistatic at slow_3p0V_125C, typ_3p3V_25C: not in cells/library.toml
-- static at slow_3p0V_125C, typ_3p3V_25C: not in cells/library.toml
+- static at typ_3p3V_25C, slow_3p0V_125C: not in cells/library.toml
+- semistatic at typ_3p3V_25C, slow_3p0V_125C: not in cells/library.toml
+- loop at typ_3p3V_25C, slow_3p0V_125C: not in cells/library.toml
 
 .. list-table:: NCL paper, Table I, 3W22-of-4: percent of the proposed (hold-loop) topology at 65 nm, 1 V, 25 C
    :header-rows: 1
@@ -303,9 +303,9 @@ TH22 (2-of-2) X4
 
 Not tabled:
 
-- loop at slow_3p0V_125C, typ_3p3V_25C: not in cells/library.toml
-- semistatic at slow_3p0V_125C, typ_3p3V_25C: not in cells/library.toml
-- static at slow_3p0V_125C, typ_3p3V_25C: not in cells/library.toml
+- static at typ_3p3V_25C, slow_3p0V_125C: not in cells/library.toml
+- semistatic at typ_3p3V_25C, slow_3p0V_125C: not in cells/library.toml
+- loop at typ_3p3V_25C, slow_3p0V_125C: not in cells/library.toml
 
 .. list-table:: NCL paper, Table I, 2-of-2: percent of the proposed (hold-loop) topology at 65 nm, 1 V, 25 C
    :header-rows: 1
@@ -367,7 +367,7 @@ The rule gives: **undecided** (not tabled: th22 x4 loop, th22 x4 semistatic, th2
 
 .. end of the tables written by python3 -m holdcell.study --rst
 
-The tables above were written by ``make study`` on commit 0436d6c, over a build made by ``taskset -c 0,1 make`` on commit a6edb4d of the same branch. No file that the build reads changed between the two commits. The library then held the TH22 X1 cells only, so the other tables are empty and the winner is undecided.
+The tables above were written by ``make study`` on commit d5e7d67, over a build made by ``taskset -c 0,1 make`` on commit a6edb4d of the same branch. No file that the build reads changed between the two commits. The library then held the TH22 X1 cells only, so the other tables are empty and the winner is undecided.
 
 Comparison with the NCL paper
 -----------------------------
