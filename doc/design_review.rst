@@ -56,7 +56,7 @@ The architecture was reviewed before design work began. Each finding below was f
      - The winner rule could cycle with near-equal peak currents.
      - medium
      - A tie set within 5 % of the lowest peak, the best speed-energy figure in it wins, and the winner is recorded and recomputed.
-     - Not yet covered (topology study).
+     - ``tests/test_study.py`` holds near-equal candidates in both orders (``test_tie_set_just_inside_and_just_outside_five_percent``, ``test_highest_speed_energy_wins_in_both_orders``), and ``make study`` recomputes the winner on every CI run against the one recorded in ``cells/library.toml``. The study stays undecided until every studied cell is in the library.
    * - B1
      - Characterisation time depended on an unstated time-step limit.
      - medium
@@ -126,7 +126,7 @@ The parts that changed after the first library was signed off (the second solve'
      - Four real X1 inverters load a rising output more than a capacitor of four input capacitances (``hc_inv_x1`` at tt rose in 233 ps into real inverters and in 204 ps into 29.4 fF), so FO4 figures checked against the Liberty table at 5 % fail a correct build.
      - high
      - The study's FO4 load is a capacitor of four times the input capacitance of the inverter of the same drive at that corner. FO4 figures are checked by ngspice ``.meas`` on the same deck, each edge on its own.
-     - ``tests/test_second_runs.py`` (``test_fo4_against_meas``) measures both edges of the FO4 deck again with ``.meas`` within 1 ps and 2 %. The study is not yet covered (topology study).
+     - ``tests/test_second_runs.py`` (``test_fo4_against_meas``) measures both edges of the FO4 deck again with ``.meas`` within 1 ps and 2 %. ``tests/test_study.py`` (``test_study_edge_against_meas``) measures one edge of the study's own FO4 deck again with ``.meas``. The study takes every figure at the capacitor load.
    * - U2
      - Widening by a new solve depends on a FEASIBLE answer, and an unpinned OR-Tools can move the pins and the size of a cell of an unchanged commit.
      - high

@@ -30,6 +30,7 @@ The project needs the `signoff` command installed on the machine. `signoff run s
 | `make verilog` | Verilog models with the delays of the typical Liberty in `build/views/verilog/` |
 | `make block` | the test block `block/ncl_central.v` placed and routed by OpenROAD, streamed to GDS with the cells' own layouts and pictured, in `build/block/` (OpenROAD's log in `build/block/flow.log`) |
 | `python3 block/picture.py` | `build/block/ncl_central.png`, a picture of the routed block drawn by KLayout without a display |
+| `make study` | the topology study from the characterisation of the last build: `build/study/*.csv` and the tables of `doc/study.rst` |
 | `make signoff` | the whole sign-off run |
 | `make views-update` | copies the LEF, Liberty and Verilog of `build/views/` into the committed `views/` |
 | `make probes` | the probe cells of `tests/cases/probes.toml` under `build/probes/`, with their misses |
