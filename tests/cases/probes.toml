@@ -109,3 +109,52 @@ class = "CORE"
 schematic = "tests/cases/th34w22_static.spice"
 inputs = ["A", "B", "C", "D"]
 outputs = { Q = "A & B | (A | B) & (C | D) | Q & (A | B | C | D)" }
+
+# each device folded into two fingers, so the series PMOS stack is two fingers per gate
+[[cell]]
+name = "hc_probe_nor3_x2"
+class = "CORE"
+inputs = ["A", "B", "C"]
+outputs = { Y = "~(A | B | C)" }
+
+[[cell]]
+name = "hc_probe_nor4_x2"
+class = "CORE"
+inputs = ["A", "B", "C", "D"]
+outputs = { Y = "~(A | B | C | D)" }
+
+# every device folded into alike fingers of the X1 widths, 40 fingers in all
+[[cell]]
+name = "hc_probe_buf16"
+class = "CORE"
+inputs = ["A"]
+outputs = { Y = "A" }
+
+# Q follows D while EN is high and holds while EN is low
+[[cell]]
+name = "hc_probe_latch"
+class = "CORE"
+inputs = ["D", "EN"]
+outputs = { Q = "EN ? D : Q" }
+
+# Q takes D at each rising edge of CLK, which the expression leaves out, holds between
+# edges, and is cleared while RN is low
+[[cell]]
+name = "hc_probe_dffr"
+class = "CORE"
+inputs = ["D", "CLK", "RN"]
+outputs = { Q = "RN ? Q : 1'b0" }
+
+# the static 3-of-4 gate of 28 devices
+[[cell]]
+name = "hc_probe_th34_static"
+class = "CORE"
+inputs = ["A", "B", "C", "D"]
+outputs = { Q = "A & B & (C | D) | C & D & (A | B) | Q & (A | B | C | D)" }
+
+# the static AO2-of-4 gate of 20 devices, set by A and B or by C and D
+[[cell]]
+name = "hc_probe_ao24_static"
+class = "CORE"
+inputs = ["A", "B", "C", "D"]
+outputs = { Q = "A & B | C & D | Q & (A | B | C | D)" }
