@@ -67,17 +67,37 @@ def fingers(circuit: Circuit, max_finger_width: float, grid: float) -> list[Fing
     return result
 
 
-def candidates(found: list[Finger]) -> list[Column]:
-    """Every column a finger can stand in: alone, or with a finger of the other kind on its gate."""
+def alike(found: list[Finger]) -> bool:
+    return len({finger_key(finger) for finger in found}) == 1
+
+
+def canonical_gates(found: list[Finger]) -> dict[str, tuple[list[Finger], list[Finger]]]:
+    """Gate nets whose P fingers are all alike and whose N fingers are all alike, with both lists."""
     by_gate: dict[str, tuple[list[Finger], list[Finger]]] = {}
     for finger in found:
         if finger.kind not in ("p", "n"):
             raise ColumnError(None, f"finger {finger.device}.{finger.index} has kind {finger.kind!r}")
+        by_gate.setdefault(finger.gate, ([], []))[finger.kind == "n"].append(finger)
+    return {gate: lists for gate, lists in by_gate.items() if all(lists) and all(alike(part) for part in lists)}
+
+
+def candidates(found: list[Finger]) -> list[Column]:
+    """Every column a finger can stand in: alone, or with a finger of the other kind on its gate.
+
+    On a gate net whose P fingers are all alike and whose N fingers are all alike, P
+    finger k pairs only with N finger k. Any pairing there can be relabelled to that
+    one without moving a finger, because alike fingers differ in their names only."""
+    canonical = canonical_gates(found)
+    by_gate: dict[str, tuple[list[Finger], list[Finger]]] = {}
+    for finger in found:
         by_gate.setdefault(finger.gate, ([], []))[finger.kind == "n"].append(finger)
 
     result = []
     for gate, (p_list, n_list) in by_gate.items():
         result += [Column(gate, finger, None) for finger in p_list]
         result += [Column(gate, None, finger) for finger in n_list]
-        result += [Column(gate, p, n) for p in p_list for n in n_list]
+        if gate in canonical:
+            result += [Column(gate, p, n) for p, n in zip(p_list, n_list)]
+        else:
+            result += [Column(gate, p, n) for p in p_list for n in n_list]
     return result

@@ -6,14 +6,24 @@ from dataclasses import dataclass, fields, replace
 
 from ortools.sat.python import cp_model
 
-from holdcell.columns import Column, Finger, candidates, column_key, finger_key
+from holdcell.columns import Column, Finger, candidates, canonical_gates, column_key, finger_key
 from holdcell.netlist import Circuit
 
 SUPPLIES = ("VDD", "VSS")
 
-# conflict limits of the width proof and of the second solve
-WIDTH_CONFLICTS = 200_000
-SPREAD_CONFLICTS = 2_000
+
+
+@dataclass(frozen=True)
+class Limits:
+    """Conflict limits of the width proof and of the second solve for cells of up
+    to fingers fingers, or of any number where fingers is None."""
+    fingers: int | None
+    width: int
+    spread: int
+
+
+# The cost of one conflict grows with the model, so larger cells get fewer.
+LIMITS = (Limits(16, 200_000, 2_000), Limits(28, 5_000, 200), Limits(None, 2_000, 100))
 
 
 class PitchError(ValueError):
@@ -28,12 +38,15 @@ class PlacementMiss(Exception):
     """Kind names the miss. Verdict is the width solve's, and second_verdict the
     second solve's, or None where it did not run."""
 
-    def __init__(self, cell: str, kind: str, reason: str, verdict: str, second_verdict: str | None = None):
+    def __init__(self, cell: str, kind: str, reason: str, verdict: str, second_verdict: str | None = None,
+                 conflicts: int | None = None, limits: Limits | None = None):
         self.cell = cell
         self.kind = kind
         self.reason = reason
         self.verdict = verdict
         self.second_verdict = second_verdict
+        self.conflicts = conflicts
+        self.limits = limits
         super().__init__(f"{cell}: {kind}: {reason}")
 
 
@@ -96,6 +109,9 @@ class Placement:
     candidates: int | None
     cut: int = 0
     second_verdict: str | None = None
+    bound: int | None = None
+    conflicts: int | None = None
+    limits: Limits | None = None
 
 
 
@@ -217,6 +233,81 @@ def build_placement(cell: str, order: list[Column], orientation: list[tuple], fr
                      width, sites, span, verdict, candidates, cut, second_verdict)
 
 
+def trails(row: list[Finger]) -> int:
+    """Fewest runs of shared diffusion that hold every finger of a row.
+
+    The fingers are edges of a graph on their diffusion nets, and a run of fingers
+    that share their diffusion is a trail in it. A connected part of the graph with
+    o nets of odd degree needs max(1, o / 2) trails."""
+    parent: dict[str, str] = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    degree = Counter()
+    for finger in row:
+        drain, source = finger.nets
+        degree.update((drain, source))
+        parent[root(drain)] = root(source)
+    odd = Counter(root(net) for net, count in degree.items() if count % 2)
+    return sum(max(1, odd[part] // 2) for part in {root(net) for net in degree})
+
+
+def row_reach(row: list[Finger], free: frozenset[str], pitches: Pitches) -> int:
+    """Least distance in dbu from the first finger of a row to its last.
+
+    Each run after the first starts with a break. Two fingers of the row that do
+    not share stand a break apart, or two gaps, which is no less. A share costs the
+    contacted pitch, or the uncontacted one on a free net, and a free net joins two
+    diffusion ends only, so it is shared once at most."""
+    if not row:
+        return 0
+    runs = trails(row)
+    shares = len(row) - runs
+    ends = Counter(net for finger in row for net in finger.nets)
+    free_shares = min(shares, sum(1 for net in free if ends[net] == 2))
+    broken, contacted, uncontacted = row_costs(pitches)
+    return (runs - 1) * broken + free_shares * uncontacted + (shares - free_shares) * contacted
+
+
+def row_costs(pitches: Pitches) -> tuple[int, int, int]:
+    """Least distance between two fingers of a row that do not share, that share with a
+    contact, and that share without one."""
+    return (max(pitches.broken, pitches.uncontacted), max(pitches.contacted, pitches.uncontacted),
+            pitches.uncontacted)
+
+
+def width_bound(circuit: Circuit, found: list[Finger], pitches: Pitches) -> int:
+    """Fewest sites that any placement of the fingers can take: the greater reach of the
+    two rows, or a least gap between every two of the fewest columns, whichever is more."""
+    found = list(found)
+    check_fingers(circuit, found)
+    if not isinstance(pitches, Pitches):
+        raise PlacementInputError(f"{circuit.name}: {pitches!r} is not a Pitches")
+    if not found:
+        return 0
+    free = contact_free_nets(circuit, [Column(f.gate, f, None) for f in found])
+    per_gate = Counter((finger.gate, finger.kind) for finger in found)
+    columns = sum(max(per_gate[gate, "p"], per_gate[gate, "n"]) for gate in {finger.gate for finger in found})
+    reach = max(row_reach([f for f in found if f.kind == kind], free, pitches) for kind in ("p", "n"))
+    reach = max(reach, (columns - 1) * pitches.uncontacted)
+    return -(-(2 * pitches.edge + reach) // pitches.site)
+
+
+class _StopAtBound(cp_model.CpSolverSolutionCallback):
+    def __init__(self, bound: int):
+        super().__init__()
+        self.bound = bound
+        self.met = False
+
+    def on_solution_callback(self):
+        if self.objective_value == self.bound:
+            self.met = True
+            self.stop_search()
+
+
 class _Model:
     """Every column that the fingers can form is a node of one circuit, and a
     node left out of the circuit is a column not built, so the pairing is a
@@ -270,20 +361,45 @@ class _Model:
         for finger in found:
             classes.setdefault(finger_key(finger), []).append(finger)
         identical = [members for members in classes.values() if len(members) > 1]
+        pairs = self._canonical_pairs()
         if identical or sites is not None:
             self._positions()
             for members in identical:
-                for one, other in zip(members, members[1:]):
-                    model.add(self.position[one] < self.position[other])
+                self._keep_order(members, pairs.get(members[0].gate, []))
 
         most = 2 * pitches.edge + max(len(found) - 1, 0) * max(pitches.broken, pitches.uncontacted)
         if sites is None:
+            self.bound = width_bound(circuit, found, pitches)
             self.objective = model.new_int_var(1, -(-most // pitches.site), "sites")
             model.add(self.objective * pitches.site >= self.end)
         else:
             model.add(self.end <= sites * pitches.site)
             self._spread(sites * pitches.site)
         model.minimize(self.objective)
+
+    def _canonical_pairs(self) -> dict[str, list]:
+        """Use literals of the pair columns of each canonical gate, pair k built only after pair k - 1."""
+        index = {column: k for k, column in enumerate(self.columns)}
+        pairs = {}
+        for gate, (p_list, n_list) in canonical_gates(self.found).items():
+            pairs[gate] = [self.use[index[Column(gate, p, n)]] for p, n in zip(p_list, n_list)]
+            for one, other in zip(pairs[gate], pairs[gate][1:]):
+                self.model.add_implication(other, one)
+        return pairs
+
+    def _keep_order(self, members: list[Finger], pairs: list):
+        """Alike fingers stand left to right in the order given. On a canonical gate the
+        order holds among the paired fingers and among the lone ones, but not between a
+        paired finger and the lone one after it, because pairs are taken first."""
+        model = self.model
+        for k, (one, other) in enumerate(zip(members, members[1:])):
+            constraint = model.add(self.position[one] < self.position[other])
+            if k + 1 < len(pairs):
+                last_pair = model.new_bool_var("")
+                model.add(last_pair == pairs[k] - pairs[k + 1])
+                constraint.only_enforce_if(~last_pair)
+            elif k < len(pairs):
+                constraint.only_enforce_if(~pairs[k])
 
     def _side(self, finger, side, net):
         """Literal for 'the finger's left (side 0) or right (side 1) net is net', or a constant."""
@@ -452,8 +568,18 @@ class _Model:
         if self.sites is not None:
             solver.parameters.cp_model_probing_level = 0
             solver.parameters.cut_level = 0
-        status = solver.solve(self.model)
-        return solver, solver.status_name(status)
+            status = solver.solve(self.model)
+            return solver, solver.status_name(status)
+
+        # A placement in as few sites as the bound needs no proof, so the search stops there.
+        # The bound stays out of the model, because there it slowed the proof of cells that
+        # do not meet it.
+        stop = _StopAtBound(self.bound)
+        status = solver.solve(self.model, stop)
+        verdict = solver.status_name(status)
+        if verdict == "FEASIBLE" and stop.met:
+            verdict = "OPTIMAL"
+        return solver, verdict
 
     def placement(self, solver, cell: str, verdict: str, second_verdict: str | None = None) -> Placement:
         following = {a: b for (a, b), literal in self.follows.items() if solver.boolean_value(literal)}
@@ -471,47 +597,65 @@ class _Model:
                                verdict, None, second_verdict)
 
 
-def place(circuit: Circuit, found: list[Finger], pitches: Pitches, max_conflicts: int = WIDTH_CONFLICTS,
-          seed: int = 1, spread_conflicts: int = SPREAD_CONFLICTS) -> Placement:
+def limits_for(found: list[Finger]) -> Limits:
+    count = len(found)
+    return next(limits for limits in LIMITS if limits.fingers is None or count <= limits.fingers)
+
+
+def place(circuit: Circuit, found: list[Finger], pitches: Pitches, max_conflicts: int | None = None,
+          seed: int = 1, spread_conflicts: int | None = None) -> Placement:
     """Least width in sites over every pairing, order and flip of the fingers, which
     must be proven OPTIMAL. A second solve then lowers the cut and the span within
-    that width. A cell without devices gives an empty placement."""
+    that width. A cell without devices gives an empty placement. A limit left out
+    is that of the cell's class in LIMITS."""
     found = list(found)
     check_fingers(circuit, found)
-    for limit in (max_conflicts, spread_conflicts):
+    given = limits_for(found)
+    given = Limits(given.fingers, given.width if max_conflicts is None else max_conflicts,
+                   given.spread if spread_conflicts is None else spread_conflicts)
+    for limit in (given.width, given.spread):
         if isinstance(limit, bool) or not isinstance(limit, int) or limit < 0:
             raise PlacementInputError(f"{circuit.name}: conflict limit {limit!r} is not a count")
     if not circuit.devices:
         return empty_placement(circuit.name, None)
 
     width = _Model(circuit, found, pitches)
-    solver, verdict = width.solve(max_conflicts, seed)
+    solver, verdict = width.solve(given.width, seed)
+    conflicts = solver.num_conflicts
     if verdict != "OPTIMAL":
-        raise PlacementMiss(circuit.name, verdict, f"the width ended {verdict} after {solver.num_conflicts} "
-                                                   f"conflicts (limit {max_conflicts})", verdict)
+        raise PlacementMiss(circuit.name, verdict, f"the width ended {verdict} after {conflicts} "
+                                                   f"conflicts (limit {given.width})", verdict,
+                            conflicts=conflicts, limits=given)
     first = width.placement(solver, circuit.name, verdict)
+    first = replace(first, bound=width.bound, conflicts=conflicts, limits=given)
+    if first.sites < width.bound:
+        raise PlacementMiss(circuit.name, "MISMATCH", f"a placement in {first.sites} sites is under the bound "
+                                                      f"of {width.bound} sites", verdict,
+                            conflicts=conflicts, limits=given)
     if first.sites != solver.value(width.objective):
         raise PlacementMiss(circuit.name, "MISMATCH", f"model gives {solver.value(width.objective)} sites, "
-                                                      f"the placement {first.sites}", verdict)
+                                                      f"the placement {first.sites}", verdict,
+                            conflicts=conflicts, limits=given)
 
     # The hint is the width solve's placement, which the second model must accept without
     # a conflict. A second solve that ends without any placement therefore points to a
     # faulty model, UNKNOWN as much as INFEASIBLE or MODEL_INVALID.
     spread = _Model(circuit, found, pitches, first.sites)
     spread.hint(width, solver)
-    again, second = spread.solve(spread_conflicts, seed)
+    again, second = spread.solve(given.spread, seed)
     if second not in ("OPTIMAL", "FEASIBLE"):
         raise PlacementMiss(circuit.name, f"second solve {second}",
                             f"the second solve ended {second} after {again.num_conflicts} conflicts "
-                            f"(limit {spread_conflicts}) without a placement in the proven {first.sites} sites",
-                            verdict, second)
+                            f"(limit {given.spread}) without a placement in the proven {first.sites} sites",
+                            verdict, second, conflicts, given)
     result = spread.placement(again, circuit.name, verdict, second)
+    result = replace(result, bound=width.bound, conflicts=conflicts, limits=given)
     expected = (first.sites, again.value(spread.cut), again.value(spread.span))
     measured = (result.sites, result.cut, result.span)
     if measured[0] != expected[0] or measured > expected or (second == "OPTIMAL" and measured != expected):
         raise PlacementMiss(circuit.name, "MISMATCH", f"second solve gives {expected[0]} sites, cut {expected[1]} "
                                                       f"and span {expected[2]}, the placement {measured}",
-                            verdict, second)
+                            verdict, second, conflicts, given)
     if (first.cut, first.span) < (result.cut, result.span):
         return replace(first, second_verdict=second)
     return result

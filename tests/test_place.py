@@ -16,8 +16,9 @@ from holdcell import place as placer
 from holdcell.columns import Column, ColumnError, Finger, candidates, fingers
 from holdcell.exhaustive import SearchInputError, Spacing, candidate_count, search
 from holdcell.netlist import Circuit, Device, read_spice
-from holdcell.place import (SPREAD_CONFLICTS, PitchError, Pitches, PlacementInputError,
-                            PlacementMiss, build_placement, contact_free_nets, place, row_need)
+from holdcell.place import (LIMITS, Limits, PitchError, Pitches, PlacementInputError, PlacementMiss,
+                            build_placement, contact_free_nets, limits_for, place, row_need, row_reach, trails,
+                            width_bound)
 
 CASES = Path(__file__).parent / "cases"
 FAULTS = Path(__file__).parent / "faults"
@@ -172,9 +173,10 @@ def test_unequal_fingers_of_one_device_are_not_interchangeable():
 
 
 def test_folded_inverter():
+    # P finger k pairs with N finger k only, so two pairs and the six fingers alone
     circuit, found = load("inv_x4")
     assert [(f.kind, f.width) for f in found] == [("n", 2.0)] * 2 + [("p", 2.2)] * 4
-    assert len(candidates(found)) == 2 + 4 + 2 * 4
+    assert len(candidates(found)) == 2 + 4 + 2
 
 
 def test_finger_off_the_grid():
@@ -215,6 +217,112 @@ def test_cell_without_fingers_has_no_candidates():
 def test_finger_of_unknown_kind():
     with pytest.raises(ColumnError, match="kind 'x'"):
         candidates([Finger("M0", 0, "x", "A", ("Y", "VSS"), 1.0)])
+
+
+def every_pair(found):
+    """Candidate columns with every P finger beside every N finger of its gate."""
+    by_gate = {}
+    for f in found:
+        by_gate.setdefault(f.gate, ([], []))[f.kind == "n"].append(f)
+    result = []
+    for gate, (p_list, n_list) in by_gate.items():
+        result += [Column(gate, f, None) for f in p_list] + [Column(gate, None, f) for f in n_list]
+        result += [Column(gate, p, n) for p in p_list for n in n_list]
+    return result
+
+
+def test_folded_16x_inverter_pairs_finger_k_with_finger_k():
+    circuit = cell(nmos("MN0", "Y", "A", "VSS", w=16.0, ng=16), pmos("MP0", "Y", "A", "VDD", w=35.2, ng=16))
+    found = fingers(circuit, MAX_FINGER, GRID)
+    columns = candidates(found)
+    assert len(every_pair(found)) == 16 + 16 + 256
+    assert len(columns) == 16 + 16 + 16
+    assert [(c.p.index, c.n.index) for c in columns if c.p and c.n] == [(k, k) for k in range(16)]
+
+
+@pytest.mark.parametrize("p_widths, n_widths", [((2.2, 2.2), (1.0, 1.0, 1.0)), ((2.2, 2.2, 2.2), (1.0, 1.0))])
+def test_alike_fingers_pair_in_order_with_either_row_longer(p_widths, n_widths):
+    circuit = cell(*[pmos(f"MP{k}", "Y", "A", "VDD", w=w) for k, w in enumerate(p_widths)],
+                   *[nmos(f"MN{k}", "Y", "A", "VSS", w=w) for k, w in enumerate(n_widths)])
+    found = fingers(circuit, MAX_FINGER, GRID)
+    pairs = [(c.p.device, c.n.device) for c in candidates(found) if c.p and c.n]
+    assert pairs == [("MP0", "MN0"), ("MP1", "MN1")]
+
+
+@pytest.mark.parametrize("unlike", ["p", "n"])
+def test_one_unlike_finger_keeps_every_pair(unlike):
+    # a finger of another width, then one on other nets, in either row
+    for drain, width in (("Y", 1.5), ("Z", None)):
+        p_list = [pmos("MP0", "Y", "A", "VDD"), pmos("MP1", drain if unlike == "p" else "Y", "A", "VDD",
+                                                     w=width if unlike == "p" and width else 2.2)]
+        n_list = [nmos("MN0", "Y", "A", "VSS"), nmos("MN1", drain if unlike == "n" else "Y", "A", "VSS",
+                                                     w=width if unlike == "n" and width else 1.0)]
+        found = fingers(cell(*p_list, *n_list, ports=("A", "Y", "Z", "VDD", "VSS")), MAX_FINGER, GRID)
+        assert candidates(found) == every_pair(found)
+
+
+def folded(name):
+    """Small cells with alike fingers on one or more gates."""
+    cells = {
+        "inv_3_2": (nmos("MN0", "Y", "A", "VSS", w=2.0, ng=2), pmos("MP0", "Y", "A", "VDD", w=6.6, ng=3)),
+        "nand2_x2": (nmos("MN0", "Y", "A", "n1", w=2.0, ng=2), nmos("MN1", "n1", "B", "VSS", w=2.0, ng=2),
+                     pmos("MP0", "Y", "A", "VDD", w=4.4, ng=2), pmos("MP1", "Y", "B", "VDD", w=4.4, ng=2)),
+        "nor2_x2": (nmos("MN0", "Y", "A", "VSS", w=2.0, ng=2), nmos("MN1", "Y", "B", "VSS", w=2.0, ng=2),
+                    pmos("MP0", "n1", "A", "VDD", w=4.4, ng=2), pmos("MP1", "Y", "B", "n1", w=4.4, ng=2)),
+        "buf_x2": (nmos("MN0", "an", "A", "VSS"), pmos("MP0", "an", "A", "VDD"),
+                   nmos("MN1", "Y", "an", "VSS", w=2.0, ng=2), pmos("MP1", "Y", "an", "VDD", w=4.4, ng=2)),
+        "split_folded": (pmos("MP0", "Y", "A", "n1", w=4.4, ng=2), nmos("MN0", "VSS", "A", "Z", w=2.0, ng=2),
+                         pmos("MP1", "n1", "B", "VDD"), nmos("MN1", "Z", "C", "VSS")),
+    }
+    circuit = cell(*cells[name], ports=("A", "B", "C", "Y", "Z", "VDD", "VSS"))
+    return circuit, fingers(circuit, MAX_FINGER, GRID)
+
+
+@pytest.mark.parametrize("name", ["inv_3_2", "nand2_x2", "nor2_x2", "buf_x2", "split_folded"])
+def test_canonical_pairing_keeps_the_least_width(name, monkeypatch):
+    circuit, found = folded(name)
+    assert len(candidates(found)) < len(every_pair(found))
+    canonical = place(circuit, found, PITCHES, spread_conflicts=0)
+    alone = search(circuit, found, SPACING)
+    assert (canonical.verdict, canonical.sites) == ("OPTIMAL", alone.sites)
+    monkeypatch.setattr(placer, "candidates", every_pair)
+    assert place(circuit, found, PITCHES, spread_conflicts=0).sites == alone.sites
+
+
+def test_lone_alike_finger_may_stand_left_of_the_pair():
+    # the lone N finger shares n1 with the pair on its right: 2 x 835 + 830 = 2500 dbu, 6 sites.
+    # Pair first and the lone finger after it would need a flip of the pair's N finger that
+    # breaks its P finger's order, so only the order of lone fingers among themselves is kept.
+    circuit = cell(pmos("MP0", "n1", "B", "n2", w=1.0), nmos("MN0", "n1", "B", "n2", w=2.0, ng=2),
+                   ports=("B", "VDD", "VSS"))
+    found = fingers(circuit, MAX_FINGER, GRID)
+    result = place(circuit, found, PITCHES, spread_conflicts=0)
+    assert (result.verdict, result.sites) == ("OPTIMAL", 6) == ("OPTIMAL", search(circuit, found, SPACING).sites)
+    assert [(slot.column.p is None, slot.column.n.index) for slot in result.slots] == [(True, 1), (False, 0)]
+
+
+def random_folded_cell(seed):
+    rng = random.Random(seed)
+    gates = ["A", "B", "C"][:rng.randint(1, 3)]
+    devices = []
+    for index in range(rng.randint(2, 4)):
+        kind = rng.choice("np")
+        supply = "VSS" if kind == "n" else "VDD"
+        drain, source = (rng.choice(["n1", "n2", "Y", supply]) for _ in range(2))
+        count = rng.choice([1, 2, 3])
+        devices.append(Device(f"M{index}", kind, f"sg13_hv_{kind}mos", drain, rng.choice(gates), source, supply,
+                              1.0 * count, 0.45, count, 1))
+    used = {net for d in devices for net in (d.drain, d.gate, d.source)}
+    return Circuit(f"hc_folded{seed}", tuple(p for p in ("A", "B", "C", "Y") if p in used) + ("VDD", "VSS"),
+                   tuple(devices), "random")
+
+
+@pytest.mark.parametrize("seed", range(30))
+def test_random_folded_cells_match_exhaustive_search(seed):
+    circuit = random_folded_cell(seed)
+    found = fingers(circuit, MAX_FINGER, GRID)
+    result = place(circuit, found, PITCHES, spread_conflicts=0)
+    assert (result.verdict, result.sites) == ("OPTIMAL", search(circuit, found, SPACING).sites)
 
 
 # pitches
@@ -473,6 +581,146 @@ def test_mixed_and2_takes_the_larger_pitch_on_a_contacted_step(stepped, gap):
     assert (alone.sites, alone.span) == (7, 1660 + gap)
 
 
+# width bound
+
+def finger(device, kind, nets, gate="A", width=1.0):
+    return Finger(device, 0, kind, gate, nets, width)
+
+
+def test_trails_of_hand_graphs():
+    chain = [finger("M0", "n", ("Y", "n1")), finger("M1", "n", ("n1", "VSS"))]
+    assert trails(chain) == 1
+
+    # four ends of odd degree need two runs, and a part apart needs its own
+    star = [finger(f"M{k}", "n", (f"Y{k}", "VSS")) for k in range(4)]
+    assert trails(star) == 2
+    assert trails(chain + [finger("M9", "n", ("Z", "W"))]) == 2
+
+    # a finger on one net is a loop, which any run through that net takes along
+    assert trails([finger("M0", "n", ("n1", "n1"))]) == 1
+    assert trails(chain + [finger("M9", "n", ("n1", "n1"))]) == 1
+    assert trails([]) == 0
+
+
+def test_row_reach_takes_each_free_net_once():
+    # one run of three fingers: the free net n1 without a contact, Y with one
+    row = [finger("M0", "n", ("VSS", "n1")), finger("M1", "n", ("n1", "Y")), finger("M2", "n", ("Y", "VSS"))]
+    assert row_reach(row, frozenset({"n1"}), PITCHES) == 700 + 830
+    assert row_reach(row, frozenset(), PITCHES) == 830 + 830
+
+    # a free net that is not shared in this row counts nothing, and two runs cost a break
+    apart = [finger("M0", "n", ("VSS", "n1")), finger("M1", "n", ("Y", "Z"))]
+    assert row_reach(apart, frozenset({"n1"}), PITCHES) == 1340
+    assert row_reach([], frozenset(), PITCHES) == 0
+
+
+def met():
+    # N: Y-VSS and n1-n3 have no net in common, a break of 1340. P: one run on n3 or Y, 830.
+    # Two columns on A ask 700. 2 x 835 + 1340 = 3010 dbu, 6.27 so 7 sites.
+    return cell(nmos("MN0", "Y", "A", "VSS"), nmos("MN1", "n1", "A", "n3", w=2.0),
+                pmos("MP0", "n3", "A", "Y", w=2.0), pmos("MP1", "Y", "A", "n3", w=2.0), ports=("A", "Y", "VDD", "VSS"))
+
+
+def test_bound_met_is_optimal_without_search():
+    circuit = met()
+    found = fingers(circuit, MAX_FINGER, GRID)
+    assert width_bound(circuit, found, PITCHES) == 7 == search(circuit, found, SPACING).sites
+
+    # one conflict allowed, none used: the first placement in 7 sites ends the solve
+    result = place(circuit, found, PITCHES, max_conflicts=1, spread_conflicts=0)
+    assert (result.verdict, result.sites, result.bound, result.conflicts) == ("OPTIMAL", 7, 7, 0)
+
+
+def test_bound_not_met_needs_the_proof():
+    # th22 has a bound of 12 sites and a least width of 14
+    circuit, found = load("th22")
+    assert width_bound(circuit, found, PITCHES) == 12
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES, max_conflicts=1, spread_conflicts=0)
+    assert caught.value.verdict != "OPTIMAL" and caught.value.conflicts >= 0
+    result = solved("th22")
+    assert (result.verdict, result.sites, result.bound) == ("OPTIMAL", 14, 12)
+
+
+def test_placement_under_the_bound_is_a_mismatch(monkeypatch):
+    circuit = met()
+    found = fingers(circuit, MAX_FINGER, GRID)
+    monkeypatch.setattr(placer, "width_bound", lambda circuit, found, pitches: 8)
+    with pytest.raises(PlacementMiss) as caught:
+        place(circuit, found, PITCHES, spread_conflicts=0)
+    assert caught.value.kind == "MISMATCH" and "7 sites is under the bound of 8" in caught.value.reason
+
+
+def test_bound_one_grid_step_past_a_site():
+    # 3010 dbu is exactly two sites of 1505, and 3020 with edges of 840 needs a third
+    circuit = met()
+    found = fingers(circuit, MAX_FINGER, GRID)
+    for changes, sites in ((dict(site=1505), 2), (dict(edge=840, site=1505), 3)):
+        given, own = kit(**changes)
+        assert width_bound(circuit, found, given) == sites == search(circuit, found, own).sites
+
+
+def swapped(circuit):
+    """The same cell with its P and N rows exchanged."""
+    other = {"n": ("p", "sg13_hv_pmos", "VDD"), "p": ("n", "sg13_hv_nmos", "VSS")}
+    swap = {"VDD": "VSS", "VSS": "VDD"}
+    devices = []
+    for d in circuit.devices:
+        kind, model, bulk = other[d.kind]
+        devices.append(replace(d, kind=kind, model=model, bulk=bulk, drain=swap.get(d.drain, d.drain),
+                               source=swap.get(d.source, d.source)))
+    return replace(circuit, devices=tuple(devices))
+
+
+def test_bound_takes_the_greater_row_in_either_order():
+    # the N row of met() asks 1340 and its P row 830, so the P row alone would give 6 sites
+    circuit = met()
+    for given in (circuit, swapped(circuit)):
+        found = fingers(given, MAX_FINGER, GRID)
+        rows = {kind: row_reach([f for f in found if f.kind == kind], frozenset(), PITCHES) for kind in "pn"}
+        assert sorted(rows.values()) == [830, 1340]
+        assert width_bound(given, found, PITCHES) == 7 == search(given, found, SPACING).sites
+
+
+def test_bound_takes_the_columns_where_they_ask_more():
+    # a lone P finger on A and a lone N finger on B: no row has two fingers, but two
+    # columns stand 700 apart, 2 x 835 + 700 = 2370 dbu or 5 sites, in either order
+    circuit = cell(pmos("MP0", "Y", "A", "VDD"), nmos("MN0", "Y", "B", "VSS"))
+    for given in (circuit, swapped(circuit)):
+        found = fingers(given, MAX_FINGER, GRID)
+        assert width_bound(given, found, PITCHES) == 5 == search(given, found, SPACING).sites
+
+
+@pytest.mark.parametrize("name", ["inv", "nand2", "nand3", "inv_x4", "series2", "series2_gate", "series2_port",
+                                  "series2_mixed", "apart", "and2_mixed", "split_pair", "th22", "th22_x2"])
+def test_bound_never_exceeds_the_least_width(name):
+    circuit, found = load(name)
+    assert 1 <= width_bound(circuit, found, PITCHES) <= searched(name).sites
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_bound_of_random_cells(seed):
+    for circuit in (random_cell(seed), random_folded_cell(seed)):
+        for pitches, own in RANDOM_PITCHES.values():
+            found = fingers(circuit, MAX_FINGER, GRID)
+            assert width_bound(circuit, found, pitches) <= search(circuit, found, own).sites
+
+
+def test_bound_of_bad_input():
+    circuit = met()
+    found = fingers(circuit, MAX_FINGER, GRID)
+    with pytest.raises(PlacementInputError, match="no finger of device"):
+        width_bound(circuit, found[1:], PITCHES)
+    with pytest.raises(PlacementInputError, match="is not a finger"):
+        width_bound(circuit, found + ["MN9"], PITCHES)
+    with pytest.raises(PlacementInputError, match="does not match its device"):
+        width_bound(circuit, load("nand2")[1], PITCHES)
+    with pytest.raises(PlacementInputError, match="is not a Pitches"):
+        width_bound(circuit, found, SPACING)
+    assert width_bound(load("tap")[0], [], PITCHES) == 0
+
+
+# exhaustive search on its own
 # exhaustive search on its own
 
 def test_exhaustive_search_imports_nothing_of_the_placer():
@@ -652,7 +900,7 @@ def test_bound_keeps_the_best(name):
 @functools.lru_cache(maxsize=None)
 def solved(name):
     circuit, found = load(name)
-    return place(circuit, found, PITCHES, spread_conflicts=QUICK if name.startswith("th22") else SPREAD_CONFLICTS)
+    return place(circuit, found, PITCHES, spread_conflicts=QUICK if name.startswith("th22") else None)
 
 
 @functools.lru_cache(maxsize=None)
@@ -839,6 +1087,46 @@ def test_conflict_limit_too_small():
     assert (caught.value.cell, caught.value.kind, caught.value.second_verdict) == \
         ("hc_th22_x1", caught.value.verdict, None)
     assert caught.value.verdict in caught.value.reason
+    assert (caught.value.limits.width, caught.value.limits.spread) == (1, LIMITS[0].spread)
+    assert f"after {caught.value.conflicts} conflicts (limit 1)" in caught.value.reason
+
+
+# conflict limits by the size of the cell
+
+def alike(count):
+    return [Finger("MN0", k, "n", "A", ("Y", "VSS"), 1.0) for k in range(count)]
+
+
+@pytest.mark.parametrize("count, expected", [(1, 0), (16, 0), (17, 1), (28, 1), (29, 2), (400, 2)])
+def test_limit_class_on_each_side_of_its_bound(count, expected):
+    assert [limits.fingers for limits in LIMITS] == [16, 28, None]
+    assert limits_for(alike(count)) == LIMITS[expected]
+
+
+def test_larger_cells_get_fewer_conflicts():
+    for larger, smaller in zip(LIMITS[1:], LIMITS):
+        assert larger.width < smaller.width and larger.spread < smaller.spread
+
+
+@pytest.mark.parametrize("count, expected", [(16, 0), (17, 1), (28, 1), (29, 2)])
+def test_place_takes_the_limits_of_the_class(monkeypatch, count, expected):
+    given = []
+    solve = placer._Model.solve
+
+    def counted(model, max_conflicts, seed):
+        given.append(max_conflicts)
+        return solve(model, max_conflicts, seed)
+
+    monkeypatch.setattr(placer._Model, "solve", counted)
+    circuit = cell(nmos("MN0", "Y", "A", "VSS", w=float(count), ng=count))
+    result = place(circuit, fingers(circuit, MAX_FINGER, GRID), PITCHES)
+    assert given == [LIMITS[expected].width, LIMITS[expected].spread]
+    assert result.limits == LIMITS[expected] and result.verdict == "OPTIMAL"
+
+    # a limit given overrides its class
+    given.clear()
+    result = place(circuit, fingers(circuit, MAX_FINGER, GRID), PITCHES, max_conflicts=7, spread_conflicts=3)
+    assert given == [7, 3] and result.limits == Limits(LIMITS[expected].fingers, 7, 3)
 
 
 def test_second_solve_records_its_own_verdict():
