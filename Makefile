@@ -62,10 +62,14 @@ schematics-update: schematics
 clean:
 	rm -rf build
 
-.PHONY: probes probes-signoff
+.PHONY: probes probes-signoff bench-place
 
 probes:
 	$(PYTHON) -m holdcell probes
 
 probes-signoff: probes
 	signoff run signoff/probes.toml --only drc,lvs,abutment,faults
+
+# width proofs of the library cells and probes, one after the other, into build/bench_place.tsv
+bench-place:
+	$(PYTHON) -m holdcell bench-place

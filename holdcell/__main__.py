@@ -14,13 +14,13 @@ from holdcell import liberty as liberty_writer
 from holdcell import ncl
 from holdcell import rules as rule_table
 from holdcell import verilog as verilog_writer
-from holdcell.columns import fingers
+from holdcell.columns import candidates, fingers
 from holdcell.draw import DrawMiss, check_metal, draw_cell, fill_cell, tap_cell, write_gds
 from holdcell.files import write_text
 from holdcell.gates import GateError
 from holdcell.lef import Site, write_lef
 from holdcell.netlist import NetlistError, check_lengths, read_spice
-from holdcell.place import PlacementInputError, PlacementMiss, place
+from holdcell.place import PlacementInputError, PlacementMiss, place, width_bound
 from holdcell.route import SUPPLIES, RouteMiss, Rules, route_cell, routing_figures
 from holdcell.template import derive
 
@@ -337,6 +337,67 @@ def probes(project, names):
     return 0
 
 
+BENCH_HEADER = ("cell", "devices", "fingers", "candidates", "columns", "width limit", "verdict", "conflicts",
+                "seconds", "sites", "bound")
+
+
+def bench_place(project, names):
+    """Width proof of every library cell with devices and every probe, one after the other,
+    into build/bench_place.tsv. The seconds cover both solves and are measured, never a limit."""
+    try:
+        listed = probe_list(project)
+    except ProbeListError as error:
+        print(f"bench-place: {error}")
+        return 1
+    table = rule_table.load()
+    library = project.library()
+    template = derive(table, library["template"])
+    cells = [cell for cell in library["cell"] if cell["class"] == "CORE"] + listed
+    unknown = sorted(set(names) - {cell["name"] for cell in cells})
+    if unknown:
+        print(f"bench-place: unknown cells: {', '.join(unknown)}")
+        return 1
+
+    def line(row):
+        return f"{row[0]:<26}" + "".join(f"{'' if item is None else item:>12}" for item in row[1:])
+
+    print(line(BENCH_HEADER))
+    rows = []
+    failed = []
+    for cell in cells:
+        name = cell["name"]
+        if names and name not in names:
+            continue
+        schematic = project.root / cell["schematic"] if "schematic" in cell else project.cells / f"{name}.spice"
+        try:
+            circuit = read_spice(schematic, name)
+            check_lengths(circuit, template.gate_length / 1000)
+            found = column_options(circuit, template)
+        except NetlistError as error:
+            failed.append(f"{name}: {error}")
+            continue
+        start = time.perf_counter()
+        try:
+            placement = place(circuit, found, template.pitches)
+            verdict, conflicts, limits = placement.verdict, placement.conflicts, placement.limits
+            columns, sites = len(placement.slots), placement.sites
+        except PlacementMiss as miss:
+            verdict, conflicts, limits = miss.kind, miss.conflicts, miss.limits
+            columns = sites = None
+        seconds = time.perf_counter() - start
+        rows.append((name, len(circuit.devices), len(found), len(candidates(found)), columns,
+                     limits.width if limits else None, verdict, conflicts, f"{seconds:.1f}", sites,
+                     width_bound(circuit, found, template.pitches)))
+        print(line(rows[-1]), flush=True)
+
+    text = "".join("\t".join("" if item is None else str(item) for item in row) + "\n"
+                   for row in [BENCH_HEADER] + rows)
+    write_text(project.build / "bench_place.tsv", text)
+    for line in failed:
+        print(f"bench-place: not measured: {line}")
+    return 1 if failed else 0
+
+
 def misses(project):
     path = project.build / "misses.txt"
     if not path.is_file():
@@ -352,7 +413,7 @@ def misses(project):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="holdcell")
     parser.add_argument("stage", choices=["rules", "gds", "lef", "characterise", "liberty", "verilog", "fo4", "misses",
-                                          "probes", "schematics"])
+                                          "probes", "schematics", "bench-place"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--root", default=".", help="project folder (default: the current one)")
     args = parser.parse_args(argv)
@@ -376,6 +437,8 @@ def main(argv=None):
         return characteriser.fo4_stage(project.root)
     if args.stage == "probes":
         return probes(project, args.cells)
+    if args.stage == "bench-place":
+        return bench_place(project, args.cells)
     return misses(project)
 
 

@@ -10,7 +10,11 @@ import klayout.db as db
 import pytest
 
 from holdcell import __main__ as driver
+from holdcell import rules
+from holdcell.exhaustive import Spacing, search
 from holdcell.layers import read_layer_map
+from holdcell.netlist import read_spice
+from holdcell.place import LIMITS, place, width_bound
 from holdcell.template import derive
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -147,24 +151,33 @@ def test_probe_list_names_existing_netlists():
 
 
 PROBES = tomllib.loads((CASES / "probes.toml").read_text())["cell"]
+TEMPLATE = derive(rules.load(), driver.Project(PROJECT).library()["template"])
 
 
-@pytest.mark.parametrize("entry", PROBES, ids=[entry["name"] for entry in PROBES])
-def test_probe_placement_matches_exhaustive_search(entry, kit_table):
-    from holdcell.exhaustive import Spacing, search
-    from holdcell.netlist import read_spice
-    from holdcell.place import place
-    from holdcell.template import derive
-
-    template = derive(kit_table, driver.Project(PROJECT).library()["template"])
+def probe_fingers(entry):
     circuit = read_spice(PROJECT / entry.get("schematic", f"tests/cases/{entry['name']}.spice"), entry["name"])
-    found = driver.column_options(circuit, template)
-    solved = place(circuit, found, template.pitches, spread_conflicts=0)
+    return circuit, driver.column_options(circuit, TEMPLATE)
+
+
+# probes past the first class of limits are solved by bench-place and the probe run only
+SMALL = [entry for entry in PROBES if len(probe_fingers(entry)[1]) <= LIMITS[0].fingers]
+
+
+def test_large_probes_are_in_the_list():
+    assert {entry["name"] for entry in PROBES} - {entry["name"] for entry in SMALL} >= {
+        "hc_probe_buf16", "hc_probe_dffr", "hc_probe_th34_static", "hc_probe_ao24_static", "hc_th34w22_static"}
+
+
+@pytest.mark.parametrize("entry", SMALL, ids=[entry["name"] for entry in SMALL])
+def test_probe_placement_matches_exhaustive_search(entry):
+    circuit, found = probe_fingers(entry)
+    solved = place(circuit, found, TEMPLATE.pitches, spread_conflicts=0)
     assert solved.verdict == "OPTIMAL"
+    assert width_bound(circuit, found, TEMPLATE.pitches) <= solved.sites
 
     # the exhaustive comparison covers probes of eight columns or fewer
     if len(solved.slots) <= 8:
-        assert solved.sites == search(circuit, found, Spacing.from_template(template)).sites
+        assert solved.sites == search(circuit, found, Spacing.from_template(TEMPLATE)).sites
 
 
 # the planted sharing-sign fault of the probe sign-off
@@ -191,3 +204,42 @@ def test_sharing_sign_fault_still_draws_the_nand(tmp_path, kit_table):
     outline = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*read_layer_map()["prBoundary.drawing"])))
     site = derive(kit_table, driver.Project(PROJECT).library()["template"]).site_width
     assert outline.bbox().width() == 6 * site
+
+
+# placement benchmark
+
+def bench(folder, *names):
+    return driver.main(["bench-place", *names, "--root", str(folder)])
+
+
+def test_bench_table(tmp_path):
+    folder = project(tmp_path, INVERTER + NAND2)
+    assert bench(folder, "hc_probe_inv", "hc_probe_nand2") == 0
+    lines = (folder / "build" / "bench_place.tsv").read_text().splitlines()
+    assert lines[0].split("\t") == list(driver.BENCH_HEADER)
+    rows = {line.split("\t")[0]: dict(zip(driver.BENCH_HEADER, line.split("\t"))) for line in lines[1:]}
+    assert list(rows) == ["hc_probe_inv", "hc_probe_nand2"]
+
+    # one column of 2 x 650 dbu is 2.7 so 3 sites. The NAND shares Y with a contact on P
+    # and n1 without one on N: 2 x 650 + 830 = 2130 dbu, 4.4 so 5 sites, and each gate
+    # gives a P column, an N column and a pair.
+    for name, fixed in (("hc_probe_inv", ("2", "2", "3", "1", "3", "3")), ("hc_probe_nand2", ("4", "4", "6", "2", "5", "5"))):
+        row = rows[name]
+        assert (row["devices"], row["fingers"], row["candidates"], row["columns"], row["sites"], row["bound"]) == fixed
+        assert (row["verdict"], row["width limit"]) == ("OPTIMAL", str(LIMITS[0].width))
+        assert int(row["conflicts"]) >= 0 and float(row["seconds"]) >= 0
+
+
+def test_bench_with_an_unreadable_netlist_fails(tmp_path, capsys):
+    listed = INVERTER + GARBLED.replace('"hc_inv_x1"', '"hc_probe_garbled"')
+    folder = project(tmp_path, listed)
+    assert bench(folder, "hc_probe_garbled", "hc_probe_inv") == 1
+    assert "not measured: hc_probe_garbled" in capsys.readouterr().out
+    lines = (folder / "build" / "bench_place.tsv").read_text().splitlines()
+    assert [line.split("\t")[0] for line in lines[1:]] == ["hc_probe_inv"]
+
+
+def test_bench_of_an_unknown_cell_or_without_a_probe_list_fails(tmp_path):
+    assert bench(project(tmp_path / "one", INVERTER), "hc_nothing") == 1
+    assert bench(project(tmp_path / "two", None)) == 1
+    assert not (tmp_path / "one" / "project" / "build").exists()
