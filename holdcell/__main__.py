@@ -382,8 +382,8 @@ def bench_place(project, names):
             verdict, conflicts, limits = placement.verdict, placement.conflicts, placement.limits
             columns, sites = len(placement.slots), placement.sites
         except PlacementMiss as miss:
-            verdict, conflicts, limits = miss.kind, miss.conflicts, miss.limits
-            columns = sites = None
+            verdict, conflicts, limits, sites = miss.kind, miss.conflicts, miss.limits, miss.sites
+            columns = None
         seconds = time.perf_counter() - start
         rows.append((name, len(circuit.devices), len(found), len(candidates(found)), columns,
                      limits.width if limits else None, verdict, conflicts, f"{seconds:.1f}", sites,

@@ -36,11 +36,13 @@ class PlacementInputError(ValueError):
 
 class PlacementMiss(Exception):
     """Kind names the miss. Verdict is the width solve's, and second_verdict the
-    second solve's, or None where it did not run."""
+    second solve's, or None where it did not run. Sites is the width found where
+    the width solve ended FEASIBLE, which is not proven least."""
 
     def __init__(self, cell: str, kind: str, reason: str, verdict: str, second_verdict: str | None = None,
-                 conflicts: int | None = None, limits: Limits | None = None):
+                 conflicts: int | None = None, limits: Limits | None = None, sites: int | None = None):
         self.cell = cell
+        self.sites = sites
         self.kind = kind
         self.reason = reason
         self.verdict = verdict
@@ -623,9 +625,11 @@ def place(circuit: Circuit, found: list[Finger], pitches: Pitches, max_conflicts
     solver, verdict = width.solve(given.width, seed)
     conflicts = solver.num_conflicts
     if verdict != "OPTIMAL":
-        raise PlacementMiss(circuit.name, verdict, f"the width ended {verdict} after {conflicts} "
+        sites = round(solver.objective_value) if verdict == "FEASIBLE" else None
+        found_width = f" with a placement in {sites} sites against a bound of {width.bound}" if sites else ""
+        raise PlacementMiss(circuit.name, verdict, f"the width ended {verdict}{found_width} after {conflicts} "
                                                    f"conflicts (limit {given.width})", verdict,
-                            conflicts=conflicts, limits=given)
+                            conflicts=conflicts, limits=given, sites=sites)
     first = width.placement(solver, circuit.name, verdict)
     first = replace(first, bound=width.bound, conflicts=conflicts, limits=given)
     if first.sites < width.bound:

@@ -1177,6 +1177,11 @@ def test_width_verdict_other_than_optimal_is_a_miss(monkeypatch, status):
         place(circuit, found, PITCHES)
     assert (caught.value.kind, caught.value.verdict, caught.value.second_verdict) == (status, status, None)
 
+    # only a FEASIBLE width has a placement to report
+    found_width = "with a placement in 6 sites against a bound of 6"
+    assert (found_width in caught.value.reason) == (status == "FEASIBLE")
+    assert caught.value.sites == (6 if status == "FEASIBLE" else None)
+
 
 def test_second_solve_one_site_short_is_infeasible(monkeypatch):
     # the second model given one site less than the proof, so the hint breaks it
