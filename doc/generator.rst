@@ -15,7 +15,7 @@ Placement
 
 One CP-SAT model holds every column that a finger can stand in, so that the pairing of P and N fingers is a choice of the model and one proof covers every pairing. The model chooses the columns, their order and the flip of every finger. Two neighbouring fingers of a row share their diffusion where the nets meet. The pitch between two columns is the largest of the uncontacted gate pitch and what each row needs: the contacted pitch where the shared net must be contacted, the uncontacted pitch where the net joins only those two diffusions, the stepped pitch (0.75 um) where a shared diffusion changes width, and the break pitch otherwise.
 
-The first solve minimises the cell width in whole sites. It runs with one worker, seed 1 and a limit of 200,000 conflicts, and only the verdict OPTIMAL closes a cell. Any other verdict is a miss. A second solve holds that width and lowers the greatest number of nets that cross any gap between neighbouring columns, then the summed horizontal span of the nets, under a limit of 2,000 conflicts. It is hinted with the first solution, keeps the better of the two placements and never reopens the width. CP-SAT may stop somewhat past a conflict limit, up to about twice the limit in the runs seen here.
+The first solve minimises the cell width in whole sites. It runs with one worker, seed 1 and the conflict limit of the cell's class (see Conflict limits below), and only the verdict OPTIMAL closes a cell. It stops at the first placement that meets the width bound, which is then OPTIMAL. Any other verdict is a miss, and a width solve that ends FEASIBLE names in its reason the width that it found and the bound. A second solve holds that width and lowers the greatest number of nets that cross any gap between neighbouring columns, then the summed horizontal span of the nets, under the second limit of the class. It is hinted with the first solution, keeps the better of the two placements and never reopens the width. CP-SAT may stop somewhat past a conflict limit, up to about twice the limit in the runs seen here.
 
 The width is already proven when the second solve runs, so its verdict decides only whether the cell has a placement of the second solve:
 
@@ -38,7 +38,7 @@ The width is already proven when the second solve runs, so its verdict decides o
      - the solve ended without even the hinted placement
      - miss
 
-The hint sets every choice of the model and the rest follows by propagation, so the solve reaches the hinted placement without a conflict. With a limit of 0 conflicts, ``place`` ended the second solve FEASIBLE or OPTIMAL for every library cell and every probe on commit 8004c3b, and with the hint taken away the same solve ends UNKNOWN. UNKNOWN under the limit of 2,000 conflicts therefore means a lost or refused hint, a fault of the model like INFEASIBLE, and the cell is a miss instead of keeping the first placement unnoticed.
+The hint sets every choice of the model and the rest follows by propagation, so the solve reaches the hinted placement without a conflict. With a limit of 0 conflicts, ``place`` ended the second solve FEASIBLE or OPTIMAL for every library cell and every probe on commit 8004c3b, and with the hint taken away the same solve ends UNKNOWN. UNKNOWN under the second limit therefore means a lost or refused hint, a fault of the model like INFEASIBLE, and the cell is a miss instead of keeping the first placement unnoticed.
 
 The ``gds`` stage writes ``build/cells.json`` with two tables: ``cells``, an entry for each cell that was drawn, and ``releases``, the OR-Tools and KLayout releases of the run as the packages report them. A placed cell's entry holds the figures below. A cell that misses is not in ``cells`` and stands in ``build/misses.txt`` with the kind of its miss.
 
@@ -64,7 +64,398 @@ A FEASIBLE answer repeats only with the same seed and the same OR-Tools release,
 
 The exhaustive search shares no code with the placer. It reads the circuit and its fingers, takes the gate pitches, the cell edge and the site width in its own ``Spacing`` (made from the row template's pitches) and returns its own result. It builds its own pairings from the fingers, smaller matchings included, enumerates the column orders with identical columns interchangeable and an order and its mirror counted once, and finds the best flips of each order by a left-to-right scan with its own pitch rules. The tests compare the two as plain numbers. The search's width in sites must equal the solver's for every library cell and for the test netlists in ``tests/cases``, its (sites, span) must equal the solver's where both search the same space, and its candidate count must equal the closed form. A planted fault in the placer's rule for contact-free nets (``tests/faults/placer_free_net.patch``), applied to a copy, makes that comparison fail.
 
-The static 3W22-of-4 netlist of 24 devices (``tests/cases/th34w22_static.spice``) closes OPTIMAL in 23 sites after 1,522 conflicts and about 30 s (one worker, seed 1, this machine). Its second solve ends FEASIBLE at its limit without improving the first placement.
+Alike fingers
+~~~~~~~~~~~~~
+
+Fingers are alike where they have the same kind, gate net, diffusion nets and width, as the fingers of a folded device. On a gate net whose P fingers are all alike and whose N fingers are all alike, P finger k may stand in a column only with N finger k, pair k is built only where pair k - 1 is, and alike fingers keep the order in which they are given among the paired ones and among the lone ones. No width is lost. In any placement the paired columns can be renamed from left to right as pairs 1 to c, and the lone fingers of each row from left to right as the fingers after c. Renaming alike fingers moves nothing, so the renamed placement has the same width and keeps all three rules. The order is not kept between the last paired finger and the first lone one, because a lone finger may stand left of a pair. A gate net whose P fingers or whose N fingers are not all alike keeps every pairing. A 16x inverter of 16 P and 16 N fingers then has 48 candidate columns instead of 288.
+
+Width bound
+~~~~~~~~~~~
+
+Before the search the placer takes a least width from the diffusion of each row. The fingers of a row are the edges of a graph on their diffusion nets, and a run of fingers that share their diffusion is a trail in it. A connected part with o nets of odd degree needs max(1, o/2) trails, and every trail after the first starts at a break. Two fingers of one row that do not share stand a break pitch apart, or two gaps, which are no less. A share costs the contacted pitch, or the uncontacted one on a contact-free net, which joins two diffusion ends and is shared once at most. The reach of a row is therefore at least (t - 1) times the break pitch plus its shares at these costs, where t is the fewest trails. The bound in sites covers the greater reach of the two rows, or the uncontacted pitch between every two of the fewest columns (for each gate net, the larger of its P and N finger counts) where that is more, plus both cell edges.
+
+A placement in as few sites as the bound is proven least for the whole cell, so the width solve stops there with the verdict OPTIMAL. The tests require the bound never to exceed the width of the exhaustive search on the test netlists and on random cells, and a cell that meets it to come back OPTIMAL after a limit of one conflict, with none used. A placement narrower than the bound makes the cell a ``MISMATCH`` miss. The bound is not a constraint of the model: as a lower bound of the objective it slowed the proof of ``tests/cases/th34w22_static.spice`` from 1,522 to 5,716 conflicts. The same reach written as linear constraints on the shares that the solver takes was measured too, and is not used: it cut the latch probe from 1,776 to 226 conflicts but raised the AO2-of-4 probe from 996 to 1,719 and the 24-device 3W22-of-4 netlist from 1,522 to 2,689.
+
+Conflict limits
+~~~~~~~~~~~~~~~
+
+The cost of one conflict grows with the model, so the conflict limits are set by the number of fingers of the cell. The limits stay counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers
+     - width solve
+     - second solve
+   * - up to 16
+     - 200,000
+     - 2,000
+   * - 17 to 28
+     - 5,000
+     - 200
+   * - 29 or more
+     - 2,000
+     - 100
+
+The library cells (``hc_inv_x1`` and the three 2-of-2 gates) have 2 to 16 fingers and keep the limits that they had before the classes were set. Each of them places OPTIMAL at the width of the exhaustive search (``tests/test_library.py``), after at most 265 conflicts in the run below. The lower counts of the larger classes keep ``make probes`` within about seven minutes on this machine. The cells of the larger classes in the run below closed after at most 1,613 conflicts, and the width proof of the flip-flop probe, which does not close, ends at its limit.
+
+Levers that were measured
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each lever below was measured on the probes with one worker and seed 1, as the width solve of ``place`` on the kit's pitches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 52 20
+
+   * - lever
+     - measured
+     - used
+   * - alike fingers paired in order
+     - the 16x buffer probe has 60 candidate columns instead of 312, and its width solve ends OPTIMAL in 36 sites after 209 conflicts. With every pairing its model held 88,168 arcs instead of 3,460 and took 29 s to build, and a width solve with a limit of 2,000 conflicts had not ended 15 minutes after the start.
+     - yes
+   * - stop at the width bound
+     - the static 3-of-4 probe meets its bound of 27 sites after 1,613 conflicts. Without the bound, a solve of the same model with a limit of 20,000 conflicts had not ended after 18 minutes of processor time.
+     - yes
+   * - bound as a constraint of the model, or the row reach as constraints on the shares
+     - as above, faster on some cells and slower on others, and much slower on the 24-device 3W22-of-4 netlist
+     - no
+   * - decomposition into channel-connected components
+     - the NCL gates are one component of 18 to 26 devices beside their output inverter (3-of-4 26 and 2, AO2-of-4 18 and 2, 3W22-of-4 22 and 2), so their proof would stay as hard, and the flip-flop splits into components of 12, 4, 4, 2, 2 and 2 devices. A width found that way is proven only for the components taken apart.
+     - no
+   * - presolve and search probing cut to a deterministic time of 0.1
+     - the static 3-of-4 probe closes after 255 conflicts instead of 1,613, but the buffer takes 843 instead of 209, the AO2-of-4 probe 1,133 instead of 996 and a hold-loop 3W22-of-4 netlist of 28 devices 3,741 instead of 2,265
+     - no
+
+Placement benchmark
+~~~~~~~~~~~~~~~~~~~
+
+``make bench-place`` (``python3 -m holdcell bench-place``) places every library cell of class CORE and every probe one after the other, each with the limits of its class, and writes ``build/bench_place.tsv``, one row per cell, which it also prints. A cell whose netlist cannot be read is named and makes the command fail. The seconds cover both solves and are measured, never used as a limit. For a width solve that ends FEASIBLE the sites are those of the placement found, which is not proven least. The columns are the placed ones, and the candidates those of the model.
+
+The table is from ``make bench-place`` on commit 897c27a, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz), which other jobs shared at the time, so the seconds are those of a loaded machine. The flip-flop probe's 29 sites were found but not proven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - fingers
+     - candidates
+     - columns
+     - width limit
+     - verdict
+     - conflicts
+     - seconds
+     - sites
+     - bound
+   * - ``hc_inv_x1``
+     - 2
+     - 2
+     - 3
+     - 1
+     - 200,000
+     - OPTIMAL
+     - 0
+     - 0.0
+     - 3
+     - 3
+   * - ``hc_th22_static_x1``
+     - 12
+     - 12
+     - 22
+     - 6
+     - 200,000
+     - OPTIMAL
+     - 4
+     - 2.1
+     - 12
+     - 12
+   * - ``hc_th22_semistatic_x1``
+     - 8
+     - 8
+     - 12
+     - 4
+     - 200,000
+     - OPTIMAL
+     - 5
+     - 0.3
+     - 8
+     - 8
+   * - ``hc_th22_loop_x1``
+     - 16
+     - 16
+     - 28
+     - 9
+     - 200,000
+     - OPTIMAL
+     - 265
+     - 13.0
+     - 16
+     - 15
+   * - ``hc_probe_inv``
+     - 2
+     - 2
+     - 3
+     - 1
+     - 200,000
+     - OPTIMAL
+     - 0
+     - 0.0
+     - 3
+     - 3
+   * - ``hc_probe_inv_folded``
+     - 2
+     - 4
+     - 6
+     - 2
+     - 200,000
+     - OPTIMAL
+     - 0
+     - 0.1
+     - 5
+     - 5
+   * - ``hc_probe_nand2``
+     - 4
+     - 4
+     - 6
+     - 2
+     - 200,000
+     - OPTIMAL
+     - 0
+     - 0.1
+     - 5
+     - 5
+   * - ``hc_probe_nand3``
+     - 6
+     - 6
+     - 9
+     - 3
+     - 200,000
+     - OPTIMAL
+     - 2
+     - 0.2
+     - 7
+     - 7
+   * - ``hc_probe_nor2``
+     - 4
+     - 4
+     - 6
+     - 2
+     - 200,000
+     - OPTIMAL
+     - 0
+     - 0.1
+     - 5
+     - 5
+   * - ``hc_probe_nor3``
+     - 6
+     - 6
+     - 9
+     - 3
+     - 200,000
+     - OPTIMAL
+     - 2
+     - 0.2
+     - 7
+     - 7
+   * - ``hc_probe_aoi21``
+     - 6
+     - 6
+     - 9
+     - 3
+     - 200,000
+     - OPTIMAL
+     - 3
+     - 0.2
+     - 7
+     - 7
+   * - ``hc_probe_aoi22``
+     - 8
+     - 8
+     - 12
+     - 4
+     - 200,000
+     - OPTIMAL
+     - 2
+     - 0.3
+     - 8
+     - 8
+   * - ``hc_probe_and2``
+     - 6
+     - 6
+     - 9
+     - 3
+     - 200,000
+     - OPTIMAL
+     - 2
+     - 0.2
+     - 7
+     - 7
+   * - ``hc_probe_xor2``
+     - 12
+     - 12
+     - 22
+     - 7
+     - 200,000
+     - OPTIMAL
+     - 92
+     - 5.9
+     - 13
+     - 12
+   * - ``hc_probe_mux2``
+     - 12
+     - 12
+     - 20
+     - 7
+     - 200,000
+     - OPTIMAL
+     - 91
+     - 3.6
+     - 13
+     - 12
+   * - ``hc_probe_stepped``
+     - 4
+     - 4
+     - 6
+     - 2
+     - 200,000
+     - OPTIMAL
+     - 0
+     - 0.1
+     - 5
+     - 5
+   * - ``hc_probe_th22_static``
+     - 12
+     - 12
+     - 22
+     - 6
+     - 200,000
+     - OPTIMAL
+     - 149
+     - 5.8
+     - 13
+     - 12
+   * - ``hc_probe_th22_semistatic``
+     - 8
+     - 8
+     - 12
+     - 4
+     - 200,000
+     - OPTIMAL
+     - 8
+     - 0.4
+     - 9
+     - 8
+   * - ``hc_probe_th22_loop``
+     - 16
+     - 16
+     - 28
+     - 9
+     - 200,000
+     - OPTIMAL
+     - 279
+     - 9.3
+     - 16
+     - 15
+   * - ``hc_probe_far_tracks``
+     - 4
+     - 4
+     - 6
+     - 2
+     - 200,000
+     - OPTIMAL
+     - 9
+     - 0.1
+     - 5
+     - 5
+   * - ``hc_th34w22_static``
+     - 24
+     - 24
+     - 52
+     - 12
+     - 5,000
+     - OPTIMAL
+     - 1,522
+     - 46.8
+     - 23
+     - 22
+   * - ``hc_probe_nor3_x2``
+     - 6
+     - 12
+     - 18
+     - 6
+     - 200,000
+     - OPTIMAL
+     - 26
+     - 1.6
+     - 12
+     - 12
+   * - ``hc_probe_nor4_x2``
+     - 8
+     - 16
+     - 24
+     - 8
+     - 200,000
+     - OPTIMAL
+     - 57
+     - 4.2
+     - 15
+     - 15
+   * - ``hc_probe_buf16``
+     - 4
+     - 40
+     - 60
+     - 20
+     - 2,000
+     - OPTIMAL
+     - 209
+     - 90.9
+     - 36
+     - 36
+   * - ``hc_probe_latch``
+     - 12
+     - 12
+     - 22
+     - 7
+     - 200,000
+     - OPTIMAL
+     - 1,776
+     - 6.3
+     - 14
+     - 13
+   * - ``hc_probe_dffr``
+     - 26
+     - 26
+     - 51
+     - none
+     - 5,000
+     - FEASIBLE
+     - 5,140
+     - 38.0
+     - 29
+     - 26
+   * - ``hc_probe_th34_static``
+     - 28
+     - 28
+     - 66
+     - 14
+     - 5,000
+     - OPTIMAL
+     - 1,613
+     - 110.2
+     - 27
+     - 27
+   * - ``hc_probe_ao24_static``
+     - 20
+     - 20
+     - 38
+     - 11
+     - 5,000
+     - OPTIMAL
+     - 996
+     - 19.4
+     - 20
+     - 19
 
 Diffusion
 ---------
@@ -343,3 +734,68 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 68.43
 
 The hold-loop probe follows "A New CMOS Topology for Low Voltage Null Convention Logic Gates Design", section III and Fig. 2 (c): SET with HOLD0 drives the gate of P0, RESET with HOLD1 drives the gate of N0, and P2 (on RESET's node) and N2 (on SET's node) cut the driving inverter of the hold loop. ``hc_probe_far_tracks`` was written for the case of design review row T2, a long wire and a pin on the first track beside each rail. The placer now puts its nets elsewhere, so ``tests/test_route.py`` routes it with the diffusion nets fixed in the test, where X runs on track 1 above the VSS rail and Z on track 12 below the VDD rail, each longer than 1 um and with its pin on that track. ``hc_probe_stepped`` shares the uncontacted diffusion of its series NMOS of unequal widths at the stepped pitch (0.75 um). The 24-device static 3W22-of-4 gate places OPTIMAL but does not route, and is listed in ``signoff/pending``.
+
+The probes below were added with the limit classes. The latch and the flip-flop with reset were checked in an ngspice transient with the kit's typical models before they were placed, the flip-flop also for a release of RN while CLK is high, after which Q must stay low. The table is from ``python3 -m holdcell probes`` on commit 897c27a, on 2026-12-20 on this machine while other jobs shared it, and ``signoff run signoff/probes.toml --only drc,lvs,abutment`` of that build, with ``hc_probe_buf16`` and ``hc_probe_latch`` added to the probe configuration, passed drc, lvs and abutment. The whole probe run took 453 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 8 6 14 28 8
+
+   * - probe
+     - devices
+     - columns
+     - sites
+     - placement (width, second solve)
+     - result
+     - time (s)
+   * - ``hc_probe_nor3_x2`` (each device in two fingers)
+     - 6
+     - 6
+     - 12
+     - OPTIMAL, OPTIMAL
+     - miss: overflow after 40 rounds: Y and A, p2 both need metal1 at (2385, 1600, 2720, 1760) (52 clashes)
+     - 4.51
+   * - ``hc_probe_nor4_x2`` (each device in two fingers)
+     - 8
+     - 8
+     - 15
+     - OPTIMAL, OPTIMAL
+     - miss: overflow after 40 rounds: Y and A both need metal1 at (1860, 1600, 2225, 1760) (48 clashes)
+     - 7.69
+   * - ``hc_probe_buf16`` (40 alike fingers of the X1 widths)
+     - 4
+     - 20
+     - 36
+     - OPTIMAL, FEASIBLE
+     - routed
+     - 113.54
+   * - ``hc_probe_latch``
+     - 12
+     - 7
+     - 14
+     - OPTIMAL, FEASIBLE
+     - routed
+     - 10.36
+   * - ``hc_probe_dffr``
+     - 26
+     - none
+     - none
+     - FEASIBLE
+     - miss: the width ended FEASIBLE with a placement in 29 sites against a bound of 26 after 5140 conflicts (limit 5000)
+     - 46.56
+   * - ``hc_probe_th34_static``
+     - 28
+     - 14
+     - 27
+     - OPTIMAL, FEASIBLE
+     - miss: overflow after 40 rounds: A and Q both need metal1 at (8825, 1600, 9440, 1760) (368 clashes)
+     - 147.23
+   * - ``hc_probe_ao24_static``
+     - 20
+     - 11
+     - 20
+     - OPTIMAL, FEASIBLE
+     - miss: overflow after 40 rounds: qn and g0 both need metal1 at (4225, 1600, 4590, 1760) (123 clashes)
+     - 30.63
+
+The flip-flop probe is the only probe whose width is not proven: after 5,140 conflicts its best placement holds 29 sites against a bound of 26. The static 3-of-4 and AO2-of-4 probes and the folded NOR gates place OPTIMAL but end with router overflow on the lowest gap track, as the 24-device 3W22-of-4 probe does on a higher one. Each of these probes has a row in ``signoff/pending``.

@@ -342,7 +342,7 @@ BENCH_HEADER = ("cell", "devices", "fingers", "candidates", "columns", "width li
 
 
 def bench_place(project, names):
-    """Width proof of every library cell with devices and every probe, one after the other,
+    """Width proof of every CORE cell of the library and every probe, one after the other,
     into build/bench_place.tsv. The seconds cover both solves and are measured, never a limit."""
     try:
         listed = probe_list(project)
@@ -393,8 +393,8 @@ def bench_place(project, names):
     text = "".join("\t".join("" if item is None else str(item) for item in row) + "\n"
                    for row in [BENCH_HEADER] + rows)
     write_text(project.build / "bench_place.tsv", text)
-    for line in failed:
-        print(f"bench-place: not measured: {line}")
+    for reason in failed:
+        print(f"bench-place: not measured: {reason}")
     return 1 if failed else 0
 
 

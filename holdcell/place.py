@@ -12,7 +12,6 @@ from holdcell.netlist import Circuit
 SUPPLIES = ("VDD", "VSS")
 
 
-
 @dataclass(frozen=True)
 class Limits:
     """Conflict limits of the width proof and of the second solve for cells of up
@@ -42,13 +41,13 @@ class PlacementMiss(Exception):
     def __init__(self, cell: str, kind: str, reason: str, verdict: str, second_verdict: str | None = None,
                  conflicts: int | None = None, limits: Limits | None = None, sites: int | None = None):
         self.cell = cell
-        self.sites = sites
         self.kind = kind
         self.reason = reason
         self.verdict = verdict
         self.second_verdict = second_verdict
         self.conflicts = conflicts
         self.limits = limits
+        self.sites = sites
         super().__init__(f"{cell}: {kind}: {reason}")
 
 

@@ -223,7 +223,8 @@ def test_bench_table(tmp_path):
     # one column of 2 x 650 dbu is 2.7 so 3 sites. The NAND shares Y with a contact on P
     # and n1 without one on N: 2 x 650 + 830 = 2130 dbu, 4.4 so 5 sites, and each gate
     # gives a P column, an N column and a pair.
-    for name, fixed in (("hc_probe_inv", ("2", "2", "3", "1", "3", "3")), ("hc_probe_nand2", ("4", "4", "6", "2", "5", "5"))):
+    expected = {"hc_probe_inv": ("2", "2", "3", "1", "3", "3"), "hc_probe_nand2": ("4", "4", "6", "2", "5", "5")}
+    for name, fixed in expected.items():
         row = rows[name]
         assert (row["devices"], row["fingers"], row["candidates"], row["columns"], row["sites"], row["bound"]) == fixed
         assert (row["verdict"], row["width limit"]) == ("OPTIMAL", str(LIMITS[0].width))
