@@ -150,7 +150,15 @@ def derive(table, config, lef_path=None):
         raise TemplateError("Metal1 pitch of the technology LEF is below the via-landing pitch")
     if metal2_pitch < landing2 / 2 + rule("metal2_space") + rule("metal2_width") / 2:
         raise TemplateError("Metal2 pitch of the technology LEF is below the via-landing pitch")
-    note("metal1_pitch", "metal1_enclosure_via1", "metal1_space", "metal1_width", "via1_size")
+
+    # Metal2 also runs along the Metal1 tracks, where a Via1 that ends it lands long in x
+    # beside Metal2 on the next track
+    line2 = max(rule("metal2_width"), landing2)
+    if metal1_pitch < landing2 / 2 + rule("metal2_space") + line2 / 2:
+        raise TemplateError("Metal1 pitch of the technology LEF is below the pitch of a Metal2 landing beside "
+                            "Metal2 along the next track")
+    note("metal1_pitch", "metal1_enclosure_via1", "metal1_space", "metal1_width", "via1_size",
+         "metal2_enclosure_via1", "metal2_space", "metal2_width")
     note("metal2_pitch", "metal2_enclosure_via1", "metal2_space", "metal2_width", "via1_size")
 
     # devices

@@ -297,11 +297,12 @@ def test_rail_width_is_the_smaller_in_both_orders(kit_table):
 
 
 def test_rail_just_past_a_via1_landing(kit_table):
-    # a 0.24 landing leaves 2 * (0.42 - 0.12 - 0.18) = 0.24, a 0.245 landing 0.23
-    table = Overridden(kit_table, via1_size=0.225)
+    # a 0.24 landing leaves 2 * (0.42 - 0.12 - 0.18) = 0.24, a 0.245 landing 0.23; an M2.b of
+    # 0.16 keeps the wider Metal2 landings along the tracks within the pitch
+    table = Overridden(kit_table, via1_size=0.225, metal2_space=0.16)
     with pytest.raises(TemplateError, match="rail cannot land a Via1"):
         derive(table, X1)
-    assert derive(Overridden(kit_table, via1_size=0.22), X1).rail_width == 240
+    assert derive(Overridden(kit_table, via1_size=0.22, metal2_space=0.16), X1).rail_width == 240
 
     # the M1.e width snapped down below the 0.21 landing
     with pytest.raises(TemplateError, match="rail cannot land a Via1"):
@@ -394,14 +395,42 @@ def lef_with_pitch(tmp_path, pitch, metal2=0.48):
 
 def test_metal1_pitch_just_below_via_landing(kit_table, tmp_path):
     # a Via1 landing (0.21) beside a minimum wire (0.16) at 0.18 needs 0.365, and a rail
-    # as wide as the landing needs 0.21 + 0.18 = 0.39
-    with pytest.raises(TemplateError, match="Metal1 pitch"):
-        derive(kit_table, X1, lef_with_pitch(tmp_path, 0.36))
+    # as wide as the landing needs 0.21 + 0.18 = 0.39; an M2.b of 0.16 keeps Metal2 along
+    # the tracks (0.36) out of the way
+    table = Overridden(kit_table, metal2_space=0.16)
+    with pytest.raises(TemplateError, match="Metal1 pitch of the technology LEF is below the via-landing pitch"):
+        derive(table, X1, lef_with_pitch(tmp_path, 0.36))
     for pitch in (0.365, 0.385):
         with pytest.raises(TemplateError, match="rail cannot land a Via1"):
-            derive(kit_table, X1, lef_with_pitch(tmp_path, pitch))
-    template = derive(kit_table, X1, lef_with_pitch(tmp_path, 0.39))
+            derive(table, X1, lef_with_pitch(tmp_path, pitch))
+    template = derive(table, X1, lef_with_pitch(tmp_path, 0.39))
     assert (template.metal1_pitch, template.rail_width) == (390, 210)
+
+
+@pytest.mark.parametrize("changes, held", [
+    # a Metal2 landing long in x (0.10 um each side of the track), M2.b and half a line: 0.42 um
+    ({}, True),
+    ({"metal2_space": 0.22}, True),
+    ({"metal2_space": 0.225}, False),
+    # a wider landing also widens the line
+    ({"metal2_enclosure_via1": 0.01}, True),
+    ({"metal2_enclosure_via1": 0.015}, False),
+    ({"metal2_width": 0.22}, True),
+    ({"metal2_width": 0.23}, False),
+])
+def test_metal1_pitch_holds_a_landing_beside_metal2_along_the_next_track(kit_table, changes, held):
+    table = Overridden(kit_table, **changes)
+    if held:
+        assert derive(table, X1).metal1_pitch == 420
+    else:
+        with pytest.raises(TemplateError, match="below the pitch of a Metal2 landing beside Metal2 along"):
+            derive(table, X1)
+
+
+def test_metal1_pitch_one_step_below_metal2_along_the_tracks(kit_table, tmp_path):
+    with pytest.raises(TemplateError, match="below the pitch of a Metal2 landing"):
+        derive(kit_table, X1, lef_with_pitch(tmp_path, 0.405))
+    assert derive(kit_table, X1, lef_with_pitch(tmp_path, 0.41)).metal1_pitch == 410
 
 
 def test_metal2_pitch_just_below_via_landing(kit_table, tmp_path):
