@@ -21,8 +21,9 @@ from holdcell.gates import GateError
 from holdcell.lef import Site, write_lef
 from holdcell.netlist import NetlistError, check_lengths, read_spice
 from holdcell.place import PlacementInputError, PlacementMiss, place
-from holdcell.route import SUPPLIES, RouteMiss, Rules, route_cell, routing_figures
+from holdcell.route import SUPPLIES, RouteMiss, Rules, routing_figures
 from holdcell.template import derive
+from holdcell.widen import route_widened
 
 TAP_CLASS = "CORE WELLTAP"
 FILL_CLASS = "CORE SPACER"
@@ -80,7 +81,8 @@ def column_options(circuit, template):
 def layout(project, cell, table, template, found=None):
     """Shapes and labels of one cell. found, where given, receives the circuit
     and the placement as soon as each exists (and closed adds a failed placement's
-    verdict), so that a miss can report them."""
+    verdict), so that a miss can report them. A cell widened to route replaces its
+    placement there with the wider one."""
     name = cell["name"]
     schematic = project.root / cell["schematic"] if "schematic" in cell else project.cells / f"{name}.spice"
     circuit = read_spice(schematic, name)
@@ -97,9 +99,10 @@ def layout(project, cell, table, template, found=None):
     if found is not None:
         found["placement"] = placement
     ports = sorted(port for port in circuit.ports if port not in SUPPLIES)
-    wires = route_cell(name, placement, template, Rules.from_table(table, template), ports,
-                       full_strips=cell.get("full_strips", ()))
+    placement, wires = route_widened(name, placement, template, Rules.from_table(table, template), ports,
+                                     full_strips=cell.get("full_strips", ()))
     if found is not None:
+        found["placement"] = placement
         found["wires"] = wires
     shapes, labels = draw_cell(name, placement, wires, template)
     return shapes, labels, circuit, placement

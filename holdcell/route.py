@@ -12,6 +12,7 @@ ROWS = ("n", "p")
 # routing costs in nm of Metal1, so that Metal2 is taken only where Metal1 cannot close
 VIA_COST = 1680
 METAL2_FACTOR = 3
+METAL2_ACROSS_FACTOR = 4
 GATE_CONTACT_COST = 300
 STRAP_FACTOR = 2
 PIN_COST = 100
@@ -32,10 +33,14 @@ SAME_LAYER = {"strip": "metal1", "keepout2": "metal2"}
 
 
 class RouteMiss(Exception):
-    def __init__(self, cell, reason):
+    """Overflow holds the x of every element that still clashes after the last round, and is
+    empty for a miss of any other kind."""
+
+    def __init__(self, cell, reason, overflow=()):
         super().__init__(f"{cell}: {reason}")
         self.cell = cell
         self.reason = reason
+        self.overflow = tuple(overflow)
 
 
 @dataclass(frozen=True)
@@ -151,6 +156,10 @@ class Rules:
     def space(self, layer):
         return {"metal1": self.metal1_space, "metal2": self.metal2_space, "via1": self.via_space,
                 "poly": self.poly_space, "cont": self.cont_space}[layer]
+
+    def metal2_edge_keepout(self):
+        """Metal2 stays half of M2.b inside the side edges, so that abutted cells keep M2.b."""
+        return -(-self.metal2_space // (2 * self.grid)) * self.grid
 
     def metal2_extension(self, pitch):
         """Length added at each end of a Metal2 landing so that a one-pitch hop meets M2.d."""
@@ -368,7 +377,7 @@ class TrackGraph:
     """Metal1 on every track between the rails and on vertical columns, Metal2 on the site
     centres, Via1 where they cross, gate contacts and GatPoly joins in the gap between the rows."""
 
-    def __init__(self, cell, placement, template, rules, strip_list):
+    def __init__(self, cell, placement, template, rules, strip_list, across=False):
         self.cell = cell
         self.placement = placement
         self.template = template
@@ -399,6 +408,8 @@ class TrackGraph:
         self.fixed = self.fixed_shapes()
         self.edges = []
         self.build()
+        if across:
+            self.build_across()
         self.link()
 
     # fixed shapes
@@ -435,6 +446,10 @@ class TrackGraph:
             return (left, bottom, right, top)
         extension = rules.metal2_extension(self.template.metal1_pitch)
         length = rules.via + 2 * rules.metal2_enclosure[0] + 2 * extension
+        if layer == "metal2_across":
+            left, right = around(x, length, grid)
+            bottom, top = around(y, rules.metal2_width, grid)
+            return (left, bottom, right, top)
         left, right = around(x, rules.metal2_width, grid)
         bottom, top = around(y, length, grid)
         return (left, bottom, right, top)
@@ -519,6 +534,30 @@ class TrackGraph:
                          [("metal1", self.landing(x, y, "metal1")), ("keepout2", self.landing(x, y, "metal2"))],
                          PIN_COST + PIN_TRACK_COST * abs(t - middle))
 
+    def build_across(self):
+        """Metal2 along the Metal1 tracks between the rails, from site centre to site centre.
+        A Via1 that ends it takes its Metal2 landing long in x, because a landing long in y
+        would come closer than M2.b to Metal2 on the next track."""
+        xs, ys = self.xs, self.ys
+        grid, rules = self.template.grid, self.rules
+        sites = [x for x in self.sites if x in xs]
+        for x in sites:
+            for t in range(1, self.top):
+                y = ys[t]
+                self.add("via1", ("m1", x, t), ("m2x", x, t),
+                         [("via1", self.via_box(x, y)), ("metal1", self.landing(x, y, "metal1")),
+                          ("metal2", self.landing(x, y, "metal2_across"))], VIA_COST)
+                left, right = around(x, rules.metal2_width, grid)
+                bottom, top = around(y, rules.metal2_width, grid)
+                self.add("metal2", ("m2", x, t), ("m2x", x, t), [("metal2", (left, bottom, right, top))], BEND_COST)
+        for t in range(1, self.top):
+            y = ys[t]
+            for x1, x2 in zip(sites, sites[1:]):
+                box = (around(x1, rules.metal2_width, grid)[0], around(y, rules.metal2_width, grid)[0],
+                       around(x2, rules.metal2_width, grid)[1], around(y, rules.metal2_width, grid)[1])
+                self.add("metal2", ("m2x", x1, t), ("m2x", x2, t), [("metal2", box)],
+                         METAL2_ACROSS_FACTOR * (x2 - x1))
+
     def link(self):
         rules = self.rules
         count = len(self.edges)
@@ -536,9 +575,12 @@ class TrackGraph:
         width = self.placement.width
         keepout = rules.edge_keepout
         self.dropped = set()
+        keepout2 = rules.metal2_edge_keepout()
         for index, edge in enumerate(self.edges):
             for layer, box in edge.shapes:
                 if layer == "metal1" and (box[0] < keepout or box[2] > width - keepout):
+                    self.dropped.add(index)
+                if layer == "metal2" and (box[0] < keepout2 or box[2] > width - keepout2):
                     self.dropped.add(index)
 
         # fixed shapes: other nets block, a near miss of the own net would leave a notch
@@ -599,6 +641,11 @@ class TrackGraph:
             return False
         return edge.a[1] != (shape.box[0] + shape.box[2]) // 2
 
+    def middle(self, index):
+        """x halfway across the shapes of an edge."""
+        boxes = [box for _, box in self.edges[index].shapes]
+        return (min(box[0] for box in boxes) + max(box[2] for box in boxes)) // 2
+
     def allowed(self, index, net):
         edge = self.edges[index]
         if index in self.dropped or (edge.owner is not None and edge.owner != net):
@@ -617,6 +664,9 @@ class Wires:
     labels: dict
     rounds: int
     straps: tuple = ()
+    least_sites: int | None = None
+    extra_sites: int = 0
+    across_nm: int = 0
 
     def metal2_wires(self):
         region = db.Region()
@@ -864,14 +914,15 @@ def net_groups(graph, placement, template):
     return groups
 
 
-def route_cell(cell, placement, template, rules, ports, rounds=None, full_strips=()):
-    """Wires of one placed cell: strips, contacts, Metal1, Via1, Metal2 and GatPoly joins."""
+def route_cell(cell, placement, template, rules, ports, rounds=None, full_strips=(), across=False):
+    """Wires of one placed cell: strips, contacts, Metal1, Via1, Metal2 and GatPoly joins.
+    Across lets Metal2 run along the Metal1 tracks as well."""
     rounds = ROUNDS if rounds is None else rounds
     if rounds < 1:
         raise RouteMiss(cell, "no routing round allowed")
     ports = frozenset(p for p in ports if p not in SUPPLIES)
     activ, strip_list = strips(placement, template, rules, frozenset(full_strips))
-    graph = TrackGraph(cell, placement, template, rules, strip_list)
+    graph = TrackGraph(cell, placement, template, rules, strip_list, across)
     groups = net_groups(graph, placement, template)
     wanted = {net: items for net, items in groups.items() if len(items) >= 2 or (net in ports and items)}
     order = sorted(wanted, key=lambda net: (-len(wanted[net]) - (net in ports), net))
@@ -891,17 +942,18 @@ def route_cell(cell, placement, template, rules, ports, rounds=None, full_strips
         if not clashes:
             router.tidy(order, wanted, ports)
             router.separate(order, wanted, ports)
-            return wires_of(graph, router, strip_list, activ, round_number)
+            return wires_of(graph, router, strip_list, activ, round_number, placement.sites)
         for _, _, index in clashes:
             router.history[index] += HISTORY_STEP
         factor *= PRESENT_GROWTH
     net, others, index = clashes[0]
     edge = graph.edges[index]
     raise RouteMiss(cell, f"overflow after {rounds} rounds: {net} and {', '.join(others)} both need "
-                          f"{edge.kind} at {edge.shapes[0][1]} ({len(clashes)} clashes)")
+                          f"{edge.kind} at {edge.shapes[0][1]} ({len(clashes)} clashes)",
+                    [graph.middle(index) for _, _, index in clashes])
 
 
-def wires_of(graph, router, strip_list, activ, round_number):
+def wires_of(graph, router, strip_list, activ, round_number, sites=None):
     template, rules = graph.template, graph.rules
     shapes = []
     gate_poly = []
@@ -937,13 +989,17 @@ def wires_of(graph, router, strip_list, activ, round_number):
         for shape in shapes:
             if shape.layer == "metal2" and box_distance(shape.box, keepout) < rules.metal2_space:
                 raise RouteMiss(graph.cell, f"Metal2 of {shape.net} over the pin landing of {net} at ({x}, {y})")
+    across = sum(abs(edge.b[1] - edge.a[1]) for edge in (graph.edges[index] for net in router.nets
+                                                          for index in router.used[net])
+                 if edge.a[0] == edge.b[0] == "m2x")
     return Wires(tuple(shapes), tuple(activ), tuple(gate_poly), tuple(sorted(contacted)), tuple(sorted(joins)),
-                 labels, round_number, tuple(sorted(straps)))
+                 labels, round_number, tuple(sorted(straps)), sites, 0, across)
 
 
 def routing_figures(wires):
-    """GatPoly join length and Metal2 length in nm, and the Via1 count, of one routed cell.
-    Each merged Metal2 shape runs along one site centre and counts its longer side."""
+    """GatPoly join length, Metal2 length and the part of it along the tracks in nm, the Via1
+    count, and the least and extra sites of one routed cell. Each merged Metal2 piece counts its
+    area over its shortest edge, which is the longer side of a box and the centre line of an L."""
     region = db.Region()
     vias = set()
     for shape in wires.shapes:
@@ -951,12 +1007,16 @@ def routing_figures(wires):
             region.insert(db.Box(*shape.box))
         elif shape.layer == "via1":
             vias.add(shape.box)
-    metal2 = sum(max(piece.bbox().width(), piece.bbox().height()) for piece in region.merged().each())
+    metal2 = 0
+    for piece in region.merged().each():
+        shortest = min(edge.length() for edge in piece.each_edge())
+        metal2 += round(piece.area() / shortest)
     for box in wires.straps:
         if box[2] <= box[0]:
             raise ValueError(f"strap {box} has no length")
     strap = sum(box[2] - box[0] for box in wires.straps)
-    return {"strap_nm": strap, "metal2_nm": metal2, "vias": len(vias)}
+    return {"strap_nm": strap, "metal2_nm": metal2, "metal2_across_nm": wires.across_nm, "vias": len(vias),
+            "least_sites": wires.least_sites, "extra_sites": wires.extra_sites}
 
 
 def fill_notches(shapes, rules):

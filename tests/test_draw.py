@@ -523,3 +523,48 @@ def test_label_off_its_metal_is_refused(tmp_path):
     with pytest.raises(DrawMiss, match="label of A at \\(3000, 3000\\) is not on its Metal1"):
         write_gds(tmp_path / "c.gds", "c", hop("A", 1200, 1000), {"A": (3000, 3000)}, {"A"})
     assert not (tmp_path / "c.gds").exists()
+
+
+# Metal2 along a Metal1 track
+
+def run_along(net, x1, x2, y):
+    """Metal2 along a track from one Via1 to another, each with its Metal2 landing long in x
+    (0.30 by 0.20 um), and the Metal1 wires below them."""
+    shapes = [metal2(net, x1 - 150, y - 100, x2 + 150, y + 100), via(net, x1, y), via(net, x2, y)]
+    for x in (x1, x2):
+        shapes.append(wire(net, x - 145, y - 105, x + 145, y + 105))
+        shapes.append(wire(net, x - 145, y - 80, x + 600, y + 80))
+    return shapes
+
+
+def test_run_along_a_track_passes():
+    check_metal("c", run_along("A", 1000, 1480, 1000), RULES)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_landing_long_in_x_beside_a_line_just_past_the_limit(order):
+    # the landing's edge is 100 nm below the track, the line on the next track 0.205 or 0.21 um above it
+    line = [metal2("B", 500, 1305, 2500, 1505)]
+    with pytest.raises(DrawMiss, match="Metal2 space 205 nm < 210 between"):
+        check_metal("c", (run_along("A", 1000, 1480, 1000) + line)[::order], RULES)
+    line = [metal2("B", 500, 1310, 2500, 1510)]
+    check_metal("c", (run_along("A", 1000, 1480, 1000) + line)[::order], RULES)
+
+
+def test_landing_long_in_y_beside_a_line_on_the_next_track_is_refused():
+    # a hop down one track ends in a landing 0.15 um above the track, 0.17 um from Metal2 on the next
+    # track 0.42 um above
+    shapes = [metal2("A", 900, 430, 1100, 1150), via("A", 1000, 580), via("A", 1000, 1000)]
+    for y in (580, 1000):
+        shapes += [wire("A", 855, y - 105, 1145, y + 105), wire("A", 855, y - 80, 1600, y + 80)]
+    check_metal("c", shapes, RULES)
+    with pytest.raises(DrawMiss, match="Metal2 space 170 nm < 210 between"):
+        check_metal("c", shapes + [metal2("B", 500, 1320, 2500, 1520)], RULES)
+
+
+def test_run_along_a_track_with_too_short_a_landing_is_refused():
+    # a landing 45 nm past the via in x and 5 nm in y encloses it by less than M2.c1
+    shapes = run_along("A", 1000, 1480, 1000)
+    shapes[0] = metal2("A", 1000 - 140, 900, 1480 + 140, 1100)
+    with pytest.raises(DrawMiss, match="Metal2 encloses Via1"):
+        check_metal("c", shapes, RULES)

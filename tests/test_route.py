@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from holdcell import __main__ as driver
+from holdcell import widen
 from holdcell.draw import check_metal, draw_cell, logic_cell
 from holdcell.netlist import read_spice
 from holdcell.columns import Column
@@ -16,6 +17,7 @@ from holdcell.place import build_placement, contact_free_nets, place
 from holdcell.route import (Router, RouteMiss, Rules, Shape, TrackGraph, Wires, box_distance, conflict_pairs,
                             gate_pad, joined, route_cell, routing_figures, strips)
 from holdcell.template import derive
+from holdcell.widen import overflow_gap, route_widened, widened
 
 PROJECT = Path(__file__).resolve().parents[1]
 CASES = PROJECT / "tests" / "cases"
@@ -446,6 +448,9 @@ def test_negative_strap_cost_is_refused(tmp_path):
 
 # routing figures
 
+UNWIDENED = {"metal2_across_nm": 0, "least_sites": None, "extra_sites": 0}
+
+
 def wires_with(shapes, straps=()):
     return Wires(tuple(shapes), (), (), (), (), {}, 1, tuple(straps))
 
@@ -465,10 +470,24 @@ def test_figures_by_hand():
         Shape("poly", (0, 2000, 3000, 2130), "A"),
     ]
     straps = [(560, 1615, 1840, 1745), (3000, 1615, 3700, 1745)]
-    assert routing_figures(wires_with(shapes, straps)) == {"strap_nm": 1280 + 700, "metal2_nm": 1000 + 500,
-                                                           "vias": 2}
+    assert routing_figures(wires_with(shapes, straps)) == dict(UNWIDENED, strap_nm=1280 + 700, metal2_nm=1000 + 500,
+                                                               vias=2)
     assert routing_figures(wires_with(shapes[::-1], straps[::-1])) == routing_figures(wires_with(shapes, straps))
-    assert routing_figures(wires_with([])) == {"strap_nm": 0, "metal2_nm": 0, "vias": 0}
+    assert routing_figures(wires_with([])) == dict(UNWIDENED, strap_nm=0, metal2_nm=0, vias=0)
+
+
+def test_figures_of_an_l_shaped_piece():
+    # 1.0 um along a track and 0.8 um up a site centre, 0.2 um wide, meeting at a corner:
+    # the centre line is 0.9 + 0.7 um, and the bounding box alone would give 1.0 um
+    shapes = [Shape("metal2", (0, 0, 1000, 200), "A"), Shape("metal2", (800, 0, 1000, 800), "A")]
+    assert routing_figures(wires_with(shapes))["metal2_nm"] == 900 + 700
+    assert routing_figures(wires_with(shapes[::-1]))["metal2_nm"] == 900 + 700
+
+
+def test_figures_carry_the_sites_and_the_length_along_the_tracks():
+    wires = replace(wires_with([]), least_sites=23, extra_sites=2, across_nm=960)
+    figures = routing_figures(wires)
+    assert (figures["least_sites"], figures["extra_sites"], figures["metal2_across_nm"]) == (23, 2, 960)
 
 
 @pytest.mark.parametrize("wires", [None, "wires"])
@@ -487,7 +506,7 @@ def test_folded_inverter_figures(rules, template):
     # gate to the outer edge of the other: 0.83 + 0.45 um, with no Metal2 and no via
     circuit, placement, wires = routed(template, rules, "hc_probe_inv_folded.spice")
     assert [slot.x for slot in placement.slots] == [785, 1615] and wires.joins == ((0, 1),)
-    assert routing_figures(wires) == {"strap_nm": 830 + 450, "metal2_nm": 0, "vias": 0}
+    assert routing_figures(wires) == dict(UNWIDENED, strap_nm=830 + 450, metal2_nm=0, vias=0, least_sites=5)
 
 
 def test_follower_figures(rules, template):
@@ -497,4 +516,226 @@ def test_follower_figures(rules, template):
     circuit, placement, wires = routed(template, rules, "vdd_on_n_row.spice")
     vias = sorted(shape.box for shape in wires.shapes if shape.layer == "via1")
     assert [(box[1] + box[3]) // 2 for box in vias] == [420, 1680]
-    assert routing_figures(wires) == {"strap_nm": 0, "metal2_nm": 3 * 420 + 190 + 2 * 50 + 2 * 5, "vias": 2}
+    assert routing_figures(wires) == dict(UNWIDENED, strap_nm=0, metal2_nm=3 * 420 + 190 + 2 * 50 + 2 * 5, vias=2,
+                                          least_sites=placement.sites)
+
+
+# Metal2 along the Metal1 tracks
+
+def graph_of(template, rules, case, across):
+    circuit, placement = placed(template, case)
+    activ, found = strips(placement, template, rules)
+    return TrackGraph(circuit.name, placement, template, rules, found, across)
+
+
+def along(graph):
+    return [index for index, edge in enumerate(graph.edges) if edge.a[0] == edge.b[0] == "m2x"]
+
+
+def across_via(graph, x, t):
+    return next(index for index, edge in enumerate(graph.edges) if edge.kind == "via1" and edge.b == ("m2x", x, t))
+
+
+def test_metal2_along_the_tracks_only_with_its_lever(rules, template):
+    plain = graph_of(template, rules, "nand2.spice", False)
+    lever = graph_of(template, rules, "nand2.spice", True)
+    assert not along(plain) and not any(node[0] == "m2x" for node in plain.adjacent)
+    assert lever.edges[:len(plain.edges)] == plain.edges
+
+    # on the tracks between the rails only, from site centre to neighbouring site centre, dearer than upright
+    sites = lever.sites
+    assert {lever.edges[index].a[2] for index in along(lever)} == set(range(1, template.pitches_in_row))
+    for index in along(lever):
+        edge = lever.edges[index]
+        assert sites.index(edge.b[1]) == sites.index(edge.a[1]) + 1
+        assert edge.base == 4 * template.site_width > 3 * template.site_width
+
+
+def test_via_that_ends_metal2_along_a_track_lands_long_in_x(rules, template):
+    graph = graph_of(template, rules, "nand2.spice", True)
+    for index, edge in enumerate(graph.edges):
+        if edge.kind != "via1":
+            continue
+        landing = dict(edge.shapes)["metal2"]
+        width, height = landing[2] - landing[0], landing[3] - landing[1]
+        # 0.19 um via, M2.c1 endcaps and the 5 nm hop extension one way, M2.c the other
+        assert sorted((width, height)) == [200, 300]
+        assert (width > height) == (edge.b[0] == "m2x"), edge
+
+
+def test_no_metal2_within_half_of_m2_b_of_a_side_edge(rules, template):
+    # a landing long in x on the outer site centres would come 90 nm from the side edge
+    graph = graph_of(template, rules, "nand2.spice", True)
+    width = graph.placement.width
+    assert rules.metal2_edge_keepout() == 105
+    outer = [across_via(graph, x, 5) for x in (graph.sites[0], graph.sites[-1])]
+    assert all(index in graph.dropped for index in outer)
+    assert across_via(graph, graph.sites[1], 5) not in graph.dropped
+    for index, edge in enumerate(graph.edges):
+        for layer, box in edge.shapes:
+            if layer == "metal2" and index not in graph.dropped:
+                assert box[0] >= 105 and width - box[2] >= 105, edge
+
+
+@pytest.mark.parametrize("space, near", [(210, False), (220, False), (225, True)])
+def test_landing_long_in_x_beside_metal2_along_the_next_track(rules, template, space, near):
+    # the landing reaches 0.10 um from its track and the line 0.10 um from the next, 0.42 um away
+    graph = graph_of(template, replace(rules, metal2_space=space), "nand2.spice", True)
+    x = graph.sites[1]
+    landing = across_via(graph, x, 5)
+    line = next(index for index in along(graph) if graph.edges[index].a == ("m2x", x, 6))
+    assert (line in graph.conflicts[landing]) is near
+    assert (landing in graph.conflicts[line]) is near
+
+
+def test_landing_long_in_y_clashes_with_metal2_along_the_next_track(rules, template):
+    graph = graph_of(template, rules, "nand2.spice", True)
+    x = graph.sites[1]
+    upright = next(index for index, edge in enumerate(graph.edges) if edge.kind == "via1" and edge.b == ("m2", x, 5))
+    line = next(index for index in along(graph) if graph.edges[index].a == ("m2x", x, 6))
+    assert line in graph.conflicts[upright]
+
+
+def test_cells_that_route_keep_their_routes(rules, template):
+    for case in ("hc_probe_th22_static.spice", "hc_probe_nand2.spice"):
+        circuit, placement = placed(template, case)
+        wires = route_cell(circuit.name, placement, template, rules, signals(circuit))
+        again = route_widened(circuit.name, placement, template, rules, signals(circuit))
+        assert again == (placement, wires) and wires.across_nm == 0 and wires.extra_sites == 0
+
+
+def test_static_3w22_of_4_closes_at_its_least_width_with_metal2_along_the_tracks(rules, template):
+    # 24 devices with hold devices of 1.0 um: 23 sites, where the upright Metal2 alone overflows
+    circuit, placement = placed(template, "th34w22_static.spice")
+    assert placement.sites == 23
+    with pytest.raises(RouteMiss, match="overflow after 40 rounds") as plain:
+        route_cell(circuit.name, placement, template, rules, signals(circuit))
+    assert plain.value.overflow
+    routed_placement, wires = route_widened(circuit.name, placement, template, rules, signals(circuit))
+    assert routed_placement == placement and (wires.least_sites, wires.extra_sites) == (23, 0)
+    assert wires.across_nm > 0
+    shapes, labels = draw_cell(circuit.name, routed_placement, wires, template)
+    check_metal(circuit.name, shapes, rules)
+
+    # the length along the tracks, from the drawn lines less a landing beyond the via at each end
+    lines = [shape.box for shape in wires.shapes if shape.layer == "metal2"
+             and shape.box[2] - shape.box[0] > 300 and shape.box[3] - shape.box[1] == rules.metal2_width]
+    assert sum(box[2] - box[0] - rules.metal2_width for box in lines) == wires.across_nm
+    for net, (x, y) in wires.labels.items():
+        keepout = (x - 100, y - 150, x + 100, y + 150)
+        for shape in wires.shapes:
+            if shape.layer == "metal2":
+                assert box_distance(shape.box, keepout) >= rules.metal2_space, (net, shape)
+
+
+# widening at the overflow gap
+
+def test_overflow_gap_takes_the_most_in_both_orders(template):
+    circuit, placement = placed(template, "hc_probe_nand3.spice")
+    first, second, third = (slot.x for slot in placement.slots)
+    inside = (first + second) // 2, (second + third) // 2
+    for overflow, gap in (([inside[0]] * 2 + [inside[1]], 1), ([inside[1]] * 2 + [inside[0]], 2)):
+        assert overflow_gap(placement, overflow) == gap
+        assert overflow_gap(placement, overflow[::-1]) == gap
+
+    # equal counts take the leftmost gap, a position on a gate the gap on its left,
+    # and the cell ends count as gaps of their own
+    assert overflow_gap(placement, [inside[1], inside[0]]) == 1
+    assert overflow_gap(placement, [inside[0], inside[1]]) == 1
+    assert overflow_gap(placement, [second]) == 1 and overflow_gap(placement, [second + 1]) == 2
+    assert overflow_gap(placement, [0]) == 0 and overflow_gap(placement, [placement.width]) == 3
+
+
+def test_overflow_gap_needs_a_position(template):
+    circuit, placement = placed(template, "hc_probe_nand3.spice")
+    with pytest.raises(ValueError, match="no overflow position"):
+        overflow_gap(placement, ())
+
+
+def test_widened_moves_the_right_part_by_one_site(template):
+    circuit, placement = placed(template, "hc_probe_nand3.spice")
+    site = template.site_width
+    wider = widened(placement, 2, site)
+    assert [slot.x for slot in wider.slots] == [placement.slots[0].x, placement.slots[1].x, placement.slots[2].x + site]
+    assert [slot.column for slot in wider.slots] == [slot.column for slot in placement.slots]
+    assert (wider.sites, wider.width) == (placement.sites + 1, placement.width + site)
+    assert wider.shared_n == placement.shared_n and wider.contacted_p == placement.contacted_p
+    for gap in (-1, 4):
+        with pytest.raises(ValueError, match="outside"):
+            widened(placement, gap, site)
+
+
+class Overflowing:
+    """route_cell that overflows at the given positions on its first calls, then routes."""
+
+    def __init__(self, overflows):
+        self.overflows = list(overflows)
+        self.calls = []
+
+    def __call__(self, cell, placement, template, rules, ports, full_strips=(), across=False):
+        self.calls.append((placement, across))
+        if len(self.calls) <= len(self.overflows):
+            raise RouteMiss(cell, "overflow after 40 rounds: planted", self.overflows[len(self.calls) - 1])
+        return route_cell(cell, placement, template, rules, ports, full_strips=full_strips, across=across)
+
+
+@pytest.mark.parametrize("heavier", [0, 1])
+@pytest.mark.parametrize("order", [1, -1])
+def test_widening_at_the_reported_gap(rules, template, monkeypatch, heavier, order):
+    # two gaps overflow, one with three clashes and one with one
+    circuit, placement = placed(template, "hc_probe_nand3.spice")
+    first, second, third = (slot.x for slot in placement.slots)
+    inside = [(first + second) // 2, (second + third) // 2]
+    overflow = ([inside[heavier]] * 3 + [inside[1 - heavier]])[::order]
+    stand_in = Overflowing([overflow, overflow])
+    monkeypatch.setattr(widen, "route_cell", stand_in)
+    wider, wires = route_widened(circuit.name, placement, template, rules, signals(circuit))
+
+    # at the least width without the lever, then with it, then one site wider at the heavier gap
+    assert [(call.sites, across) for call, across in stand_in.calls] == [(7, False), (7, True), (8, True)]
+    assert wider == widened(placement, heavier + 1, template.site_width) == stand_in.calls[2][0]
+    assert (wires.least_sites, wires.extra_sites) == (7, 1)
+    assert routing_figures(wires)["extra_sites"] == 1
+    shapes, labels = draw_cell(circuit.name, wider, wires, template)
+    check_metal(circuit.name, shapes, rules)
+
+
+def test_other_misses_are_not_widened(rules, template, monkeypatch):
+    circuit, placement = placed(template, "nand2.spice")
+    calls = []
+
+    def no_path(cell, placement, *args, **options):
+        calls.append(placement)
+        raise RouteMiss(cell, "net A has no path on the track graph")
+
+    monkeypatch.setattr(widen, "route_cell", no_path)
+    with pytest.raises(RouteMiss, match="no path") as miss:
+        route_widened(circuit.name, placement, template, rules, signals(circuit))
+    assert len(calls) == 1 and miss.value.overflow == ()
+
+
+def test_overflow_two_sites_past_the_least_width_is_a_miss(rules, template, monkeypatch):
+    # the static 2-of-2 gate still clashes after a single round at 13, 14 and 15 sites
+    circuit, placement = placed(template, "hc_probe_th22_static.spice")
+    calls = []
+
+    def one_round(cell, placement, *args, **options):
+        calls.append((placement.sites, options.get("across", False)))
+        return route_cell(cell, placement, *args, rounds=1, **options)
+
+    monkeypatch.setattr(widen, "route_cell", one_round)
+    with pytest.raises(RouteMiss, match=r"overflow at 15 sites, 2 past the least width of 13: overflow after 1 "
+                                         r"rounds: \w+ and \w+ both need") as miss:
+        route_widened(circuit.name, placement, template, rules, signals(circuit))
+    assert miss.value.overflow
+    assert calls == [(13, False), (13, True), (14, True), (15, True)]
+
+
+def test_cell_overflowing_past_two_sites_has_no_layout(kit_table, template, monkeypatch):
+    monkeypatch.setattr(widen, "route_cell", lambda *args, **options: route_cell(*args, rounds=1, **options))
+    project = driver.Project(PROJECT)
+    cell = {"name": "hc_probe_th22_static", "class": "CORE", "schematic": "tests/cases/hc_probe_th22_static.spice"}
+    rules = Rules.from_table(kit_table, template)
+    shapes, labels, circuit, placement, miss = driver.closed(project, cell, kit_table, template, rules)
+    assert (shapes, labels, placement) == (None, None, None)
+    assert miss[0] == "RouteMiss" and miss[1].startswith("overflow at 15 sites, 2 past the least width of 13")
