@@ -127,7 +127,7 @@ Two gate contacts of one net that overlap in part are drawn as one oblong contac
 
 The search settles each node on its first visit, which a negative step would make wrong, and a step that costs nothing would let a net take metal that it does not need. The graph therefore refuses an element whose base cost is zero, negative or not a finite number, and the search refuses any such step once congestion and bends are added, and either makes the cell a miss. A planted fault (``tests/faults/negative_strap_cost.patch``) subtracts a GatPoly join's length from its cost instead of adding it. ``tests/test_route.py`` applies it to a copy and requires ``hc_probe_inv_folded``, whose gates are joined, to be a miss.
 
-``routing_figures`` gives three figures of a routed cell, so that a change of routing shows in the cell records:
+``routing_figures`` gives these figures of a routed cell, so that a change of routing shows in the cell records:
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +137,24 @@ The search settles each node on its first visit, which a negative step would mak
    * - ``strap_nm``
      - summed length of the GatPoly joins, each from the outer edge of one gate to the outer edge of the other (1280 nm for gates 0.83 um apart)
    * - ``metal2_nm``
-     - summed length of the merged Metal2 shapes, each counted along its longer side (1560 nm for a wire from track 1 to track 4)
+     - summed length of the merged Metal2 pieces, each its area over its shortest edge: the longer side of a box (1560 nm for a wire from track 1 to track 4) and the centre line of an L (1600 nm for 1.0 by 0.2 um along a track meeting 0.8 by 0.2 um up a site centre)
+   * - ``metal2_across_nm``
+     - summed length of the Metal2 runs along the tracks, from site centre to site centre
    * - ``vias``
      - number of Via1 cuts
+   * - ``least_sites``, ``extra_sites``
+     - the proven least width in sites, and the sites added to route the cell (0 to 2). The cell's ``sites`` is their sum.
 
 ``route_cell`` returns the wires: strips and their contacts, Metal1, Via1 and Metal2, gate contacts with their pads, GatPoly joins, the Activ boxes and the pin labels. ``draw_cell`` turns the placement and the wires into shapes and never routes. ``logic_cell`` runs the two in turn.
 
 Before a layout is written the metal is checked against the rule table. The check finds shorts and opens through Metal1, Via1, Metal2, gate contacts and GatPoly, the space between nets and within a net on Metal1, Metal2, Via1 and GatPoly, the wide-metal space of ``M1.e`` and ``M2.e`` measured as the kit's deck measures it, the Via1 enclosure of ``V1.c``, ``V1.c1``, ``M2.c`` and ``M2.c1``, and the least areas ``M1.d`` and ``M2.d``. Where a net's Metal1 is in pieces joined through Metal2, the piece under its label is the pin and the others are obstructions. The LEF lists every Metal2 and Via1 shape of a cell as an obstruction.
+
+Cells that overflow
+~~~~~~~~~~~~~~~~~~~
+
+Cells of 20 or more devices can need more horizontal room than the gap tracks and the free parts of the strips give. A cell whose nets still clash after the last round at its least width is routed again with Metal2 also running along the Metal1 tracks between the rails, from a site centre to the next, at four times its length (Metal2 on a site centre costs three times). A Via1 that ends such a run takes its Metal2 landing long in x (0.30 by 0.20 um). A landing long in y would come 0.17 um from Metal2 on the next track, less than ``M2.b`` (0.21 um), and the landing long in x leaves 0.22 um, which the row template's pitch check requires. A run turns onto a site centre without a via. No Metal2 comes within half of ``M2.b`` of a side edge, so the outer site centres take no landing long in x. The LEF lists these runs as obstructions with the rest of the cell's Metal2.
+
+A cell that still overflows is widened by one site and routed again, up to two sites past its least width. The router reports the x of every element that still clashes after its last round, each is counted to the gap between the two columns around it, and the site is inserted in the gap with the most of them, the leftmost of equal ones. The columns to its right move by the site width, and the order, flips and shared diffusions of the least-width placement are kept, so no new solve is needed and the result does not depend on a second solve that ended FEASIBLE. A cell that overflows two sites past its least width is a miss with the router's last reason, and no layout is written. Any other miss of the router ends the cell at once. Both levers are tried only after an overflow, so a cell that routes at its least width is routed exactly as before.
 
 Misses
 ------

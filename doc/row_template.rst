@@ -21,7 +21,7 @@ Derived values
      - derivation and rules
    * - Metal1 track pitch
      - 0.42
-     - the technology LEF's pitch, no less than a Via1 landing beside a minimum wire (M1.a, M1.b, V1.a, V1.c: 0.365 um)
+     - the technology LEF's pitch, no less than a Via1 landing beside a minimum wire (M1.a, M1.b, V1.a, V1.c: 0.365 um), nor than a Metal2 landing long in x beside Metal2 along the next track (M2.a, M2.b, M2.c, V1.a: 0.41 um)
    * - Metal2 track pitch, SITE width
      - 0.48
      - the technology LEF's pitch, checked the same way (M2.a, M2.b, M2.c, V1.a: 0.41 um)
