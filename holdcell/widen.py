@@ -1,6 +1,7 @@
 from collections import Counter
 from dataclasses import replace
 
+from holdcell.place import touched_nets
 from holdcell.route import RouteMiss, route_cell
 
 EXTRA_SITES = 2
@@ -22,7 +23,14 @@ def widened(placement, gap, site):
         raise ValueError(f"{placement.cell}: gap {gap} outside the {len(placement.slots)} slots")
     slots = tuple(replace(slot, x=slot.x + site) if index >= gap else slot
                   for index, slot in enumerate(placement.slots))
-    return replace(placement, slots=slots, width=placement.width + site, sites=placement.sites + 1)
+
+    # every net with columns on both sides of the gap spans one site more
+    sides = {}
+    for index, slot in enumerate(placement.slots):
+        for net in touched_nets(slot.column):
+            sides.setdefault(net, set()).add(index >= gap)
+    span = placement.span + site * sum(1 for found in sides.values() if len(found) == 2)
+    return replace(placement, slots=slots, width=placement.width + site, sites=placement.sites + 1, span=span)
 
 
 def route_widened(cell, placement, template, rules, ports, full_strips=(), extra_sites=EXTRA_SITES):

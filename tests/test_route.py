@@ -660,6 +660,19 @@ def test_widened_moves_the_right_part_by_one_site(template):
     assert [slot.column for slot in wider.slots] == [slot.column for slot in placement.slots]
     assert (wider.sites, wider.width) == (placement.sites + 1, placement.width + site)
     assert wider.shared_n == placement.shared_n and wider.contacted_p == placement.contacted_p
+    assert wider.cut == placement.cut
+
+    # span measured again from the slots: each net reaching both sides of the gap grows by a site
+    def measured(result):
+        reach = {}
+        for slot in result.slots:
+            for net in {slot.column.gate} | {side for side in (slot.p_left, slot.p_right, slot.n_left, slot.n_right)
+                                             if side}:
+                if net not in ("VDD", "VSS"):
+                    reach.setdefault(net, []).append(slot.x)
+        return sum(max(xs) - min(xs) for xs in reach.values())
+
+    assert measured(placement) == placement.span and measured(wider) == wider.span > placement.span
     for gap in (-1, 4):
         with pytest.raises(ValueError, match="outside"):
             widened(placement, gap, site)
