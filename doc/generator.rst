@@ -137,7 +137,7 @@ The search settles each node on its first visit, which a negative step would mak
    * - ``strap_nm``
      - summed length of the GatPoly joins, each from the outer edge of one gate to the outer edge of the other (1280 nm for gates 0.83 um apart)
    * - ``metal2_nm``
-     - summed length of the merged Metal2 pieces, each its area over its shortest edge: the longer side of a box (1560 nm for a wire from track 1 to track 4) and the centre line of an L (1600 nm for 1.0 by 0.2 um along a track meeting 0.8 by 0.2 um up a site centre)
+     - summed length of the merged Metal2 pieces, each half its perimeter less the width of its wire: the longer side of a box (1560 nm for a wire from track 1 to track 4) and the centre line of an L (1600 nm for 1.0 by 0.2 um along a track meeting 0.8 by 0.2 um up a site centre). A landing wider than the wire beside it adds its overhang.
    * - ``metal2_across_nm``
      - summed length of the Metal2 runs along the tracks, from site centre to site centre
    * - ``vias``

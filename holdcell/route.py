@@ -998,19 +998,24 @@ def wires_of(graph, router, strip_list, activ, round_number, sites=None):
 
 def routing_figures(wires):
     """GatPoly join length, Metal2 length and the part of it along the tracks in nm, the Via1
-    count, and the least and extra sites of one routed cell. Each merged Metal2 piece counts its
-    area over its shortest edge, which is the longer side of a box and the centre line of an L."""
-    region = db.Region()
+    count, and the least and extra sites of one routed cell. Each merged Metal2 piece counts half
+    its perimeter less the width of its wire, the widest short side of its shapes: the longer side
+    of a box, and the centre line of an L."""
+    boxes = []
     vias = set()
     for shape in wires.shapes:
         if shape.layer == "metal2":
-            region.insert(db.Box(*shape.box))
+            boxes.append(db.Box(*shape.box))
         elif shape.layer == "via1":
             vias.add(shape.box)
+    region = db.Region()
+    for box in boxes:
+        region.insert(box)
     metal2 = 0
     for piece in region.merged().each():
-        shortest = min(edge.length() for edge in piece.each_edge())
-        metal2 += round(piece.area() / shortest)
+        inside = db.Region(piece)
+        width = max(min(box.width(), box.height()) for box in boxes if not inside.interacting(db.Region(box)).is_empty())
+        metal2 += piece.perimeter() // 2 - width
     for box in wires.straps:
         if box[2] <= box[0]:
             raise ValueError(f"strap {box} has no length")

@@ -484,6 +484,13 @@ def test_figures_of_an_l_shaped_piece():
     assert routing_figures(wires_with(shapes[::-1]))["metal2_nm"] == 900 + 700
 
 
+def test_figures_of_a_run_from_a_landing_long_in_y():
+    # the landing stands 50 nm past the run on each side, which adds its overhang and never a multiple
+    shapes = [Shape("metal2", (0, 0, 1000, 200), "A"), Shape("metal2", (0, -50, 200, 250), "A")]
+    assert routing_figures(wires_with(shapes))["metal2_nm"] == 1000 + 100
+    assert routing_figures(wires_with(shapes[::-1]))["metal2_nm"] == 1000 + 100
+
+
 def test_figures_carry_the_sites_and_the_length_along_the_tracks():
     wires = replace(wires_with([]), least_sites=23, extra_sites=2, across_nm=960)
     figures = routing_figures(wires)
