@@ -156,6 +156,8 @@ Cells of 20 or more devices can need more horizontal room than the gap tracks an
 
 A cell that still overflows is widened by one site and routed again, up to two sites past its least width. The router reports the x of every element that still clashes after its last round, each is counted to the gap between the two columns around it, and the site is inserted in the gap with the most of them, the leftmost of equal ones. The columns to its right move by the site width, and the order, flips and shared diffusions of the least-width placement are kept, so no new solve is needed and the result does not depend on a second solve that ended FEASIBLE. A cell that overflows two sites past its least width is a miss with the router's last reason, and no layout is written. Any other miss of the router ends the cell at once. Both levers are tried only after an overflow, so a cell that routes at its least width is routed exactly as before.
 
+The 24-device static 3W22-of-4 probe (``hc_th34w22_static``) overflows at its least width of 23 sites with Metal2 on the site centres alone, and a run with Metal2 along the tracks switched off still overflowed two sites wider. With Metal2 along the tracks it routes at 23 sites with 17.76 um of such runs and 14 vias (``python3 -m holdcell probes`` on commit 1dc40c4). Its layout, and those of ``hc_probe_ao24_static`` and ``hc_probe_aoi222_x2``, which take the same lever, passed ``signoff run --only drc,lvs,abutment`` on a copy of the project at commit 236d8fc. Widened copies of ``hc_probe_th22_static`` and ``hc_probe_aoi22``, with one site inserted at each of their gaps in turn and routed with Metal2 along the tracks, passed the same checks.
+
 Misses
 ------
 
