@@ -720,6 +720,25 @@ def test_widening_at_the_reported_gap(rules, template, monkeypatch, heavier, ord
     check_metal(circuit.name, shapes, rules)
 
 
+@pytest.mark.parametrize("overflows, extra", [(3, 2), (4, None)])
+def test_widening_stops_two_sites_past_the_least_width(rules, template, monkeypatch, overflows, extra):
+    # three overflows close at two extra sites, a fourth is one past the limit
+    circuit, placement = placed(template, "hc_probe_nand3.spice")
+    gap = (placement.slots[0].x + placement.slots[1].x) // 2
+    stand_in = Overflowing([[gap]] * overflows)
+    monkeypatch.setattr(widen, "route_cell", stand_in)
+    if extra is None:
+        with pytest.raises(RouteMiss, match="overflow at 9 sites, 2 past the least width of 7: overflow after 40 "
+                                            "rounds: planted") as miss:
+            route_widened(circuit.name, placement, template, rules, signals(circuit))
+        assert miss.value.overflow == (gap,)
+    else:
+        wider, wires = route_widened(circuit.name, placement, template, rules, signals(circuit))
+        assert (wider.sites, wires.least_sites, wires.extra_sites) == (9, 7, 2)
+        assert [slot.x - old.x for slot, old in zip(wider.slots, placement.slots)] == [0, 960, 960]
+    assert [call.sites for call, _ in stand_in.calls] == [7, 7, 8, 9]
+
+
 def test_other_misses_are_not_widened(rules, template, monkeypatch):
     circuit, placement = placed(template, "nand2.spice")
     calls = []
