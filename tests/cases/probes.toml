@@ -158,3 +158,17 @@ name = "hc_probe_ao24_static"
 class = "CORE"
 inputs = ["A", "B", "C", "D"]
 outputs = { Q = "A & B | C & D | Q & (A | B | C | D)" }
+
+# an AND-OR-invert of three pairs at twice the X1 drive, each device doubled
+[[cell]]
+name = "hc_probe_aoi222_x2"
+class = "CORE"
+inputs = ["A1", "A2", "B1", "B2", "C1", "C2"]
+outputs = { Y = "~(A1 & A2 | B1 & B2 | C1 & C2)" }
+
+# a mirror full adder with output inverters
+[[cell]]
+name = "hc_probe_full_adder"
+class = "CORE"
+inputs = ["A", "B", "CI"]
+outputs = { S = "A ^ B ^ CI", CO = "A & B | CI & (A | B)" }
