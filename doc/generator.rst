@@ -97,7 +97,7 @@ The cost of one conflict grows with the model, so the conflict limits are set by
      - 2,000
      - 100
 
-The library cells (``hc_inv_x1`` and the three 2-of-2 gates) have 2 to 16 fingers and keep the limits that they had before the classes were set. Each of them places OPTIMAL at the width of the exhaustive search (``tests/test_library.py``), after at most 265 conflicts in the run below. The lower counts of the larger classes keep ``make probes`` within about seven minutes on this machine. The cells of the larger classes in the run below closed after at most 1,613 conflicts, and the width proof of the flip-flop probe, which does not close, ends at its limit.
+The library cells (``hc_inv_x1`` and the three 2-of-2 gates) have 2 to 16 fingers and keep the limits that they had before the classes were set. Each of them places OPTIMAL at the width of the exhaustive search (``tests/test_library.py``), after at most 265 conflicts in the run below. The lower counts of the larger classes keep ``make probes`` of 26 probes within 628 s on one core of this machine (commit 3623f10). The cells of the larger classes in the run below closed after at most 1,613 conflicts, and the width proof of the flip-flop probe, which does not close, ends at its limit.
 
 Levers that were measured
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -595,11 +595,11 @@ The probes that close are listed in ``signoff/probes.toml`` and judged by ``sign
 
 The probe configuration also holds the planted fault of the diffusion-sharing constraint, ``tests/faults/sharing_gap_sign.patch``. It flips one sign in the gap that the CP-SAT model adds up level by level, so that each step above the uncontacted pitch adds the level below instead of taking it away. The model then counts every shared gap too wide, while the placement rebuilt from its answer keeps the true pitches. The ``[[fault]]`` entry redraws ``hc_probe_nand2`` with ``python3 -m holdcell probes hc_probe_nand2``, which also redraws ``hc_tap`` and rewrites the probe LEF from the layouts in the copy, and names ``drc:hc_probe_nand2``. Under the patch the NAND stands 6 sites wide, with the P and N fingers of B in two columns one uncontacted pitch apart. Before the router kept gate contacts of one net apart, it merged the two gate contacts of B into one oblong contact, which the kit's DRC failed on ``CntB.a1`` and ``CntB.h1``. The router now draws the patched NAND clean, so the fault is no longer caught and has a row in ``signoff/pending``. In a ``make probes`` of a patched copy, the generator refused ``hc_probe_inv_folded`` (the model's 8 sites against the placement's 5) and five probes with router overflow (``hc_th34w22_static`` overflows on the clean generator too), and drew the other eleven, ten of them one to four sites wider than the clean ones. All eleven passed ``signoff run signoff/probes.toml --only drc,lvs`` on that copy. ``tests/test_probes.py`` applies the patch to a copy and requires the NAND to be drawn 6 sites wide, so a later change that refuses it shows up there.
 
-The table is from the ``make probes`` and ``signoff run signoff/probes.toml --only drc,lvs,abutment`` steps of ``.ci/run`` on a clean clone of commit e0429d2, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). Every probe that closed passed drc, lvs and abutment, and the run ended PARTIAL. A Metal2 wire is one merged Metal2 shape of the written layout. The time includes the second placement solve, which ends at its conflict limit on the larger probes. The second-solve verdicts are from ``python3 -m holdcell probes`` on commit 8004c3b, which gave the same devices, columns, sites and width verdicts as the run above.
+The table is from ``python3 -m holdcell probes`` on commit 3623f10, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz) while other jobs shared it, and ``signoff run signoff/probes.toml --only drc,lvs,abutment,faults`` of that build passed drc, lvs and abutment for every probe that closed, with faults open on the row of ``signoff/pending``. The whole probe run took 628 s on one core. The Metal2 length and the Via1 count are the routing figures of ``build/probes/cells.json``. The time includes both placement solves.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 8 8 6 10 28 8 8
+   :widths: 24 7 7 6 12 24 8 5 7
 
    * - probe
      - devices
@@ -607,7 +607,8 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - sites
      - placement (width, second solve)
      - result
-     - Metal2 wires
+     - Metal2 (nm, of it along tracks)
+     - Via1
      - time (s)
    * - ``hc_probe_inv``
      - 2
@@ -615,14 +616,16 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 3
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.14
+     - 0.15
    * - ``hc_probe_inv_folded`` (each device in two fingers)
      - 2
      - 2
      - 5
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
      - 0.39
    * - ``hc_probe_nand2``
@@ -631,184 +634,217 @@ The table is from the ``make probes`` and ``signoff run signoff/probes.toml --on
      - 5
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.36
+     - 0.38
    * - ``hc_probe_nand3``
      - 6
      - 3
      - 7
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.63
+     - 0.67
    * - ``hc_probe_nor2``
      - 4
      - 2
      - 5
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.35
+     - 0.40
    * - ``hc_probe_nor3``
      - 6
      - 3
      - 7
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.55
+     - 0.69
    * - ``hc_probe_aoi21``
      - 6
      - 3
      - 7
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.46
+     - 0.64
    * - ``hc_probe_aoi22``
      - 8
      - 4
      - 8
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.94
-   * - ``hc_probe_and2`` (NMOS of 0.74 and 1.00 um)
+     - 0.99
+   * - ``hc_probe_and2``
      - 6
      - 3
      - 7
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.62
+     - 0.78
    * - ``hc_probe_xor2``
      - 12
      - 7
      - 13
      - OPTIMAL, FEASIBLE
      - routed
+     - 0 / 0
      - 0
-     - 5.70
+     - 7.01
    * - ``hc_probe_mux2``
      - 12
      - 7
      - 13
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 2.87
-   * - ``hc_probe_stepped`` (NMOS of 1.00 and 0.74 um on an uncontacted diffusion)
+     - 4.60
+   * - ``hc_probe_stepped``
      - 4
      - 2
      - 5
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.18
+     - 0.30
    * - ``hc_probe_th22_static``
      - 12
      - 6
      - 13
      - OPTIMAL, FEASIBLE
      - routed
-     - 2
-     - 4.68
+     - 2700 / 0
+     - 4
+     - 6.64
    * - ``hc_probe_th22_semistatic``
      - 8
      - 4
      - 9
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.58
+     - 0.98
    * - ``hc_probe_th22_loop``
      - 16
      - 9
      - 16
      - OPTIMAL, FEASIBLE
      - routed
-     - 5
-     - 11.54
-   * - ``hc_probe_far_tracks`` (wires on tracks 1 and 12)
+     - 10320 / 0
+     - 10
+     - 14.74
+   * - ``hc_probe_far_tracks``
      - 4
      - 2
      - 5
      - OPTIMAL, OPTIMAL
      - routed
+     - 0 / 0
      - 0
-     - 0.34
+     - 0.40
    * - ``hc_th34w22_static`` (``tests/cases/th34w22_static.spice``)
      - 24
      - 12
      - 23
      - OPTIMAL, FEASIBLE
-     - miss: overflow after 40 rounds: A and Q both need metal1 at (4960, 2860, 5155, 3020) (104 clashes)
-     - none
-     - 68.43
-
-The hold-loop probe follows "A New CMOS Topology for Low Voltage Null Convention Logic Gates Design", section III and Fig. 2 (c): SET with HOLD0 drives the gate of P0, RESET with HOLD1 drives the gate of N0, and P2 (on RESET's node) and N2 (on SET's node) cut the driving inverter of the hold loop. ``hc_probe_far_tracks`` was written for the case of design review row T2, a long wire and a pin on the first track beside each rail. The placer now puts its nets elsewhere, so ``tests/test_route.py`` routes it with the diffusion nets fixed in the test, where X runs on track 1 above the VSS rail and Z on track 12 below the VDD rail, each longer than 1 um and with its pin on that track. ``hc_probe_stepped`` shares the uncontacted diffusion of its series NMOS of unequal widths at the stepped pitch (0.75 um). The 24-device static 3W22-of-4 gate places OPTIMAL but does not route, and is listed in ``signoff/pending``.
-
-The probes below were added with the limit classes. The latch and the flip-flop with reset were checked in an ngspice transient with the kit's typical models before they were placed, the flip-flop also for a release of RN while CLK is high, after which Q must stay low. The table is from ``python3 -m holdcell probes`` on commit 897c27a, on 2026-12-20 on this machine while other jobs shared it, and ``signoff run signoff/probes.toml --only drc,lvs,abutment`` of that build, with ``hc_probe_buf16`` and ``hc_probe_latch`` added to the probe configuration, passed drc, lvs and abutment. The whole probe run took 453 s.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 8 8 6 14 28 8
-
-   * - probe
-     - devices
-     - columns
-     - sites
-     - placement (width, second solve)
-     - result
-     - time (s)
+     - routed
+     - 19860 / 17760
+     - 14
+     - 58.61
    * - ``hc_probe_nor3_x2`` (each device in two fingers)
      - 6
      - 6
      - 12
      - OPTIMAL, OPTIMAL
-     - miss: overflow after 40 rounds: Y and A, p2 both need metal1 at (2385, 1600, 2720, 1760) (52 clashes)
-     - 4.51
+     - routed
+     - 3480 / 2880
+     - 4
+     - 6.37
    * - ``hc_probe_nor4_x2`` (each device in two fingers)
      - 8
      - 8
      - 15
      - OPTIMAL, OPTIMAL
-     - miss: overflow after 40 rounds: Y and A both need metal1 at (1860, 1600, 2225, 1760) (48 clashes)
-     - 7.69
-   * - ``hc_probe_buf16`` (40 alike fingers of the X1 widths)
+     - routed
+     - 3480 / 2880
+     - 4
+     - 10.40
+   * - ``hc_probe_buf16`` (alike fingers of the X1 widths)
      - 4
      - 20
      - 36
      - OPTIMAL, FEASIBLE
      - routed
-     - 113.54
+     - 2400 / 0
+     - 2
+     - 106.03
    * - ``hc_probe_latch``
      - 12
      - 7
      - 14
      - OPTIMAL, FEASIBLE
      - routed
-     - 10.36
+     - 5100 / 0
+     - 6
+     - 9.11
    * - ``hc_probe_dffr``
      - 26
      - none
      - none
      - FEASIBLE
      - miss: the width ended FEASIBLE with a placement in 29 sites against a bound of 26 after 5140 conflicts (limit 5000)
-     - 46.56
+     - none
+     - none
+     - 43.08
    * - ``hc_probe_th34_static``
      - 28
      - 14
      - 27
      - OPTIMAL, FEASIBLE
-     - miss: overflow after 40 rounds: A and Q both need metal1 at (8825, 1600, 9440, 1760) (368 clashes)
-     - 147.23
+     - routed
+     - 32750 / 26880
+     - 23
+     - 145.57
    * - ``hc_probe_ao24_static``
      - 20
      - 11
      - 20
      - OPTIMAL, FEASIBLE
-     - miss: overflow after 40 rounds: qn and g0 both need metal1 at (4225, 1600, 4590, 1760) (123 clashes)
-     - 30.63
+     - routed
+     - 14990 / 11040
+     - 12
+     - 31.41
+   * - ``hc_probe_aoi222_x2``
+     - 24
+     - none
+     - none
+     - FEASIBLE
+     - miss: the width ended FEASIBLE with a placement in 23 sites against a bound of 22 after 5510 conflicts (limit 5000)
+     - none
+     - none
+     - 22.94
+   * - ``hc_probe_full_adder``
+     - 28
+     - 15
+     - 26
+     - OPTIMAL, FEASIBLE
+     - routed
+     - 25610 / 20160
+     - 22
+     - 152.67
 
-The flip-flop probe is the only probe whose width is not proven: after 5,140 conflicts its best placement holds 29 sites against a bound of 26. The static 3-of-4 and AO2-of-4 probes and the folded NOR gates place OPTIMAL but end with router overflow on the lowest gap track, as the 24-device 3W22-of-4 probe does on a higher one. Each of these probes has a row in ``signoff/pending``.
+The hold-loop probe follows "A New CMOS Topology for Low Voltage Null Convention Logic Gates Design", section III and Fig. 2 (c): SET with HOLD0 drives the gate of P0, RESET with HOLD1 drives the gate of N0, and P2 (on RESET's node) and N2 (on SET's node) cut the driving inverter of the hold loop. ``hc_probe_far_tracks`` was written for the case of design review row T2, a long wire and a pin on the first track beside each rail. The placer now puts its nets elsewhere, so ``tests/test_route.py`` routes it with the diffusion nets fixed in the test, where X runs on track 1 above the VSS rail and Z on track 12 below the VDD rail, each longer than 1 um and with its pin on that track. ``hc_probe_stepped`` shares the uncontacted diffusion of its series NMOS of unequal widths at the stepped pitch (0.75 um). The 24-device static 3W22-of-4 gate routes only with Metal2 along the Metal1 tracks.
+
+The latch and the flip-flop with reset were checked in an ngspice transient with the kit's typical models before they were placed, the flip-flop also for a release of RN while CLK is high, after which Q must stay low. The flip-flop and the AND-OR-invert of three pairs at twice the drive are the probes whose width is not proven, because their width solves end FEASIBLE at the limit of their class, three sites and one site above the bound. Each has a row in ``signoff/pending``. The static 3-of-4 and AO2-of-4 gates, the full adder, the folded NOR gates and the 24-device 3W22-of-4 netlist route only with Metal2 along the Metal1 tracks, and no probe needed an extra site.
