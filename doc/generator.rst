@@ -59,6 +59,10 @@ The ``gds`` stage writes ``build/cells.json`` with two tables: ``cells``, an ent
      - most nets over one gap, and summed span of the nets in dbu
    * - ``order``
      - gate net of each column from left to right
+   * - ``strap_nm``, ``metal2_nm``, ``metal2_across_nm``, ``vias``
+     - GatPoly join length, Metal2 length, the part of it along the Metal1 tracks (nm), and the Via1 count
+   * - ``least_sites``, ``extra_sites``
+     - proven least width in sites, and the sites added by widening (``sites`` is then the routed width)
 
 A FEASIBLE answer repeats only with the same seed and the same OR-Tools release, and another release can move the pins and obstructions of an unchanged commit. ``pyproject.toml`` therefore pins OR-Tools 9.15.6755 and KLayout 0.30.12 exactly, and ``tests/test_build.py`` requires the releases in ``build/cells.json`` to equal these pins.
 
@@ -538,7 +542,7 @@ The search settles each node on its first visit, which a negative step would mak
 
 ``route_cell`` returns the wires: strips and their contacts, Metal1, Via1 and Metal2, gate contacts with their pads, GatPoly joins, the Activ boxes and the pin labels. ``draw_cell`` turns the placement and the wires into shapes and never routes. ``logic_cell`` runs the two in turn.
 
-Before a layout is written the metal is checked against the rule table. The check finds shorts and opens through Metal1, Via1, Metal2, gate contacts and GatPoly, the space between nets and within a net on Metal1, Metal2, Via1 and GatPoly, the wide-metal space of ``M1.e`` and ``M2.e`` measured as the kit's deck measures it, the Via1 enclosure of ``V1.c``, ``V1.c1``, ``M2.c`` and ``M2.c1``, and the least areas ``M1.d`` and ``M2.d``. Where a net's Metal1 is in pieces joined through Metal2, the piece under its label is the pin and the others are obstructions. The LEF lists every Metal2 and Via1 shape of a cell as an obstruction.
+Before a layout is written the metal is checked against the rule table. The check finds shorts and opens through Metal1, Via1, Metal2, gate contacts and GatPoly, the space between nets and within a net on Metal1, Metal2, Via1 and GatPoly, the wide-metal space of ``M1.e`` and ``M2.e`` measured as the kit's deck measures it, the Via1 enclosure of ``V1.c``, ``V1.c1``, ``M2.c`` and ``M2.c1``, and the least areas ``M1.d`` and ``M2.d``. Every two contacts, of one net or of two, must keep ``Cnt.b``, because two contacts drawn into each other form a bar that the kit's deck judges by its ``ContBar`` rules. ``tests/test_draw.py`` holds this one grid step inside and outside the rule and for a 15 nm overlap. Where a net's Metal1 is in pieces joined through Metal2, the piece under its label is the pin and the others are obstructions. The LEF lists every Metal2 and Via1 shape of a cell as an obstruction.
 
 Cells that overflow
 ~~~~~~~~~~~~~~~~~~~
@@ -567,7 +571,7 @@ A cell is a miss, and no layout is written, for any of these reasons:
      - ``second solve`` and that verdict
    * - a placement rebuilt from a solve's answer disagrees with it
      - ``MISMATCH``
-   * - a net still clashes with another after the last round (the message names both and the element)
+   * - a net still clashes with another after the last round, two sites past the least width with Metal2 along the tracks (the message names both nets and the element)
      - ``RouteMiss``
    * - a net has no path on the graph at all
      - ``RouteMiss``
@@ -581,7 +585,7 @@ A cell is a miss, and no layout is written, for any of these reasons:
      - ``RouteMiss``
    * - a gate that reaches no contact
      - ``DrawMiss``
-   * - any finding of the check before the layout is written
+   * - any finding of the check before the layout is written, contacts closer than ``Cnt.b`` included
      - ``DrawMiss``
 
 Every relation that the generator reads must find at least one rule of the deck, or the build stops with the relation's name and the rules it looked for. A relation of maximum distances (the latch-up distance from ``LU.a`` and ``LU.b``) takes the smallest of its rules, and every other relation the largest.
@@ -593,7 +597,7 @@ The generator's reach is measured on probe cells, test netlists in ``tests/cases
 
 The probes that close are listed in ``signoff/probes.toml`` and judged by ``signoff run signoff/probes.toml --only drc,lvs,abutment,faults`` with the limits of the library and ``hc_tap`` as the tap. The set measures the generator, so no share of it has to close. Each probe that does not close has a row in ``signoff/pending``.
 
-The probe configuration also holds the planted fault of the diffusion-sharing constraint, ``tests/faults/sharing_gap_sign.patch``. It flips one sign in the gap that the CP-SAT model adds up level by level, so that each step above the uncontacted pitch adds the level below instead of taking it away. The model then counts every shared gap too wide, while the placement rebuilt from its answer keeps the true pitches. The ``[[fault]]`` entry redraws ``hc_probe_nand2`` with ``python3 -m holdcell probes hc_probe_nand2``, which also redraws ``hc_tap`` and rewrites the probe LEF from the layouts in the copy, and names ``drc:hc_probe_nand2``. Under the patch the NAND stands 6 sites wide, with the P and N fingers of B in two columns one uncontacted pitch apart. Before the router kept gate contacts of one net apart, it merged the two gate contacts of B into one oblong contact, which the kit's DRC failed on ``CntB.a1`` and ``CntB.h1``. The router now draws the patched NAND clean, so the fault is no longer caught and has a row in ``signoff/pending``. In a ``make probes`` of a patched copy, the generator refused ``hc_probe_inv_folded`` (the model's 8 sites against the placement's 5) and five probes with router overflow (``hc_th34w22_static`` overflows on the clean generator too), and drew the other eleven, ten of them one to four sites wider than the clean ones. All eleven passed ``signoff run signoff/probes.toml --only drc,lvs`` on that copy. ``tests/test_probes.py`` applies the patch to a copy and requires the NAND to be drawn 6 sites wide, so a later change that refuses it shows up there.
+The probe configuration also holds the planted fault of the diffusion-sharing constraint, ``tests/faults/sharing_gap_sign.patch``. It flips one sign in the gap that the CP-SAT model adds up level by level, so that each step above the uncontacted pitch adds the level below instead of taking it away. The model then counts every shared gap too wide, while the placement rebuilt from its answer keeps the true pitches. The ``[[fault]]`` entry redraws ``hc_probe_nand2`` with ``python3 -m holdcell probes hc_probe_nand2``, which also redraws ``hc_tap`` and rewrites the probe LEF from the layouts in the copy, and names ``drc:hc_probe_nand2``. Under the patch the NAND stands 6 sites wide, with the P and N fingers of B in two columns one uncontacted pitch apart. Before the router kept gate contacts of one net apart, it merged the two gate contacts of B into one oblong contact, which the kit's DRC failed on ``CntB.a1`` and ``CntB.h1``. The router now draws the patched NAND clean, so the fault is no longer caught and has a row in ``signoff/pending``. In a ``make probes`` of a patched copy, made before the routing levers, the generator refused ``hc_probe_inv_folded`` (the model's 8 sites against the placement's 5) and five probes with router overflow (``hc_th34w22_static`` overflows on the clean generator too), and drew the other eleven, ten of them one to four sites wider than the clean ones. All eleven passed ``signoff run signoff/probes.toml --only drc,lvs`` on that copy. ``tests/test_probes.py`` applies the patch to a copy and requires the NAND to be drawn 6 sites wide, so a later change that refuses it shows up there.
 
 The table is from ``python3 -m holdcell probes`` on commit 3623f10, on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz) while other jobs shared it, and ``signoff run signoff/probes.toml --only drc,lvs,abutment,faults`` of that build passed drc, lvs and abutment for every probe that closed, with faults open on the row of ``signoff/pending``. The whole probe run took 628 s on one core. The Metal2 length and the Via1 count are the routing figures of ``build/probes/cells.json``. The time includes both placement solves.
 
