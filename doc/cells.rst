@@ -251,31 +251,51 @@ The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml
      - 10.3
      - 11.3
 
-The routing figures below are from ``python3 -m holdcell gds`` on commit e82e7db, which writes them into ``build/cells.json`` for every placed cell. The strap length is the drawn GatPoly joining the gates of neighbouring columns, and the Metal2 length is the longer side of each merged Metal2 shape. ``tests/test_build.py`` holds these figures, so a change in routing shows there even where the kit's DRC and LVS stay clean.
+The routing figures below are from ``python3 -m holdcell gds`` on commit 2173224, which writes them into ``build/cells.json`` for every placed cell. The strap length is the drawn GatPoly joining the gates of neighbouring columns, and the Metal2 length is the longer side of each merged Metal2 shape, of which the part along the Metal1 tracks is given apart. Every cell routes at its proven least width with Metal2 on the site centres only, so no site was added. ``tests/test_build.py`` holds these figures, so a change in routing shows there even where the kit's DRC and LVS stay clean.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 10 10 10 12 10 10 10
 
    * - cell
+     - least sites
+     - sites
+     - extra sites
      - GatPoly strap (nm)
      - Metal2 (nm)
+     - along tracks (nm)
      - Via1
    * - ``hc_inv_x1``
+     - 3
+     - 3
+     - 0
+     - 0
      - 0
      - 0
      - 0
    * - ``hc_th22_static_x1``
+     - 12
+     - 12
+     - 0
      - 0
      - 1140
+     - 0
      - 2
    * - ``hc_th22_semistatic_x1``
+     - 8
+     - 8
+     - 0
+     - 0
      - 0
      - 0
      - 0
    * - ``hc_th22_loop_x1``
+     - 16
+     - 16
+     - 0
      - 0
      - 1140
+     - 0
      - 2
 
 Q is listed in ``full_strips`` of every cell, so its strips take contacts over the whole finger. The hold-loop cell places P3 and N3 in columns of their own, so nine columns hold its 16 devices.
