@@ -387,7 +387,7 @@ The energy of one NCL cycle shows what the paper's energy per transition leaves 
 Checks of the method
 --------------------
 
-``tests/test_study.py`` checks the study on synthetic characterisation results whose figures are known by hand: the interpolation on a plane and just inside and outside each end of both axes, the FO4 slews against the closed form of a linear inverter (and against the same inverter with its edges swapped), the mean and worst delay, worst input capacitance, mean and worst leakage and worst peak and RMS current with the greater value on either input, the load's C·V² on rising outputs only, and the cycle energy of TH22 edge by edge. The rule is checked with peaks of 1.00, 1.04 and 1.08 and speed-energy in reverse order, in both orders, with a second candidate at 1.0499 and 1.0501 times the lowest peak, and with equal speed-energy, which must fail. Whole runs on a synthetic build must decide and agree with the record, fail on a record that differs or is missing or garbled, stay undecided without error while a studied cell is not listed, fail where a listed cell or its inverter lacks a result at one corner or has a garbled result or no size, and leave out a topology whose TH34W22 X1 has a characterisation miss.
+``tests/test_study.py`` checks the study on synthetic characterisation results whose figures follow in closed form: the interpolation on a plane and just inside and outside each end of both axes, the FO4 slews against the closed form of a linear inverter (and against the same inverter with its edges swapped), the mean and worst delay, worst input capacitance, mean and worst leakage and worst peak and RMS current with the greater value on either input, the load's C·V² on rising outputs only, and the cycle energy of TH22 edge by edge. The rule is checked with peaks of 1.00, 1.04 and 1.08 and speed-energy in reverse order, in both orders, with a second candidate at 1.0499 and 1.0501 times the lowest peak, and with equal speed-energy, which must fail. Whole runs on a synthetic build must decide and agree with the record, fail on a record that differs or is missing or garbled, stay undecided without error while a studied cell is not listed, fail where a listed cell or its inverter lacks a result at one corner or has a garbled result or no size, and leave out a topology whose TH34W22 X1 has a characterisation miss.
 
 The study's own deck is measured again with ngspice. The static TH22 schematic of ``tests/cases/th22.spice`` is simulated by the study at 150 ps into 20 fF, outside any table, and the same deck with its ``wrdata`` replaced by ``.meas`` (``TRIG`` and ``TARG`` at 50 %, ``INTEG`` of the supply current less its standing current, ``MAX`` of its magnitude) must give the delay within 1 ps, the supply energy within 2 % and the peak within 1 %, each edge on its own. Each edge's figures against the other edge's second run, and the load's C·V² given to the other edge, must miss. The same cell characterised on a 2 by 2 grid around that point (63 and 200 ps, 12 and 24 fF) must give, interpolated there, the delay, the supply energy and the rising output's peak within 2 % of the simulation at the point.
 
