@@ -131,12 +131,12 @@ The parts that changed after the first library was signed off (the second solve'
      - Widening by a new solve depends on a FEASIBLE answer, and an unpinned OR-Tools can move the pins and the size of a cell of an unchanged commit.
      - high
      - Widening at the router's overflow gap, keeping the least-width order. The exact OR-Tools and KLayout releases are pinned and recorded in ``build/cells.json``.
-     - ``tests/test_build.py`` (``test_every_dependency_is_pinned``, ``test_releases_are_recorded_and_pinned``) and ``signoff run`` check ``rebuilt``. Widening is not yet covered (3W22-of-4 gate).
+     - ``tests/test_build.py`` (``test_every_dependency_is_pinned``, ``test_releases_are_recorded_and_pinned``) and ``signoff run`` check ``rebuilt``. ``tests/test_route.py`` places the extra site at the reported gap with two overflowing gaps in both orders (``test_widening_at_the_reported_gap``, ``test_overflow_gap_takes_the_most_in_both_orders``), and a cell that still overflows two sites past its least width is a miss with no layout (``test_cell_overflowing_past_two_sites_has_no_layout``). No probe of the probe run needed an extra site.
    * - U3
      - A Via1 landing drawn long in y is 0.17 um from horizontal Metal2 on the next track, under ``M2.b``.
      - medium
      - A via that ends horizontal Metal2 gets its landing long in x, and the template's pitch check covers that landing beside a line.
-     - Not yet covered (3W22-of-4 gate, which adds horizontal Metal2).
+     - ``tests/test_route.py`` (``test_landing_long_in_x_beside_metal2_along_the_next_track``, ``test_landing_long_in_y_clashes_with_metal2_along_the_next_track``) and ``tests/test_template.py`` (``test_metal1_pitch_holds_a_landing_beside_metal2_along_the_next_track``) one grid step inside and outside ``M2.b``. The probes that route with Metal2 along the tracks (the 24-device 3W22-of-4 netlist, the static 3-of-4 and AO2-of-4 gates, the full adder and the folded NOR gates) pass ``drc``, ``lvs`` and ``abutment`` in the probe run.
    * - U4
      - One keeper length for both sides, never checked to be the shortest. The landed TH22 had four devices a side where one meets the write margin.
      - medium
