@@ -556,7 +556,7 @@ The 24-device static 3W22-of-4 probe (``hc_th34w22_static``) overflows at its le
 Misses
 ------
 
-Every cell that cannot be closed is written to ``build/misses.txt`` with its reason, ``make`` prints the list at its end, and the other cells are still built. The ``gds`` stage deletes a cell's GDS before it draws the cell, so a cell that fails leaves no layout of an earlier build behind. The ``lef`` stage writes a MACRO only for a cell that has a GDS and is listed in ``build/cells.json`` of the same full build, and adds every other library cell to ``build/misses.txt`` with the reason ``no GDS of this build``. The LEF then lacks that cell, and the sign-off fails on the missing layout and MACRO.
+Every cell that cannot be closed is written to ``build/misses.txt`` with its reason, ``make`` prints the list at its end, and the other cells are still built. The ``gds`` stage deletes a cell's GDS before it draws the cell, so a cell that fails leaves no layout of an earlier build behind. A ``gds`` or ``probes`` run that names its cells, as the build of a planted fault does, exits with 1 when a named cell misses, so that signoff counts the build as failed and a missing layout never passes for a caught fault. A whole build lists its misses and exits with 0. The ``lef`` stage writes a MACRO only for a cell that has a GDS and is listed in ``build/cells.json`` of the same full build, and adds every other library cell to ``build/misses.txt`` with the reason ``no GDS of this build``. The LEF then lacks that cell, and the sign-off fails on the missing layout and MACRO.
 
 A cell is a miss, and no layout is written, for any of these reasons:
 

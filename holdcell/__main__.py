@@ -179,7 +179,10 @@ def draw(project, names):
         write_text(project.build / "cells.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     for line in misses:
         print(f"miss: {line}")
-    return 0
+
+    # A named redraw is a fault build, where a cell that misses must not pass for a layout
+    # that the checks then fail.
+    return 1 if names and misses else 0
 
 
 def lef(project):
@@ -337,7 +340,7 @@ def probes(project, names):
     print(f"probes: {closed} of {len(report)} closed")
     for line in misses:
         print(f"  miss: {line}")
-    return 0
+    return 1 if names and misses else 0
 
 
 BENCH_HEADER = ("cell", "devices", "fingers", "candidates", "columns", "width limit", "verdict", "conflicts",

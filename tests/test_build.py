@@ -243,6 +243,18 @@ def test_second_solve_without_a_placement_is_a_miss(tmp_path, monkeypatch):
     assert sorted(json.loads((build / "cells.json").read_text())["cells"]) == ["hc_tap"]
 
 
+def test_named_redraw_of_a_cell_that_misses_fails(tmp_path, monkeypatch):
+    # the whole build lists the miss and goes on, a fault build of that cell fails
+    second_solve_ends(monkeypatch, "INFEASIBLE")
+    folder = tmp_path / "named"
+    shutil.copytree(PROJECT / "cells", folder / "cells")
+    inverter_and_tap(folder / "cells")
+    assert driver.main(["gds", "--root", str(folder)]) == 0
+    assert driver.main(["gds", "hc_tap", "--root", str(folder)]) == 0
+    assert driver.main(["gds", "hc_inv_x1", "--root", str(folder)]) == 1
+    assert not (folder / "build" / "gds" / "hc_inv_x1.gds").exists()
+
+
 @pytest.mark.parametrize("status", [None, "UNKNOWN"])
 def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
     folder = tmp_path / "probes"
@@ -259,6 +271,20 @@ def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
     assert (entry["verdict"], entry["second_verdict"], entry["routed"]) == ("OPTIMAL", status or "OPTIMAL", not status)
     if status:
         assert entry["miss"].startswith(f"second solve {status}: ")
+
+
+def test_named_probe_redraw_that_misses_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "probes"
+    shutil.copytree(PROJECT / "cells", folder / "cells")
+    cases = folder / "tests" / "cases"
+    cases.mkdir(parents=True)
+    shutil.copy(PROJECT / "tests" / "cases" / "hc_probe_inv.spice", cases)
+    (cases / "probes.toml").write_text('[[cell]]\nname = "hc_probe_inv"\nclass = "CORE"\ninputs = ["A"]\n'
+                                       'outputs = { Y = "~A" }\n')
+    assert driver.main(["probes", "hc_probe_inv", "--root", str(folder)]) == 0
+    second_solve_ends(monkeypatch, "UNKNOWN")
+    assert driver.main(["probes", "--root", str(folder)]) == 0
+    assert driver.main(["probes", "hc_probe_inv", "--root", str(folder)]) == 1
 
 
 def test_lef_needs_a_table_of_cells(tmp_path):
