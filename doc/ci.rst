@@ -10,11 +10,11 @@ CI must finish within 60 minutes on a machine of two cores.
 Measured time
 -------------
 
-The whole of ``.ci/run`` was timed on two pinned cores on 2026-12-20 (started 02:09 UTC), with the command below, in a fresh clone of commit 36fc8ea with ``shared/`` beside it and ``HOME`` set to an empty folder::
+The whole of ``.ci/run`` was timed on two pinned cores on 2026-12-20 (started 11:49 UTC), with the command below, in a fresh clone of commit cae3983 with ``shared/`` beside it and ``HOME`` set to an empty folder::
 
    CI=true HOME=$PWD/../home taskset -c 0,1 bash .ci/run
 
-The machine has an Intel Xeon processor at 2.00 GHz with 8 cores and 23 GiB of memory, and runs Debian 13.6 with OpenROAD 26Q2, KLayout 0.30 and signoff 1.6c. The library held ``hc_inv_x1``, ``hc_tap``, ``hc_fill_x1``, ``hc_fill_x2`` and the three 2-of-2 gates, and the probe list 17 probes. The run ended with exit 0, ``SIGNOFF PASS`` for the library and ``SIGNOFF PARTIAL`` for the probe run.
+The machine has an Intel Xeon processor at 2.00 GHz with 8 cores and 23 GiB of memory, and runs Debian 13.6 with OpenROAD 26Q2, KLayout 0.30 and signoff 1.6c. No other job used the two cores, and the other six ran nothing heavy. The library held ``hc_inv_x1``, ``hc_tap``, ``hc_fill_x1``, ``hc_fill_x2`` and the three 2-of-2 gates, and the probe list 26 probes. The run ended with exit 0, ``SIGNOFF PASS`` for the library and ``SIGNOFF PARTIAL`` for the probe run, whose ``faults`` check stays open on its row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,27 +25,32 @@ The machine has an Intel Xeon processor at 2.00 GHz with 8 cores and 23 GiB of m
      - seconds
    * - install
      - Debian and Python packages (``.ci/install``)
-     - 17
+     - 18
    * - tests
-     - 825 unit tests (``make test``)
-     - 454
+     - 1,277 unit tests (``make test``)
+     - 632
    * - build
      - seven cells with their characterisation at two corners, and the block (``make``)
-     - 297
+     - 245
+   * - study
+     - ``make study``, which read the characterisation and simulated nothing
+     - 0
    * - signoff
      - ``signoff run signoff/holdcell.toml`` with its two fault builds and the write bench
-     - 128
+     - 121
    * - probes
-     - ``make probes``, of which the 24-device probe takes about 85 s
-     - 116
+     - ``make probes``, one probe after another on one core, of which the five probes of 20 to 28 devices take about 400 s
+     - 648
    * - signoff-probes
-     - ``signoff run signoff/probes.toml --only drc,lvs,abutment``
-     - 47
+     - ``signoff run signoff/probes.toml --only drc,lvs,abutment,faults`` with the sign-flip fault build
+     - 135
    * - total
      -
-     - 1059
+     - 1799
 
-The same job on all eight cores took 775 s on commit 13c0ed3. Earlier timings on two cores took 635 s at commit e0429d2 (four cells) and 303 s in a working copy before the single placement model.
+The 30 minutes leave 30 for the cells still to come. The three 3W22-of-4 cells, whose characterisation took 1,837 s on two workers in a separate build, would use most of that, so the grid or the number of side states of the four-input cells must be sized by count before they join the library.
+
+An earlier run of the job on two pinned cores took 1,059 s on commit 36fc8ea, with 17 probes and 825 unit tests. The same job on all eight cores took 775 s on commit 13c0ed3. Earlier timings on two cores took 635 s at commit e0429d2 (four cells) and 303 s in a working copy before the single placement model.
 
 The stages of the build step were timed apart in the earlier working copy, on the same two cores.
 
