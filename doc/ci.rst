@@ -39,7 +39,7 @@ The machine has an Intel Xeon processor at 2.00 GHz with 8 cores and 23 GiB of m
      - ``signoff run signoff/holdcell.toml`` with its two fault builds and the write bench
      - 121
    * - probes
-     - ``make probes``, one probe after another on one core, of which the five probes of 20 to 28 devices take about 400 s
+     - ``make probes``, one probe after another on one core, of which the six probes of 20 to 28 devices take 473 s
      - 648
    * - signoff-probes
      - ``signoff run signoff/probes.toml --only drc,lvs,abutment,faults`` with the sign-flip fault build
