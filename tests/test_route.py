@@ -431,7 +431,10 @@ def probe_copy(root, patch=None):
         assert applied.returncode == 0, applied.stdout + applied.stderr
     done = subprocess.run([sys.executable, "-m", "holdcell", "probes", "hc_probe_inv_folded"], cwd=root,
                           env=dict(os.environ, PYTHONPATH=str(root)), capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+
+    # a named probe that misses fails the run
+    missed = "miss:" in done.stdout
+    assert done.returncode == (1 if missed else 0), done.stdout + done.stderr
     return done.stdout
 
 
