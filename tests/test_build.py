@@ -255,8 +255,8 @@ def test_named_redraw_of_a_cell_that_misses_fails(tmp_path, monkeypatch):
     assert not (folder / "build" / "gds" / "hc_inv_x1.gds").exists()
 
 
-@pytest.mark.parametrize("status", [None, "UNKNOWN"])
-def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
+def inverter_probe(tmp_path):
+    """A project whose probe list holds the inverter probe alone."""
     folder = tmp_path / "probes"
     shutil.copytree(PROJECT / "cells", folder / "cells")
     cases = folder / "tests" / "cases"
@@ -264,6 +264,12 @@ def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
     shutil.copy(PROJECT / "tests" / "cases" / "hc_probe_inv.spice", cases)
     (cases / "probes.toml").write_text('[[cell]]\nname = "hc_probe_inv"\nclass = "CORE"\ninputs = ["A"]\n'
                                        'outputs = { Y = "~A" }\n')
+    return folder
+
+
+@pytest.mark.parametrize("status", [None, "UNKNOWN"])
+def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
+    folder = inverter_probe(tmp_path)
     if status:
         second_solve_ends(monkeypatch, status)
     assert driver.main(["probes", "--root", str(folder)]) == 0
@@ -274,13 +280,7 @@ def test_probe_stage_records_the_second_verdict(tmp_path, monkeypatch, status):
 
 
 def test_named_probe_redraw_that_misses_fails(tmp_path, monkeypatch):
-    folder = tmp_path / "probes"
-    shutil.copytree(PROJECT / "cells", folder / "cells")
-    cases = folder / "tests" / "cases"
-    cases.mkdir(parents=True)
-    shutil.copy(PROJECT / "tests" / "cases" / "hc_probe_inv.spice", cases)
-    (cases / "probes.toml").write_text('[[cell]]\nname = "hc_probe_inv"\nclass = "CORE"\ninputs = ["A"]\n'
-                                       'outputs = { Y = "~A" }\n')
+    folder = inverter_probe(tmp_path)
     assert driver.main(["probes", "hc_probe_inv", "--root", str(folder)]) == 0
     second_solve_ends(monkeypatch, "UNKNOWN")
     assert driver.main(["probes", "--root", str(folder)]) == 0
