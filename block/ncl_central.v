@@ -39,8 +39,14 @@ module ncl_central (a, b, c, y0, y1, y2, y3, y4);
   hc_inv_x1 u3_2 (.A(n3_2), .Y(y3));
 
   // 2-of-2 gates, one of each topology, in a chain from the inverter chains
-  wire q0, q1;
+  wire q0, q1, q2;
   hc_th22_static_x1 g0 (.A(n0_2), .B(n1_2), .Q(q0));
   hc_th22_semistatic_x1 g1 (.A(q0), .B(n2_2), .Q(q1));
-  hc_th22_loop_x1 g2 (.A(q1), .B(n3_1), .Q(y4));
+  hc_th22_loop_x1 g2 (.A(q1), .B(n3_1), .Q(q2));
+
+  // 3W22-of-4 gates, one of each topology, after the 2-of-2 chain
+  wire q3, q4;
+  hc_th34w22_static_x1 g3 (.A(n0_3), .B(n1_3), .C(n2_3), .D(q2), .Q(q3));
+  hc_th34w22_semistatic_x1 g4 (.A(q3), .B(n0_5), .C(n1_4), .D(n3_2), .Q(q4));
+  hc_th34w22_loop_x1 g5 (.A(q4), .B(n0_6), .C(n1_5), .D(n2_4), .Q(y4));
 endmodule

@@ -1,5 +1,6 @@
 import copy
 import itertools
+import json
 import os
 import re
 import shutil
@@ -21,6 +22,7 @@ from holdcell.template import DBU, derive
 PROJECT = Path(__file__).resolve().parents[1]
 LIBRARY = driver.Project(PROJECT).library()
 NAMES = ["hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1"]
+NAMES_3W22 = ["hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"]
 
 TH22 = Gate("th22", (("A", 1), ("B", 1)), 2)
 TH34W22 = Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)
@@ -121,6 +123,10 @@ def test_device_counts_of_the_library_cells(length):
     counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES}
     assert counts == {"hc_th22_static_x1": 12, "hc_th22_semistatic_x1": 6 + 2, "hc_th22_loop_x1": 16}
 
+    # the semi-static 3W22-of-4 gate takes the paper's 14 with two more NMOS in its keeper
+    counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES_3W22}
+    assert counts == {"hc_th34w22_static_x1": 24, "hc_th34w22_semistatic_x1": 14 + 2, "hc_th34w22_loop_x1": 28}
+
 
 def semistatic_3w22(library, length, pmos, nmos):
     cell = {"name": "s", "gate": "th34w22", "topology": "semistatic", "drive": 1,
@@ -170,10 +176,10 @@ def keeper_chains(found):
     return chains
 
 
-def test_semistatic_keeper_is_a_stack_on_q(length):
-    stated = entry("hc_th22_semistatic_x1")["keeper"]
-    assert keeper_chains(devices(LIBRARY, entry("hc_th22_semistatic_x1"), length)) == {
-        "p": stated["pmos"], "n": stated["nmos"]}
+@pytest.mark.parametrize("name", ["hc_th22_semistatic_x1", "hc_th34w22_semistatic_x1"])
+def test_semistatic_keeper_is_a_stack_on_q(name, length):
+    stated = entry(name)["keeper"]
+    assert keeper_chains(devices(LIBRARY, entry(name), length)) == {"p": stated["pmos"], "n": stated["nmos"]}
 
 
 @pytest.mark.parametrize("pmos, nmos", [(1, 3), (3, 1)])
@@ -203,7 +209,7 @@ def test_widths_are_written_as_given():
     assert [ncl._number(value) for value in (1.0, 2.2, 0.305, 0.45, 12.0)] == ["1.0", "2.2", "0.305", "0.45", "12.0"]
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", NAMES + NAMES_3W22)
 def test_schematic_reads_back(name, tmp_path, length):
     text = ncl.schematic(LIBRARY, entry(name), length)
     lines = text.splitlines()
@@ -212,7 +218,7 @@ def test_schematic_reads_back(name, tmp_path, length):
     path = tmp_path / f"{name}.spice"
     path.write_text(text)
     circuit = read_spice(path, name)
-    assert circuit.ports == ("A", "B", "Q", "VDD", "VSS")
+    assert circuit.ports == (*entry(name)["inputs"], "Q", "VDD", "VSS")
     assert [(d.name, d.drain, d.gate, d.source, d.w) for d in circuit.devices] == [
         (d.name, d.drain, d.gate, d.source, d.width) for d in devices(LIBRARY, entry(name), length)]
     assert {d.l for d in circuit.devices} == {length}
@@ -318,7 +324,7 @@ def test_stage_writes_every_ncl_cell(tmp_path):
     shutil.copytree(PROJECT / "cells", tmp_path / "cells")
     assert driver.main(["schematics", "--root", str(tmp_path)]) == 0
     written = sorted(path.name for path in (tmp_path / "build" / "cells").iterdir())
-    assert written == sorted(f"{name}.spice" for name in NAMES)
+    assert written == sorted(f"{name}.spice" for name in NAMES + NAMES_3W22)
     for name in written:
         assert (tmp_path / "build" / "cells" / name).read_text() == (PROJECT / "cells" / name).read_text()
 
@@ -330,9 +336,12 @@ def test_stage_stops_on_a_garbled_entry(tmp_path, capsys):
     stale.write_text("* from an earlier build\n")
     table = tmp_path / "cells" / "library.toml"
     text = table.read_text()
-    loop_widths = "widths = { set = 0.8, reset = 0.9, hold = 0.305, loop = 0.305 }"
-    assert text.count(loop_widths) == 1
-    table.write_text(text.replace(loop_widths, "widths = { set = 0.8, reset = 0.9, hold = 0.305 }"))
+    loop_widths = 'name = "hc_th22_loop_x1"\n', "widths = { set = 0.8, reset = 0.9, hold = 0.305, loop = 0.305 }"
+    start = text.index(loop_widths[0])
+    end = text.index(loop_widths[1], start) + len(loop_widths[1])
+    assert text.count(loop_widths[0]) == 1 and "[[cell]]" not in text[start:end]
+    table.write_text(text[:start] + text[start:end].replace(loop_widths[1], "widths = { set = 0.8, reset = 0.9, hold = 0.305 }")
+                     + text[end:])
 
     assert driver.main(["schematics", "--root", str(tmp_path)]) == 1
     assert "cell hc_th22_loop_x1: width loop is None" in capsys.readouterr().out
@@ -348,15 +357,24 @@ EDGE = 100e-12
 CORNERS = characterise.corners(PROJECT / "signoff" / "holdcell.limits.toml")
 
 
-def walk(gate):
+def walk(gate, steps=STEPS):
     """Q after each step from the all-low reset, with the (inputs, stored state) pairs seen."""
     state, states, seen = False, [], set()
-    for levels in STEPS:
+    for levels in steps:
         pins = dict(zip(gate.inputs, levels))
         seen.add((levels, state))
         state = gate.next_state(pins, state)
         states.append(state)
     return states, seen
+
+
+def walk_3w22():
+    """Steps from the all-low reset that apply every vector once with Q low and once with Q high:
+    all low then the vector, all high then the vector."""
+    steps = [(0, 0, 0, 0)]
+    for levels in itertools.product((0, 1), repeat=4):
+        steps += [(0, 0, 0, 0), levels, (1, 1, 1, 1), levels]
+    return steps
 
 
 def source(levels, vdd):
@@ -367,12 +385,12 @@ def source(levels, vdd):
     return " ".join(points)
 
 
-def bench(folder, netlist, cell, corner):
+def bench(folder, netlist, cell, corner, steps=STEPS, pins=("A", "B")):
     """Q sampled at the end of each step, from one ngspice run at the corner."""
     kit = characterise.Kit(Path(os.environ["PDK_ROOT"]))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.init())
-    samples = "\n".join(f"meas tran q{k} find v(q) at={(k + 1) * PERIOD - 0.2e-9:.4g}" for k in range(len(STEPS)))
+    samples = "\n".join(f"meas tran q{k} find v(q) at={(k + 1) * PERIOD - 0.2e-9:.4g}" for k in range(len(steps)))
     deck = "\n".join([
         f"* {cell} through every input vector and stored state",
         *kit.models(corner),
@@ -380,12 +398,12 @@ def bench(folder, netlist, cell, corner):
         f".temp {corner.temp}",
         f"vdd vdd 0 {corner.vdd}",
         "vss vss 0 0",
-        f"va a 0 pwl({source([a for a, _ in STEPS], corner.vdd)})",
-        f"vb b 0 pwl({source([b for _, b in STEPS], corner.vdd)})",
-        f"x1 a b q vdd vss {cell}",
+        *(f"v{pin.lower()} {pin.lower()} 0 pwl({source([step[k] for step in steps], corner.vdd)})"
+          for k, pin in enumerate(pins)),
+        f"x1 {' '.join(pin.lower() for pin in pins)} q vdd vss {cell}",
         "cload q 0 10f",
         ".control",
-        f"tran 10p {len(STEPS) * PERIOD:.4g}",
+        f"tran 10p {len(steps) * PERIOD:.4g}",
         samples,
         ".endc",
         ".end", ""])
@@ -393,8 +411,8 @@ def bench(folder, netlist, cell, corner):
     path.write_text(deck)
     characterise.ngspice(path)
     found = dict(re.findall(r"^q(\d+)\s*=\s*(\S+)", path.with_suffix(".log").read_text(), re.M))
-    assert sorted(map(int, found)) == list(range(len(STEPS))), f"{path}: samples missing"
-    return [float(found[str(k)]) for k in range(len(STEPS))]
+    assert sorted(map(int, found)) == list(range(len(steps))), f"{path}: samples missing"
+    return [float(found[str(k)]) for k in range(len(steps))]
 
 
 def levels_of(samples, vdd):
@@ -412,6 +430,36 @@ def test_walk_covers_every_vector_and_state():
 def test_cell_sets_holds_and_resets(name, corner, tmp_path):
     samples = bench(tmp_path, PROJECT / "cells" / f"{name}.spice", name, corner)
     assert levels_of(samples, corner.vdd) == walk(TH22)[0], samples
+
+
+def test_3w22_walk_covers_every_vector_and_state():
+    states, seen = walk(TH34W22, walk_3w22())
+    assert seen == {(levels, state) for levels in itertools.product((0, 1), repeat=4) for state in (False, True)}
+    # A with C sets, A alone holds either level
+    steps = walk_3w22()
+    assert states[steps.index((1, 0, 1, 0))] is True
+    assert states[steps.index((1, 0, 0, 0))] is False and states[steps.index((1, 0, 0, 0)) + 2] is True
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+@pytest.mark.parametrize("name", NAMES_3W22)
+def test_3w22_cell_sets_holds_and_resets(name, corner, tmp_path):
+    steps = walk_3w22()
+    samples = bench(tmp_path, PROJECT / "cells" / f"{name}.spice", name, corner, steps, TH34W22.inputs)
+    assert levels_of(samples, corner.vdd) == walk(TH34W22, steps)[0], samples
+
+
+def test_3w22_bench_refuses_swapped_weights(tmp_path, length):
+    # C of weight 2 and A of weight 1 set on other vectors, which the walk must see
+    gates = copy.deepcopy(LIBRARY["gate"])
+    gates["th34w22"]["weights"] = {"A": 1, "B": 2, "C": 2, "D": 1}
+    cell = entry("hc_th34w22_static_x1")
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(ncl.schematic(library_with(cell, gates=gates), cell, length))
+    typical = characterise.typical(CORNERS)
+    steps = walk_3w22()
+    samples = bench(tmp_path / "run", netlist, cell["name"], typical, steps, TH34W22.inputs)
+    assert levels_of(samples, typical.vdd) != walk(TH34W22, steps)[0]
 
 
 def test_bench_refuses_a_wrong_gate(tmp_path, length):
@@ -464,3 +512,65 @@ def test_short_break_fault_still_draws_the_static_gate(tmp_path, kit_table):
     close = drawn(tmp_path / "faulty", spacing, patch)
     assert close
     assert close == pytest.approx([spacing - shortenings.pop() / DBU] * len(close), abs=1e-6)
+
+
+# the planted input swap
+
+SWAP = PROJECT / "tests" / "faults" / "swapped_3w22_input.patch"
+GATES_READ = """
+import json, sys
+from holdcell.netlist import read_spice
+print(json.dumps({name: {d.name: d.gate for d in read_spice(f"cells/{name}.spice", name).devices}
+                  for name in sys.argv[1:]}))
+"""
+
+
+def swapped_copy(root):
+    shutil.copytree(PROJECT / "holdcell", root / "holdcell", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(PROJECT / "cells", root / "cells")
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(SWAP)], cwd=root, check=True,
+                   capture_output=True)
+    return dict(os.environ, PYTHONPATH=str(root))
+
+
+def test_swap_patch_is_marked_as_a_test_bug():
+    assert SWAP.read_text().startswith("Deliberate test bug:")
+
+
+def test_swapped_input_fault_reads_only_the_3w22_gates(tmp_path):
+    assert shutil.which("patch"), "patch is not installed"
+    environment = swapped_copy(tmp_path)
+    done = subprocess.run([sys.executable, "-c", GATES_READ, *NAMES, *NAMES_3W22], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, check=True)
+    patched = json.loads(done.stdout)
+    exchange = {"A": "C", "C": "A"}
+    for name in NAMES + NAMES_3W22:
+        written = {d.name: d.gate for d in read_spice(PROJECT / "cells" / f"{name}.spice", name).devices}
+        if name in NAMES_3W22:
+            assert patched[name] == {device: exchange.get(gate, gate) for device, gate in written.items()}
+            assert patched[name] != written
+        else:
+            assert patched[name] == written
+    assert (tmp_path / "cells" / "hc_th34w22_static_x1.spice").read_text() == (
+        PROJECT / "cells" / "hc_th34w22_static_x1.spice").read_text()
+
+
+def test_swapped_input_fault_still_draws_the_3w22_gates(tmp_path):
+    # a cell that the patched generator could not draw would lose its GDS and fail LVS for that
+    # reason alone, so each must still be written with its pins
+    assert shutil.which("patch"), "patch is not installed"
+    environment = swapped_copy(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "holdcell", "gds", *NAMES_3W22], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "miss:" not in done.stdout, done.stdout
+    build = tmp_path / "build"
+    assert sorted(path.name for path in (build / "gds").iterdir()) == sorted(f"{name}.gds" for name in NAMES_3W22)
+    assert not (build / "cells.json").exists() and not (build / "misses.txt").exists()
+    text_layer = read_layer_map()["Metal1.text"]
+    for name in NAMES_3W22:
+        layout = db.Layout()
+        layout.read(str(build / "gds" / f"{name}.gds"))
+        texts = {shape.text.string for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each()
+                 if shape.is_text()}
+        assert {"A", "B", "C", "D", "Q"} <= texts, (name, texts)
