@@ -1,7 +1,7 @@
 NCL cells
 =========
 
-The first NCL cells are the 2-of-2 gate (TH22, the C-element) in the three topologies of "A New CMOS Topology for Low Voltage Null Convention Logic Gates Design" (section II, section III and Fig. 2). Q is set when A and B are both high, reset when both are low, and held otherwise.
+The central NCL cells are the 2-of-2 gate (TH22, the C-element) and the 3W22-of-4 gate (TH34W22), each in the three topologies of "A New CMOS Topology for Low Voltage Null Convention Logic Gates Design" (section II, section III and Fig. 2). Q is set when the weights of the high inputs add up to the threshold, reset when every input is low, and held otherwise. The 2-of-2 gate sets when A and B are both high. The 3W22-of-4 gate sets when A and B are both high, or when one of them is high together with C or D.
 
 .. list-table::
    :header-rows: 1
@@ -12,10 +12,16 @@ The first NCL cells are the 2-of-2 gate (TH22, the C-element) in the three topol
      - function
    * - A, B
      - input
-     - weight 1 each, threshold 2
+     - 2-of-2: weight 1 each, threshold 2
+   * - A, B, C, D
+     - input
+     - 3W22-of-4: A and B weight 2, C and D weight 1, threshold 3
    * - Q
      - output
-     - ``(A & B) | Q & (A | B)``
+     - 2-of-2: ``(A & B) | Q & (A | B)``
+   * - Q
+     - output
+     - 3W22-of-4: ``(A & B) | (A & C) | (A & D) | (B & C) | (B & D) | Q & (A | B | C | D)``
    * - VDD, VSS
      - supply
      - 3.3 V rails of the row template
@@ -57,15 +63,15 @@ The least tree is found by building every function that a tree of n devices can 
      - structure
      - TH22 devices
      - 3W22 devices
-   * - ``hc_th22_static_x1``
+   * - ``hc_th22_static_x1``, ``hc_th34w22_static_x1``
      - RESET and HOLD0 pull the inner node qn up, SET and HOLD1 pull it down, HOLD0 and HOLD1 each through a device gated by Q (P1, N1), and the output inverter P0-N0 drives Q
      - 12
      - 24
-   * - ``hc_th22_semistatic_x1``
+   * - ``hc_th22_semistatic_x1``, ``hc_th34w22_semistatic_x1``
      - RESET pulls qn up and SET pulls it down, a weak keeper from Q holds qn, and the output inverter drives Q
      - 8
      - 16
-   * - ``hc_th22_loop_x1``
+   * - ``hc_th22_loop_x1``, ``hc_th34w22_loop_x1``
      - SET with HOLD0 drives sn, the gate of P0, RESET with HOLD1 drives rn, the gate of N0, and P0 and N0 drive Q. P1-N1 and P3-N3 form the hold loop, and P2 (gate rn) and N2 (gate sn) cut P3-N3 on the side that P0 or N0 drives
      - 16
      - 28
@@ -75,7 +81,7 @@ The semi-static counts hold the keeper stacks that the write bench finds (below)
 Sizing
 ------
 
-The output stage (the output inverter, or P0 and N0) is the X1 stage of ``hc_inv_x1``, the ``wn`` and ``wp`` of the ``[template]`` table times the drive. SET and RESET are sized for the gate width that their node drives, at the X1 ratio of 1.0 um of NMOS and 2.2 um of PMOS for the 3.2 um of gate of an X1 input. In the static and semi-static cells that node is the output inverter's input, so each series device is 1.0 um (SET) or 2.2 um (RESET) wide. In the hold-loop cell SET drives only P0 and N2 (2.505 um of gate) and RESET only N0 and P2 (1.305 um), so they scale to 0.8 and 0.9 um (rounded up to 0.05 um).
+The output stage (the output inverter, or P0 and N0) is the X1 stage of ``hc_inv_x1``, the ``wn`` and ``wp`` of the ``[template]`` table times the drive. SET and RESET are sized for the gate width that their node drives, at the X1 ratio of 1.0 um of NMOS and 2.2 um of PMOS for the 3.2 um of gate of an X1 input. In the static and semi-static cells that node is the output inverter's input, so each series device is 1.0 um (SET) or 2.2 um (RESET) wide. In the hold-loop cell SET drives only P0 and N2 (2.505 um of gate) and RESET only N0 and P2 (1.305 um), so they scale to 0.8 and 0.9 um (rounded up to 0.05 um). The 3W22-of-4 cells take the widths of the 2-of-2 cells of the same topology, because their SET and RESET drive the same nodes.
 
 HOLD0, HOLD1, the Q devices of the static cell, the hold loop and the keeper take the least width that draws cleanly, 0.305 um. A contact of a signal strip must stay 0.365 um from the rail edge (``doc/row_template.rst``), and with the 0.05 um ``Activ`` enclosure and a 0.16 um contact, a diffusion that starts 0.27 um from that edge needs 0.305 um. At 0.300 um ``hc_th22_static_x1`` is a miss (``diffusion of qn too narrow for a contact``).
 
@@ -107,6 +113,24 @@ HOLD0, HOLD1, the Q devices of the static cell, the hold loop and the keeper tak
      - 0.305
      - 0.305
      -
+   * - ``hc_th34w22_static_x1``
+     - 1.0
+     - 2.2
+     - 0.305
+     -
+     -
+   * - ``hc_th34w22_semistatic_x1``
+     - 1.0
+     - 2.2
+     -
+     -
+     - 0.305, PMOS 1, NMOS 3
+   * - ``hc_th34w22_loop_x1``
+     - 0.8
+     - 0.9
+     - 0.305
+     - 0.305
+     -
 
 Every device has the template gate length of 0.45 um, and widths are in um.
 
@@ -122,9 +146,11 @@ Write bench
 
 The DC write bench holds Q at its stored level with a source, so the keeper stays fully on and the bench measures the fight against it rather than the flip. The output inverter's switching point V\ :sub:`M` is found by sweeping qn in a copy of the cell. The RESET margin is the level of qn over V\ :sub:`M` with every input low and Q at VDD, and the SET margin is V\ :sub:`M` over the level of qn with the inputs of a set product high and Q at VSS. The ``semistatic_write`` row of ``signoff/holdcell.toml`` asks for 0.33 V in the weaker write, a tenth of the nominal supply, to leave room for mismatch, supply noise and input coupling, which a DC bench does not simulate. signoff runs ``benches/semistatic_write.sp`` for the row on the extracted cell at tt 3.3 V 25 C and ss 3.0 V 125 C. That deck drives A and B high, the only set product of TH22.
 
+``benches/semistatic_write_3w22.sp`` is the same bench for ``hc_th34w22_semistatic_x1``, judged by the ``semistatic_write_3w22`` row at the same 0.33 V. It writes each of the five set products (A·B, A·C, A·D, B·C and B·D) on an instance of its own and prints the margin of each. The set margin is the least of the five, and the figure is the lesser of it and the RESET margin. The transfer copy holds A high and the other inputs low, a state that neither sets nor resets. Every conducting SET path of the generated tree is two 1.0 um devices in series, so the five products give the same margin on the schematic.
+
 ``python3 -m holdcell.keeper [CELL]`` finds the stacks. It writes the schematic with both stacks at 1, 2 and so on up to 6 devices, runs the same bench in ngspice at every corner of ``signoff/holdcell.limits.toml``, and takes for each side the first length whose margin meets the row's ``min`` at every corner. The search runs one SET write for each product of the set function and takes the weakest. Both stacks share a length in one run, because the stack that a write does not fight is off in that write. The chosen pair must then meet the row on both sides, in a run of its own where its lengths differ. A side that finds no stack within six devices is an error, and so is a gate table that states other lengths. Each run has its own folder under ``build/keeper/CELL/`` and one ngspice thread, with the kit's models loaded as in characterisation.
 
-The margins below are from ``python3 -m holdcell.keeper`` on 2026-12-20 for ``hc_th22_semistatic_x1``, and from the same search (``holdcell.keeper.search``) on a 3W22-of-4 entry with the library's widths (SET 1.0 um, RESET 2.2 um, the entry of ``tests/test_benches.py``). Margins are in V, and a negative margin means that the keeper wins.
+The margins below are from ``python3 -m holdcell.keeper`` on 2026-12-20, for ``hc_th22_semistatic_x1`` and for ``hc_th34w22_semistatic_x1``. Margins are in V, and a negative margin means that the keeper wins.
 
 .. list-table::
    :header-rows: 1
@@ -151,28 +177,28 @@ The margins below are from ``python3 -m holdcell.keeper`` on 2026-12-20 for ``hc
      - 0.772
      - 0.535
      - yes
-   * - 3W22-of-4
+   * - ``hc_th34w22_semistatic_x1``
      - 1
      -
      - SET
      - 1.295
      - 1.233
      - yes
-   * - 3W22-of-4
+   * - ``hc_th34w22_semistatic_x1``
      -
      - 1
      - RESET
      - −0.775
      - −0.798
      - no
-   * - 3W22-of-4
+   * - ``hc_th34w22_semistatic_x1``
      -
      - 2
      - RESET
      - 0.367
      - 0.243
      - no
-   * - 3W22-of-4
+   * - ``hc_th34w22_semistatic_x1``
      -
      - 3
      - RESET
@@ -190,7 +216,7 @@ The write ratio is stated in the cell's entry as ``write_ratio``. It is the W/L 
 .. list-table::
    :header-rows: 1
 
-   * - write
+   * - write (2-of-2 unless named)
      - path W/L
      - keeper W/L
      - write ratio
@@ -202,6 +228,14 @@ The write ratio is stated in the cell's entry as ``write_ratio``. It is the W/L 
      - 2.444
      - 0.678
      - 3.61
+   * - 3W22-of-4 SET (two 1.0 um NMOS in series, one 0.305 um PMOS keeper)
+     - 1.111
+     - 0.678
+     - 1.64
+   * - 3W22-of-4 RESET (four 2.2 um PMOS in series, three 0.305 um NMOS keepers in series)
+     - 1.222
+     - 0.226
+     - 5.41
 
 ``holdcell.ncl`` computes both ratios from the widths and stops when a stated value differs from them by more than its rounding to two decimals, so a new keeper needs a new stated ratio.
 
@@ -303,15 +337,17 @@ Q is listed in ``full_strips`` of every cell, so its strips take contacts over t
 Tests
 -----
 
-``tests/test_library.py`` checks each cell's candidate count first, the closed form against a count by enumeration (2,880, 24 and 161,280 orders before merging for the static, semi-static and hold-loop cells), then requires the solver's verdict OPTIMAL and its width equal to that of the exhaustive search, which builds its own pairings. A conflict limit that the proof cannot meet is a miss and fails. The file took about 50 s on the machine above, about 25 s of it for the three cells and about 24 s for the 24-device netlist.
+``tests/test_library.py`` checks each 2-of-2 cell's candidate count first, the closed form against a count by enumeration (2,880, 24 and 161,280 orders before merging for the static, semi-static and hold-loop cells), then requires the solver's verdict OPTIMAL and its width equal to that of the exhaustive search, which builds its own pairings. A conflict limit that the proof cannot meet is a miss and fails. The 3W22-of-4 cells have too many column orders for the exhaustive search, so the file requires only the solver's width proof, OPTIMAL at 22, 18 and 26 sites for the static, semi-static and hold-loop cells, with no conflicts given to the second solve. Every core cell is either compared with the exhaustive search or proven this way.
 
-``tests/test_ncl.py`` checks the networks against the gate for every input vector, the topologies device by device, the gate table entries with each key missing or garbled, the stated write ratio one rounding step off either way, and that the committed schematics are the generated ones. It also runs each committed schematic in ngspice at both corners through every input vector from each stored state, from the all-low reset, with 10 fF on Q, and requires Q within 10 % of the expected rail after each step. The same bench must reject a schematic generated with threshold 1. The file took about 30 s.
+``tests/test_ncl.py`` checks the networks against the gate for every input vector, the topologies device by device, the gate table entries with each key missing or garbled, the stated write ratio one rounding step off either way, and that the committed schematics are the generated ones. It also runs each committed schematic in ngspice at both corners through every input vector from each stored state, from the all-low reset, with 10 fF on Q, and requires Q within 10 % of the expected rail after each step. The same bench must reject a schematic generated with threshold 1. The 3W22-of-4 schematics run a longer walk at both corners, which applies each of the 16 input vectors once after the all-low reset and once after the all-high set, and a schematic generated with A and C of the other weights must fail it.
 
-``tests/test_benches.py`` runs the keeper search on every semi-static cell of the gate table and requires the stated stacks to be the ones found. For each side longer than one device it runs the bench with one device less and requires a miss at one corner or more, and a side of one device is checked to be exactly one. The search on the 3W22-of-4 entry must take three NMOS, where two meet the row at tt alone, and the search must fail when its count stops at two. signoff's own run of the configured deck on the committed schematic must pass and agree with the search's margins and V\ :sub:`M` within 5 mV at both corners. The margin comparison is checked on written logs just inside and just outside 0.33 V, the weakest set product in both orders, and a missing, repeated, failed or non-numeric figure, a missing model file and a missing or garbled row must each fail. The file took about 80 s, most of it in ngspice and signoff.
+``tests/test_benches.py`` runs the keeper search on every semi-static cell of the gate table and requires the stated stacks to be the ones found. For each side longer than one device it runs the bench with one device less and requires a miss at one corner or more, and a side of one device is checked to be exactly one. The search on the 3W22-of-4 entry must take three NMOS, where two meet the row at tt alone, and the search must fail when its count stops at two. signoff's own run of the configured deck on the committed schematic must pass and agree with the search's margins and V\ :sub:`M` within 5 mV at both corners. The same holds for ``hc_th34w22_semistatic_x1`` and its own deck. That deck is also run by signoff on generated stand-ins: with two NMOS in the keeper the row must fail at ss and hold at tt, with the A·B path or the B·D path narrowed to 0.5 um that product must be the least and set the figure, and a schematic without the inner node qn must fail. The margin comparison is checked on written logs just inside and just outside 0.33 V, the weakest set product in both orders, and a missing, repeated, failed or non-numeric figure, a missing model file and a missing or garbled row must each fail.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``tests/faults/flipped_sharing_sign.patch`` makes the placer's diffusion-break pitch 105 nm short in both the CP-SAT model and the placement rebuilt from its answer, so the width proof still closes and the router still writes the layout. Despite its name it flips no sign. A break then fits within the 12 sites of ``hc_th22_static_x1``, where the clean placer shares every diffusion, and the second solve takes one. Its two diffusions stand 0.105 um apart, and the kit's DRC fails the cell on ``Act.b`` (0.21 um). The ``[[fault]]`` entry redraws only that cell's GDS with ``python3 -m holdcell gds hc_th22_static_x1`` and names ``drc:hc_th22_static_x1``. ``tests/test_ncl.py`` applies the patch to a copy and requires the diffusions of the written layout to stand exactly the patch's shortening below ``Act.b``, with both values read from the patch and the rule table.
+
+``tests/faults/swapped_3w22_input.patch`` makes the netlist reader exchange A (weight 2) and C (weight 1) at every gate of a cell whose name starts with ``hc_th34w22``, so the generator draws A where C belongs and C where A belongs, while ``cells/`` is untouched. Each 3W22-of-4 cell is still placed, routed and written with its pins, and the kit's LVS must fail it against its schematic. The ``[[fault]]`` entry redraws only the three cells with ``python3 -m holdcell gds hc_th34w22_static_x1 hc_th34w22_semistatic_x1 hc_th34w22_loop_x1``, which leaves ``build/cells.json`` and ``build/misses.txt`` of the full build alone, and names ``lvs``. ``tests/test_ncl.py`` applies the patch to a copy and requires the patched reader to exchange exactly the A and C gates of the three cells and to read the 2-of-2 cells as written, and the patched generator to write all three layouts with the labels A, B, C, D and Q. A cell that the patched generator could not draw would lose its GDS and fail LVS for that reason alone, so the test guards the catch.
 
 The literal sign flip in the sharing constraint, ``tests/faults/sharing_gap_sign.patch``, is a fault of the probe configuration and is described with the probe cells in the generator chapter. Since the router keeps the gate contacts of one net apart, every probe layout that the flipped placer still wrote passed the kit's DRC, and that fault has a row in ``signoff/pending``.

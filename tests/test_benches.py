@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from holdcell import __main__ as driver
-from holdcell import characterise, keeper
+from holdcell import characterise, keeper, ncl
+from holdcell.netlist import read_spice
 from holdcell.template import derive
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,13 @@ FIGURES = {"vm": "semistatic_write.vm", "reset_margin": "semistatic_write.reset_
            "set_margin": "semistatic_write.set_margin", "vm_loop": "flip.vm_loop",
            "reset_before": "flip.reset_before", "reset_after": "flip.reset_after",
            "set_before": "flip.set_before", "set_after": "flip.set_after"}
+
+# the 3W22-of-4 deck, with a set margin for each product of the set function
+CELL_3W22 = "hc_th34w22_semistatic_x1"
+BENCH_3W22 = "semistatic_write_3w22"
+PRODUCTS = ("ab", "ac", "ad", "bc", "bd")
+FIGURES_3W22 = {name: f"{BENCH_3W22}.{name}" for name in
+                ("vm", "reset_margin", "set_margin", *(f"set_margin_{product}" for product in PRODUCTS))}
 
 
 def configured(table, name):
@@ -48,24 +56,37 @@ def measure(tmp_path_factory):
     bench, row = configured("bench", BENCH), configured("spec", BENCH)
     found = {}
 
-    def run(case):
+    def run(case, text=None):
+        """A 2-of-2 stand-in or the committed cell by name; with text, that schematic of the
+        3W22-of-4 cell under the name case, judged by its own bench."""
         if case in found:
             return found[case]
         project = tmp_path_factory.mktemp(case)
-        schematic = ROOT / "cells" / f"{CELL}.spice" if case == "committed" else CASES / f"{case}.spice"
-        for source in (LIMITS, ROOT / bench["deck"], ROOT / FLIP, schematic):
+        if text is None:
+            cell, ports, benches, figures = CELL, "A B Q VDD VSS", [bench, {"name": "flip", "deck": FLIP}], FIGURES
+            schematic = ROOT / "cells" / f"{CELL}.spice" if case == "committed" else CASES / f"{case}.spice"
+            sources = (LIMITS, ROOT / bench["deck"], ROOT / FLIP, schematic)
+            rows = [row]
+        else:
+            cell, ports, figures = CELL_3W22, "A B C D Q VDD VSS", FIGURES_3W22
+            benches, rows = [configured("bench", BENCH_3W22)], [configured("spec", BENCH_3W22)]
+            schematic = ROOT / "cells" / f"{CELL_3W22}.spice"
+            sources = (LIMITS, ROOT / benches[0]["deck"])
+            (project / "cells").mkdir()
+            (project / "cells" / schematic.name).write_text(text)
+        for source in sources:
             target = project / source.relative_to(ROOT)
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
 
-        # the project's own bench and row, with figures of both decks as stretch rows
+        # the project's own benches and rows, with figures of the decks as stretch rows
         parts = ['include = "signoff/holdcell.limits.toml"\n',
-                 toml_table("[library]", {"cells": [CELL], "schematic": str(schematic.relative_to(ROOT))}),
-                 toml_table("[[cell]]", {"name": CELL, "ports": "A B Q VDD VSS"}),
-                 toml_table("[[bench]]", bench), toml_table("[[bench]]", {"name": "flip", "deck": FLIP}),
-                 toml_table("[[spec]]", row)]
+                 toml_table("[library]", {"cells": [cell], "schematic": str(schematic.relative_to(ROOT))}),
+                 toml_table("[[cell]]", {"name": cell, "ports": ports})]
+        parts += [toml_table("[[bench]]", entry) for entry in benches]
+        parts += [toml_table("[[spec]]", entry) for entry in rows]
         parts += [toml_table("[[spec]]", {"name": name, "figure": figure, "stretch": True, "unit": "V"})
-                  for name, figure in FIGURES.items()]
+                  for name, figure in figures.items()]
         (project / "signoff" / "bench.toml").write_text("\n".join(parts))
 
         environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -215,8 +236,10 @@ def shorter_misses(bench_setup, cell, stacks, side, folder):
 
 
 def test_every_semistatic_cell_is_searched():
-    names = {entry["cell"] for entry in tomllib.loads(CONFIG.read_text())["spec"] if entry.get("name") == BENCH}
-    assert SEMISTATIC and {cell["name"] for cell in SEMISTATIC} <= names
+    # each semi-static cell has a write row of its own, at the limit that the search reads
+    rows = [entry for entry in tomllib.loads(CONFIG.read_text())["spec"] if entry["name"].startswith(BENCH)]
+    assert SEMISTATIC and {cell["name"] for cell in SEMISTATIC} <= {entry["cell"] for entry in rows}
+    assert {(entry["min"], entry["unit"]) for entry in rows} == {(keeper.row_limit(CONFIG), "V")}
 
 
 @pytest.mark.parametrize("cell", SEMISTATIC, ids=lambda cell: cell["name"])
@@ -255,16 +278,66 @@ def test_search_count_without_a_writing_stack_fails(bench_setup, tmp_path):
 
 
 def test_search_agrees_with_the_signoff_row(searched, measure):
-    # a second simulation: signoff's own run of the configured deck on the committed schematic
-    items, values = measure("committed")
-    assert judged(items) == "pass", items[f"{BENCH}/schematic"]["text"]
+    # a second simulation: signoff's own run of each configured deck on the committed schematic
+    rows = {CELL: (BENCH, "committed", None),
+            CELL_3W22: (BENCH_3W22, "committed_3w22", (ROOT / "cells" / f"{CELL_3W22}.spice").read_text())}
+    assert {cell["name"] for cell in SEMISTATIC} == set(rows)
     name = {entry.name: entry.process for entry in characterise.corners(LIMITS)}
     for cell in SEMISTATIC:
+        bench, case, text = rows[cell["name"]]
+        items, values = measure(case, text)
+        assert items[f"{bench}/schematic"]["status"] == "pass", items[f"{bench}/schematic"]["text"]
         found = searched(cell)
         for corner, write in found.writes[found.stacks["pmos"], found.stacks["nmos"]].items():
             assert write.set_margin == pytest.approx(values["set_margin", name[corner]], abs=5e-3)
             assert write.reset_margin == pytest.approx(values["reset_margin", name[corner]], abs=5e-3)
             assert write.vm == pytest.approx(values["vm", name[corner]], abs=5e-3)
+
+
+# the 3W22-of-4 deck on generated stand-ins
+
+def stand_in(nmos=3, narrow=()):
+    """The committed 3W22-of-4 schematic with another NMOS keeper stack, or with the SET devices
+    named in narrow at 0.5 um."""
+    cell = dict(next(c for c in SEMISTATIC if c["name"] == CELL_3W22))
+    length = {d.l for d in read_spice(ROOT / "cells" / f"{CELL_3W22}.spice", CELL_3W22).devices}.pop()
+    text = ncl.schematic(LIBRARY, keeper.trial(LIBRARY, cell, {"nmos": nmos}, length), length)
+    for device in narrow:
+        card = next(line for line in text.splitlines() if line.startswith(f"X{device} "))
+        assert " sg13_hv_nmos w=1.0u " in card
+        text = text.replace(card, card.replace("w=1.0u", "w=0.5u"))
+    return text
+
+
+def test_3w22_row_needs_three_nmos(measure):
+    # two NMOS meet the row at tt only, so the row must fail them
+    items, values = measure("committed_3w22", stand_in())
+    assert items[f"{BENCH_3W22}/schematic"]["status"] == "pass"
+    assert min(values[BENCH_3W22, process] for process in corners()) >= 0.33
+    items, values = measure("nmos2_3w22", stand_in(nmos=2))
+    assert items[f"{BENCH_3W22}/schematic"]["status"] == "fail"
+    assert values[BENCH_3W22, "tt"] >= 0.33 > values[BENCH_3W22, "ss"]
+    assert values[BENCH_3W22, "ss"] == pytest.approx(values["reset_margin", "ss"], abs=1e-5)
+
+
+@pytest.mark.parametrize("weak, devices", [("ab", ("MN4", "MN5")), ("bd", ("MN7", "MN9"))],
+                         ids=["first_product", "last_product"])
+def test_3w22_weakest_set_product_sets_the_figure(measure, weak, devices):
+    # with the one product narrow, its margin is the least and sets the figure
+    _, values = measure(f"weak_{weak}_3w22", stand_in(narrow=devices))
+    for process in corners():
+        margins = {product: values[f"set_margin_{product}", process] for product in PRODUCTS}
+        assert min(margins, key=margins.get) == weak
+        assert all(margins[weak] < value - 0.02 for product, value in margins.items() if product != weak)
+        assert values["set_margin", process] == pytest.approx(margins[weak], abs=1e-5)
+
+
+def test_3w22_missing_inner_node_fails(measure):
+    text = stand_in().replace(" qn ", " inner ")
+    assert " qn " not in text
+    items, values = measure("unnamed_inner_3w22", text)
+    assert items[f"{BENCH_3W22}/schematic"]["status"] != "pass"
+    assert not [key for key in values if key[0] == BENCH_3W22]
 
 
 # the search's reading of the bench and of its limit
