@@ -244,6 +244,8 @@ Layouts
 
 The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original`` in a copy of the project on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.0 GHz). All three cells passed drc, abutment, lvs, pex, lef and original. The semi-static row was measured again on the same day after its keeper became one device on each side, from ``make`` and ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,spec,arcs,liberty,rebuilt,routed``, which passed every check that it ran, while other jobs shared the machine. The area is signoff's ``CELL.area_um2``. The placement time is one call of ``place`` (width proof and second solve, one worker, seed 1), and the cell time is ``python3 -m holdcell gds CELL``, which also reads the rule table, routes and writes the GDS. The placement verdicts are those of the width solve and of the second solve, which ``build/cells.json`` records as ``verdict`` and ``second_verdict``. They hold for the pinned OR-Tools 9.15.6755, and ``make gds lef`` on commit 8004c3b gave the same.
 
+The 3W22-of-4 rows are from ``make`` with the gate table of commit b1381ef and from ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,spec,faults`` on 2026-12-20, which passed all eight checks for the three cells. Each cell is routed at its proven least width, with neither horizontal Metal2 nor widening. Their placement and cell times were measured on the same day, one cell at a time, while other jobs shared the machine. The second solve of each stops at its conflict limit, so their column orders hold for the pinned OR-Tools release only.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 8 8 7 9 9 15 10 10
@@ -284,6 +286,33 @@ The table below is from ``make gds lef`` and ``signoff run signoff/holdcell.toml
      - OPTIMAL, FEASIBLE
      - 10.3
      - 11.3
+   * - ``hc_th34w22_static_x1``
+     - 24
+     - 12
+     - 22
+     - 10.56
+     - 57.66
+     - OPTIMAL, FEASIBLE
+     - 75.1
+     - 73.9
+   * - ``hc_th34w22_semistatic_x1``
+     - 16
+     - 10
+     - 18
+     - 8.64
+     - 47.17
+     - OPTIMAL, FEASIBLE
+     - 6.6
+     - 6.7
+   * - ``hc_th34w22_loop_x1``
+     - 28
+     - 14
+     - 26
+     - 12.48
+     - 68.14
+     - OPTIMAL, FEASIBLE
+     - 70.0
+     - 68.8
 
 The routing figures below are from ``python3 -m holdcell gds`` on commit 2173224, which writes them into ``build/cells.json`` for every placed cell. The strap length is the drawn GatPoly joining the gates of neighbouring columns, and the Metal2 length is the longer side of each merged Metal2 shape, of which the part along the Metal1 tracks is given apart. Every cell routes at its proven least width with Metal2 on the site centres only, so no site was added. ``tests/test_build.py`` holds these figures, so a change in routing shows there even where the kit's DRC and LVS stay clean.
 
@@ -333,6 +362,14 @@ The routing figures below are from ``python3 -m holdcell gds`` on commit 2173224
      - 2
 
 Q is listed in ``full_strips`` of every cell, so its strips take contacts over the whole finger. The hold-loop cell places P3 and N3 in columns of their own, so nine columns hold its 16 devices.
+
+Characterisation
+----------------
+
+The 3W22-of-4 cells are not yet characterised, and neither Liberty file is written while they are in the library. In the ``make`` above, ``python3 -m holdcell characterise`` (2 workers, pinned to two cores while other jobs shared the machine) took 1837 s for the library and refused every 3W22-of-4 cell at both corners, for two reasons.
+
+* After an input edge that moves no output, the supply current of 117 of the 3,700 runs of these cells that were simulated was still above 1 % of its peak at the stop time, which falls 2 ns plus 60 ps per fF of load after the input ramp. The worst run kept 20 % (``hc_th34w22_loop_x1`` at ss). Run again with the stop time 3 ns later, 5 runs stayed open, and with it 6 ns later, none did. The 2-of-2 cells close within the present stop time.
+* The operating point of ``hc_th34w22_loop_x1`` at tt with A high alone and Q stored low converges to Q high. A transient of the extracted cell in the same state keeps Q low (5.4 uV at 100 ns, 0.05 uV at 2 us), so Q low is a stable state and the operating point has taken the other one.
 
 Tests
 -----
