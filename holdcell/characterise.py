@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import json
 import math
@@ -39,6 +40,10 @@ OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 # after a fast input edge, so each stop time allows 2.4 times that plus a fixed lead for inner stages
 SETTLE = 2e-9
 SETTLE_PER_FARAD = 60e-12 / 1e-15
+# an edge that moves no output can leave an inner node of a long stack charging through a device that
+# is nearly off; in the 3W22-of-4 cells such a tail kept over 1 % of its peak up to 4.2 ns past settle(0),
+# so a hold run that is still open at its stop time runs once more this much longer
+HOLD_TAIL = 6e-9
 WINDOW_SHARE = 0.01
 
 ERROR = re.compile(
@@ -50,6 +55,10 @@ ERROR = re.compile(
 
 class MeasurementError(Exception):
     pass
+
+
+class OpenWindow(MeasurementError):
+    """The supply current has not fallen for good below its share of the peak by the stop time."""
 
 
 class CharacterisationError(Exception):
@@ -374,7 +383,7 @@ def transition_window(time_points, current, start, share=WINDOW_SHARE):
     level = share * peak
     last = max(at for at, (_, i) in enumerate(inside) if i >= level)
     if last == len(inside) - 1:
-        raise MeasurementError(f"the supply current is still above {100 * share:g} % of its peak at the stop time")
+        raise OpenWindow(f"the supply current is still above {100 * share:g} % of its peak at the stop time")
     (t0, i0), (t1, i1) = inside[last], inside[last + 1]
     return start, t0 + (t1 - t0) * (i0 - level) / (i0 - i1)
 
@@ -459,6 +468,7 @@ class Run:
     stop: float
     start: float
     max_step: float = MAX_STEP
+    levels: tuple = ()
 
 
 def walk(logic, path, load, last_slew, begin=LEAD):
@@ -479,9 +489,17 @@ def walk(logic, path, load, last_slew, begin=LEAD):
     return tuple(edges), at
 
 
-def pwl(edges, pin, vdd):
-    level = 0.0
-    points = [(0.0, 0.0)]
+def from_state(logic, path, last_slew):
+    """The last edge of path from the state before it, which the run starts in: the edges, and the
+    input levels from time zero."""
+    edges = tuple((pin, LEAD, ramp(last_slew), bool(new))
+                  for pin, old, new in zip(logic.inputs, path[-2], path[-1]) if old != new)
+    return edges, LEAD, tuple(path[-2])
+
+
+def pwl(edges, pin, vdd, level=0):
+    level = level * vdd
+    points = [(0.0, level)]
     for name, start, length, rises in edges:
         if name != pin:
             continue
@@ -505,6 +523,7 @@ class Deck:
     init: str
     title: str
     dump: bool = False
+    seeds: tuple = ()
 
     @property
     def path(self):
@@ -533,10 +552,14 @@ class Deck:
         loaded = any(run.loads for run in self.runs)
         if loaded:
             lines += [f"cload_{self.node(pin)} {self.node(pin)} 0 1f" for pin in self.outputs]
+        # a run from a state starts at the node voltages of a transient that reached it
+        lines += [f".ic v({node})={volts:.9g}" for node, volts in self.seeds]
         lines += [f".option {OPTIONS}", ".control", "set wr_singlescale", "set filetype=ascii",
                   f"save {'all' if self.dump else ' '.join(self.probes())}"]
         for at, run in enumerate(self.runs):
-            lines += [f"alter @vin_{self.node(pin)}[pwl] = [ {pwl(run.edges, pin, vdd)} ]" for pin in self.inputs]
+            levels = run.levels or (0,) * len(self.inputs)
+            lines += [f"alter @vin_{self.node(pin)}[pwl] = [ {pwl(run.edges, pin, vdd, level)} ]"
+                      for pin, level in zip(self.inputs, levels)]
             if loaded:
                 lines += [f"alter cload_{self.node(pin)} = {load:.6g}" for pin, load in zip(self.outputs, run.loads)]
             lines += [f"tran {run.max_step / 10:.6g} {run.stop:.12g} {run.save:.12g} {run.max_step:.6g}",
@@ -671,10 +694,11 @@ class Job:
     slews: tuple = ()
     loads: tuple = ()
     max_step: float = MAX_STEP
+    seeds: tuple = ()
 
-    def deck(self, runs, title, dump=False):
+    def deck(self, runs, title, dump=False, seeds=(), folder=None):
         return Deck(self.cell, self.ports, self.logic.inputs, self.logic.outputs, self.netlist, self.corner,
-                    self.folder, tuple(runs), self.models, self.init, title, dump)
+                    folder or self.folder, tuple(runs), self.models, self.init, title, dump, tuple(seeds))
 
 
 def toggles(logic):
@@ -700,41 +724,62 @@ def capacitance_job(job):
     return {pin: {f"{way}_capacitance": worst(values) for way, values in ways.items()} for pin, ways in found.items()}
 
 
-def leakage_job(job):
-    """Supply power of every state at its DC operating point. Each state is reached from all-low in a transient,
-    and the operating point starts from that transient's node voltages, so a stored level is kept."""
-    logic, vdd = job.logic, job.corner.vdd
-    paths = list(states(logic).items())
+def reach(job, paths, folder=None):
+    """{node: volts} of the cell at the end of each path: each state is reached from all-low in a transient,
+    its outputs are checked, and every node of the cell is read at the end."""
+    logic = job.logic
     runs = []
-    for _, path in paths:
+    for path in paths:
         edges, start = walk(logic, path, 0, QUICK_SLEW)
         end = (start + ramp(QUICK_SLEW) if len(path) > 1 else 0.0) + LEAKAGE_HOLD
         runs.append(Run(edges, (), end - LEAD, end, end - LEAD))
-    deck = job.deck(runs, f"{job.cell} leakage at {job.corner}", dump=True)
+    deck = job.deck(runs, f"{job.cell} states at {job.corner}", dump=True, folder=folder)
     driven = {deck.node(pin) for pin in logic.inputs} | {deck.node(POWER), deck.node(GROUND)}
     seeds = []
-    for at, (((vector, held), _), waves) in enumerate(zip(paths, simulate(deck))):
+    for at, (path, waves) in enumerate(zip(paths, simulate(deck))):
+        vector, held = path[-1], held_levels(logic, path + (path[-1],))
         check_state(deck, logic, vector, held, {pin: waves.columns[f"v:{pin}"][-1] for pin in logic.outputs})
         try:
             seeds.append(read_nodes(deck.folder / f"nodes{at}.raw", driven))
         except MeasurementError as error:
             raise CharacterisationError(deck.path, f"run {at}: {error}") from None
+    return deck, seeds
 
-    path = deck.folder / "op.sp"
+
+def state_seeds(job):
+    """The node voltages of the state before the job's last edge: the job's own where characterise() found
+    them in its states run, else from a transient of the job's own into that state."""
+    if job.seeds:
+        return job.seeds
+    _, (nodes,) = reach(job, [job.path[:-1]], job.folder / "state")
+    return tuple(sorted(nodes.items()))
+
+
+def leakage_job(job):
+    """Supply power of every state at its DC operating point. Each state is reached from all-low in a transient,
+    and the operating point starts from that transient's node voltages, so a stored level is kept.
+    Each state has a deck of its own: in one operating point of every state together, a state of the
+    3W22-of-4 hold-loop cell came out with the other stored level, which that state alone keeps.
+    The result holds those node voltages too, under "nodes", for the runs that start in a state."""
+    logic, vdd = job.logic, job.corner.vdd
+    paths = list(states(logic).items())
+    deck, seeds = reach(job, [path for _, path in paths])
+
     order = subcircuit_ports(deck.netlist, deck.cell)
-    write_text(path, deck.operating_points(order, [vector for (vector, _), _ in paths], seeds))
-    ngspice(path)
-    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", path.with_suffix(".log").read_text()))
     found = []
     for at, ((vector, held), _) in enumerate(paths):
+        path = deck.folder / f"op{at}.sp"
+        write_text(path, deck.operating_points(order, [vector], [seeds[at]]))
+        ngspice(path)
+        printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", path.with_suffix(".log").read_text()))
         try:
-            amperes = -float(printed[f"i(v.xstate{at}.vsupply_{deck.node(POWER)})"])
-            volts = {pin: float(printed[f"v(xstate{at}.{deck.node(pin)})"]) for pin in logic.outputs}
+            amperes = -float(printed[f"i(v.xstate0.vsupply_{deck.node(POWER)})"])
+            volts = {pin: float(printed[f"v(xstate0.{deck.node(pin)})"]) for pin in logic.outputs}
         except (KeyError, ValueError):
             raise CharacterisationError(path, f"no operating point printed for state {at}") from None
         check_state(deck, logic, vector, held, volts, path)
         found.append({"inputs": dict(zip(logic.inputs, vector)), "outputs": dict(zip(logic.outputs, held)),
-                      "watts": vdd * amperes})
+                      "watts": vdd * amperes, "nodes": seeds[at]})
     return found
 
 
@@ -758,10 +803,11 @@ def arc_job(job):
     for slew in job.slews:
         for load in job.loads:
             loads = tuple(load if name == output else job.loads[0] for name in logic.outputs)
-            edges, start = walk(logic, path, max(loads), slew)
+            edges, start, levels = from_state(logic, path, slew)
             stop = start + ramp(slew) + settle(max(loads))
-            runs.append(Run(edges, loads, start - LEAD / 2, stop, start, job.max_step))
-    deck = job.deck(runs, f"{job.cell} {pin} to {output} {'rise' if rising else 'fall'} at {job.corner}")
+            runs.append(Run(edges, loads, start - LEAD / 2, stop, start, job.max_step, levels))
+    deck = job.deck(runs, f"{job.cell} {pin} to {output} {'rise' if rising else 'fall'} at {job.corner}",
+                    seeds=state_seeds(job))
     tables = {name: [[None] * len(job.loads) for _ in job.slews] for name in ("delay", "slew", "energy", "peak", "rms")}
     for number, (run, waves) in enumerate(zip(runs, simulate(deck))):
         row, column = divmod(number, len(job.loads))
@@ -780,31 +826,51 @@ def arc_job(job):
 
 
 def hold_job(job):
-    """Supply energy of an input edge that moves no output, at each input slew and the smallest load."""
+    """Supply energy of an input edge that moves no output, at each input slew and the smallest load.
+    A run whose supply current is still above WINDOW_SHARE of its peak at its stop time is run once
+    more, HOLD_TAIL longer, in a deck of its own; if it is still open then, the job fails."""
     logic, vdd = job.logic, job.corner.vdd
     pin, input_rising = job.arc
     held = held_levels(logic, job.path)
     loads = (job.loads[0],) * len(logic.outputs)
+    title = f"{job.cell} {pin} {'rise' if input_rising else 'fall'} holding the outputs at {job.corner}"
+    seeds = state_seeds(job)
+
+    def measure(run, waves):
+        supply = [-i for i in waves.columns[f"i:{POWER}"]]
+        for output, level in zip(logic.outputs, held):
+            volts = [v for t, v in zip(waves.time, waves.columns[f"v:{output}"]) if t >= run.start]
+            if abs(volts[-1] - level * vdd) > SETTLED_SHARE * vdd or any(
+                    abs(v - level * vdd) > DELAY_SHARE * vdd for v in volts):
+                raise MeasurementError(f"{output} leaves {level * vdd:g} V and ends at {volts[-1]:.3g} V")
+        return supply_energy(waves.time, supply, vdd, run.start)
+
     runs = []
     for slew in job.slews:
-        edges, start = walk(logic, job.path, job.loads[0], slew)
+        edges, start, levels = from_state(logic, job.path, slew)
         stop = start + ramp(slew) + settle(job.loads[0])
-        runs.append(Run(edges, loads, start - LEAD / 2, stop, start, job.max_step))
-    deck = job.deck(runs, f"{job.cell} {pin} {'rise' if input_rising else 'fall'} holding the outputs at {job.corner}")
-    energies = []
+        runs.append(Run(edges, loads, start - LEAD / 2, stop, start, job.max_step, levels))
+    deck = job.deck(runs, title, seeds=seeds)
+    energies, longer = {}, []
     for number, (run, waves) in enumerate(zip(runs, simulate(deck))):
-        supply = [-i for i in waves.columns[f"i:{POWER}"]]
         try:
-            for output, level in zip(logic.outputs, held):
-                volts = [v for t, v in zip(waves.time, waves.columns[f"v:{output}"]) if t >= run.start]
-                if abs(volts[-1] - level * vdd) > SETTLED_SHARE * vdd or any(
-                        abs(v - level * vdd) > DELAY_SHARE * vdd for v in volts):
-                    raise MeasurementError(f"{output} leaves {level * vdd:g} V and ends at {volts[-1]:.3g} V")
-            energies.append(supply_energy(waves.time, supply, vdd, run.start))
+            energies[number] = measure(run, waves)
+        except OpenWindow:
+            longer.append(number)
         except MeasurementError as error:
             raise CharacterisationError(deck.path, f"run {number} (slew {job.slews[number] * 1e12:.4g} ps): {error}") from None
+    if longer:
+        again = [dataclasses.replace(runs[number], stop=runs[number].stop + HOLD_TAIL) for number in longer]
+        deck = job.deck(again, f"{title}, {HOLD_TAIL * 1e9:g} ns longer", seeds=seeds, folder=job.folder / "longer")
+        for number, run, waves in zip(longer, again, simulate(deck)):
+            try:
+                energies[number] = measure(run, waves)
+            except MeasurementError as error:
+                raise CharacterisationError(deck.path, f"run {number} (slew {job.slews[number] * 1e12:.4g} ps, "
+                                                       f"run again {HOLD_TAIL * 1e9:g} ns longer): {error}") from None
     return {"pin": pin, "rise": input_rising, "side_state": dict(zip(logic.inputs, job.path[-2])),
-            "outputs": dict(zip(logic.outputs, held)), "energy": energies, "deck": str(deck.path)}
+            "outputs": dict(zip(logic.outputs, held)), "energy": [energies[number] for number in range(len(runs))],
+            "deck": str(job.folder / "deck.sp")}
 
 
 def combine_sides(results):
@@ -883,13 +949,21 @@ def characterise(entries, netlists, found_corners, folder, kit_setup, count=None
                    tuple(kit_setup.models(corner)), init, max_step=max_step, **more)
 
     first = [job(kind, name, corner, kind) for corner in found_corners for name in logics for kind in ("capacitance", "leakage")]
-    partial = {}
+    partial, reached = {}, {}
     for done, result, error in pool_map(first, count):
         key = (done.cell, done.corner.name)
         if error:
             outcome.failures.setdefault(key, error)
+        elif done.kind == "leakage":
+            # the node voltages of each state start the runs of its edges, and stay out of the results
+            partial.setdefault(key, {})["leakage"] = [{k: v for k, v in state.items() if k != "nodes"} for state in result]
+            reached[key] = {(tuple(state["inputs"].values()), tuple(state["outputs"].values())):
+                            tuple(sorted(state["nodes"].items())) for state in result}
         else:
             partial.setdefault(key, {})[done.kind] = result
+
+    def seeds(key, path):
+        return reached[key][tuple(path[-2]), held_levels(logics[key[0]], path)]
 
     second = []
     for corner in found_corners:
@@ -909,12 +983,12 @@ def characterise(entries, netlists, found_corners, folder, kit_setup, count=None
                 for side, path in enumerate(paths):
                     label = f"{pin}_{output}_{'rise' if rising else 'fall'}_{side}"
                     second.append(job("arc", name, corner, label, arc=(pin, output, rising), path=path,
-                                      slews=tuple(slews), loads=loads))
+                                      slews=tuple(slews), loads=loads, seeds=seeds((name, corner.name), path)))
             for (pin, rising), paths in sorted(holds(logic).items()):
                 for side, path in enumerate(paths):
                     label = f"{pin}_hold_{'rise' if rising else 'fall'}_{side}"
                     second.append(job("hold", name, corner, label, arc=(pin, rising), path=path,
-                                      slews=tuple(slews), loads=loads))
+                                      slews=tuple(slews), loads=loads, seeds=seeds((name, corner.name), path)))
 
     # the longest decks first, so that no long one starts last
     second.sort(key=lambda done: (done.kind != "arc", -len(done.path), -max(done.loads)))
