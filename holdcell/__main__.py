@@ -3,6 +3,7 @@ import json
 import sys
 import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -147,19 +148,39 @@ def closed(project, cell, table, template, rules, found=None):
     return shapes, labels, circuit, placement, None
 
 
+def close_one(job):
+    project, cell, table, template, rules = job
+    found = {}
+    start = time.perf_counter()
+    outcome = closed(project, cell, table, template, rules, found)
+    return outcome, found, time.perf_counter() - start
+
+
+def close_each(project, cells, table, template, rules):
+    """(closed(), its found, seconds) of each cell, in order, on as many worker processes as the run may
+    use. Each placement is one solver thread with a fixed seed and limits by count, so the layouts do
+    not depend on the number of workers."""
+    jobs = [(project, cell, table, template, rules) for cell in cells]
+    count = min(characteriser.workers(), len(jobs))
+    if count <= 1:
+        return [close_one(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(close_one, jobs))
+
+
 def draw(project, names):
     table, library, template = project.setup()
     rules = Rules.from_table(table, template)
     misses = []
     report = {}
-    for cell in selected(library, names):
-        name = cell["name"]
-
+    cells = selected(library, names)
+    for cell in cells:
         # a cell that fails must leave no layout behind for later stages
+        (project.build / "gds" / f"{cell['name']}.gds").unlink(missing_ok=True)
+    for cell, (outcome, found, _) in zip(cells, close_each(project, cells, table, template, rules)):
+        name = cell["name"]
         gds = project.build / "gds" / f"{name}.gds"
-        gds.unlink(missing_ok=True)
-        found = {}
-        shapes, labels, circuit, placement, miss = closed(project, cell, table, template, rules, found)
+        shapes, labels, circuit, placement, miss = outcome
         if miss:
             misses.append("\t".join((name,) + miss))
             continue
@@ -258,13 +279,10 @@ def probe_list(project):
     return checked
 
 
-def probe_layout(project, probe, table, template, rules):
-    """(shapes, labels, circuit, report entry, miss) of one probe; miss is (kind, reason) or None."""
-    found = {}
+def probe_layout(outcome, found, seconds):
+    """(shapes, labels, circuit, report entry, miss) of one probe from close_one(); miss is (kind, reason) or None."""
     entry = {}
-    start = time.perf_counter()
-    shapes, labels, _, _, miss = closed(project, probe, table, template, rules, found)
-    seconds = time.perf_counter() - start
+    shapes, labels, _, _, miss = outcome
     if "verdict" in found:
         entry.update(verdict=found["verdict"], second_verdict=found["second_verdict"])
 
@@ -303,11 +321,13 @@ def probes(project, names):
     folder = project.build / "probes"
     misses = []
     report = {}
-    for probe in [tap] + [p for p in listed if not names or p["name"] in names]:
+    chosen = [tap] + [p for p in listed if not names or p["name"] in names]
+    for probe in chosen:
+        (folder / "gds" / f"{probe['name']}.gds").unlink(missing_ok=True)
+    for probe, done in zip(chosen, close_each(project, chosen, table, template, rules)):
         name = probe["name"]
         gds = folder / "gds" / f"{name}.gds"
-        gds.unlink(missing_ok=True)
-        shapes, labels, circuit, entry, miss = probe_layout(project, probe, table, template, rules)
+        shapes, labels, circuit, entry, miss = probe_layout(*done)
         if probe is tap and miss:
             print(f"probes: {TAP} not drawn: {': '.join(miss)}")
             return 1

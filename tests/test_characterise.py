@@ -717,6 +717,101 @@ def test_walk_holds_the_load_only_where_the_output_moves():
     assert edges[-1][2] == pytest.approx(c.ramp(200e-12)) and edges[0][2] == pytest.approx(c.ramp(c.QUICK_SLEW))
 
 
+
+# runs that start in the state before their edge
+
+def test_from_state_gives_the_last_edge_only():
+    path = c.arcs(th22_logic())["A", "Q", False][0]
+    edges, start, levels = c.from_state(th22_logic(), path, 200e-12)
+    assert edges == (("A", c.LEAD, pytest.approx(c.ramp(200e-12)), False),)
+    assert start == c.LEAD and levels == tuple(path[-2]) == (1, 0)
+
+
+@pytest.mark.parametrize("level, first", [(0, "0 0"), (1, "0 3.3")])
+def test_pwl_starts_at_the_given_level(level, first):
+    text = c.pwl((("A", 1e-9, 1e-10, not level),), "A", 3.3, level)
+    assert text.split()[:2] == first.split()
+    assert text.split()[-1] == ("3.3" if not level else "0")
+
+
+def test_deck_sets_each_seed_as_an_initial_condition(tmp_path, th22):
+    job = th22_job("arc", tmp_path, th22)
+    run = c.Run((("B", c.LEAD, 1e-10, True),), (6e-15,), 0.25e-9, 3e-9, c.LEAD, c.MAX_STEP, (1, 0))
+    text = job.deck([run], "seeded", seeds=(("q", 0.001), ("xdut.qn", 3.299))).text(("A", "B", "Q", "VDD", "VSS"))
+    assert ".ic v(q)=0.001" in text.splitlines() and ".ic v(xdut.qn)=3.299" in text.splitlines()
+    assert "alter @vin_a[pwl] = [ 0 3.3 ]" in text and "alter @vin_b[pwl] = [ 0 0 5e-10 0 6e-10 3.3 ]" in text
+    assert ".ic" not in job.deck([run], "unseeded").text(("A", "B", "Q", "VDD", "VSS"))
+
+
+def test_seeded_and_own_walk_runs_agree(tmp_path, th22):
+    """characterise() seeds a run from the node voltages of its leakage transient; a job without seeds walks
+    into the state in a transient of its own, which is the same walk, so both must give the same figures."""
+    states = c.leakage_job(th22_job("leakage", tmp_path / "leakage", th22))
+    logic = th22_logic()
+    path = c.arcs(logic)["B", "Q", True][0]
+    (state,) = [state for state in states if tuple(state["inputs"].values()) == path[-2]
+                and tuple(state["outputs"].values()) == c.held_levels(logic, path)]
+    more = dict(arc=("B", "Q", True), path=path, slews=(63e-12,), loads=(6e-15, 24e-15))
+    seeded = c.arc_job(th22_job("arc", tmp_path / "seeded", th22, seeds=tuple(sorted(state["nodes"].items())), **more))
+    walked = c.arc_job(th22_job("arc", tmp_path / "walked", th22, **more))
+    assert (tmp_path / "walked" / "state" / "deck.sp").is_file() and not (tmp_path / "seeded" / "state").exists()
+    for name in ("delay", "slew", "energy", "peak"):
+        assert seeded[name][0] == pytest.approx(walked[name][0], rel=1e-3, abs=0), name
+
+
+def test_seeded_run_against_the_walk_to_its_state(tmp_path, th22):
+    """The same arc measured in one transient from all-low through every step of its path, as the
+    characteriser did before runs started in their state: the delay must agree within 1 ps."""
+    logic = th22_logic()
+    path = c.arcs(logic)["A", "Q", False][0]
+    seeded = c.arc_job(th22_job("arc", tmp_path / "seeded", th22, arc=("A", "Q", False), path=path,
+                                slews=(200e-12,), loads=(12e-15,)))
+    edges, start = c.walk(logic, path, 12e-15, 200e-12)
+    run = c.Run(edges, (12e-15,), start - c.LEAD / 2, start + c.ramp(200e-12) + c.settle(12e-15), start)
+    deck = th22_job("arc", tmp_path / "walk", th22).deck([run], "whole walk")
+    (waves,) = c.simulate(deck)
+    delay, slew = c.edge(waves.time, waves.columns["v:A"], waves.columns["v:Q"], TYPICAL.vdd, start, False, False)
+    assert seeded["delay"][0][0] == pytest.approx(delay, rel=0, abs=1e-12)
+    assert seeded["slew"][0][0] == pytest.approx(slew, rel=0, abs=2e-12)
+
+
+@pytest.mark.parametrize("tail, fails", [(6e-9, False), (0.1e-9, True)])
+def test_open_hold_run_runs_once_longer(tmp_path, th22, monkeypatch, tail, fails):
+    """A settling time of -1 ns stops the run 50 ps into its 1.05 ns input ramp, while the supply current still
+    flows: the run goes again HOLD_TAIL longer, and a tail that still stops inside the ramp fails the job.
+    The state before the edge is all-low, so no walk step takes the patched settling time."""
+    slews = (630e-12,)
+    plain = hold_energy(tmp_path / "plain", th22, "hc_th22_x1", True, slews)
+    assert not (tmp_path / "plain" / "longer").exists()
+    monkeypatch.setattr(c, "settle", lambda load: -1e-9)
+    monkeypatch.setattr(c, "HOLD_TAIL", tail)
+    if fails:
+        with pytest.raises(c.CharacterisationError, match=r"run again 0.1 ns longer\): the supply current is still"):
+            hold_energy(tmp_path / "short", th22, "hc_th22_x1", True, slews)
+        return
+    found = hold_energy(tmp_path / "short", th22, "hc_th22_x1", True, slews)
+    assert (tmp_path / "short" / "longer" / "deck.sp").is_file()
+    assert found["energy"][0] == pytest.approx(plain["energy"][0], rel=0.02, abs=0.05e-15)
+
+
+def test_each_state_has_an_operating_point_of_its_own(tmp_path):
+    """In one operating point of all 21 states, the state C=1 Q=0 of the extracted 3W22-of-4 hold-loop
+    cell came out with Q high; alone, it keeps Q low. Here the committed schematic."""
+    netlist = tmp_path / "loop.spice"
+    netlist.write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "hc_th34w22_loop_x1.spice").read_text()))
+    entry = {"name": "hc_th34w22_loop_x1", "gate": "th34w22", "inputs": ["A", "B", "C", "D"],
+             "outputs": {"Q": "(A & B) | (A & C) | (A & D) | (B & C) | (B & D) | Q & (A | B | C | D)"}}
+    logic = c.Logic.from_entry(entry, TH34W22)
+    kit = c.kit()
+    job = c.Job("leakage", entry["name"], logic, ("A", "B", "C", "D", "Q", "VDD", "VSS"), netlist, TYPICAL,
+                tmp_path / "leakage", tuple(kit.models(TYPICAL)), kit.init())
+    found = c.leakage_job(job)
+    assert len(found) == len(c.states(logic)) == 21
+    assert len(list((tmp_path / "leakage").glob("op*.sp"))) == 21
+    assert {"inputs": {"A": 0, "B": 0, "C": 1, "D": 0}, "outputs": {"Q": 0}} in [
+        {key: state[key] for key in ("inputs", "outputs")} for state in found]
+
+
 RAW = """Title: * test
 Plotname: Transient Analysis
 Flags: real

@@ -62,4 +62,70 @@ library (block_case) {
       direction : output;
     }
   }
+  cell (hc_th34w22_static_x1) {
+    area : 57.6576;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
+    }
+  }
+  cell (hc_th34w22_semistatic_x1) {
+    area : 47.1744;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
+    }
+  }
+  cell (hc_th34w22_loop_x1) {
+    area : 68.1408;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
+    }
+  }
 }
