@@ -24,7 +24,7 @@ The decks load the same model sections as signoff's own decks: ``cornerMOSlv.lib
 
 One ngspice process simulates one arc in one side state over the whole grid, as a ``.control`` loop of 25 transient runs, in its own folder ``build/characterise/CORNER/CELL/ARC/``, which holds ``deck.sp``, ``deck.log`` and one ``wrdata`` file for each run. A process pool with one worker for each core of the process's CPU set runs the decks. Every run has a maximum time step of 20 ps and a stop time for each load column, and nothing is limited by wall-clock time.
 
-Every state is reached from the all-low input state, which the simulator starts from its DC operating point. All-low resets every NCL gate, so that operating point is never one of a bistable. From there the inputs change one at a time, each with a 50 ps edge, until the state before the measured edge is reached. A step that moves an output is held for the settling time of the load column, which is 2 ns plus 60 ps for each fF of load. The supply current of ``hc_inv_x1`` at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF after a fast edge, so this holds 2.4 times that. A step that moves no output is held for 2 ns. The measured edge then follows, and its run stops one settling time after the end of its own ramp.
+Every state is reached from the all-low input state, which the simulator starts from its DC operating point. All-low resets every NCL gate, so that operating point is never one of a bistable. From there the inputs change one at a time, each with a 50 ps edge, until the state is reached: a step that moves an output is held 2 ns, as is any other step, and the last for 5 ns. The leakage job makes one such transient for every state and reads the voltage of every node of the cell at its end. Each run of an arc or of an edge that moves no output then starts in the state before its edge: the inputs stand at that state's levels from time zero, the node voltages of its transient are the run's initial conditions (``.ic``), which ngspice holds while it finds the operating point and then releases, and the measured edge starts 0.5 ns later. The run stops one settling time after the end of the edge's ramp: 2 ns plus 60 ps for each fF of load. The supply current of ``hc_inv_x1`` at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF after a fast edge, so this holds 2.4 times that. An edge that moves no output can leave an inner node of a long stack charging through a device that is nearly off; a run of such an edge whose supply current is still above 1 % of its peak at the stop time is run once more, 6 ns longer, in a deck of its own (``longer/`` in the edge's folder), and fails if it is still open then. A job that is not given the node voltages, as in the tests and the topology study, makes the same transient into its state itself, in ``state/`` of its folder. Before runs started in their state, each run walked from all-low through every step of its path under its own load; the two methods gave the delays of the three 2-of-2 cells within 1.1 % at every grid point and corner, and the arc energies within 5.5 % (``hc_th22_loop_x1``), in a comparison of the two builds on 2026-12-20. The deck of A falling with Q falling of ``hc_th34w22_loop_x1`` at ss, 25 runs, took 34.7 s as walks and 14.1 s started in its state, one ngspice process each on an otherwise idle core.
 
 Grid
 ----
@@ -64,7 +64,7 @@ The measurements are plain Python over the waveforms that ngspice writes with ``
    * - peak and RMS supply current
      - over the transition window, which runs from the start of the input ramp until the supply current has fallen below 1 % of its peak for good. A window that does not close before the stop time is an error. These figures are kept for the topology study and are not in Liberty.
    * - leakage
-     - every static state, hold states included, as the supply power at a DC operating point. The state is reached by a transient from all-low and held 5 ns, and the operating point starts from the voltage of every node of the cell at the end of that transient, so it keeps the stored level. Each output must stand within 10 % of its rail in the transient and at the operating point. Each state has a ``when`` on the input pins, and on ``IQ`` where two states share their inputs. ``cell_leakage_power`` is the mean over the states.
+     - every static state, hold states included, as the supply power at a DC operating point. The state is reached by a transient from all-low and held 5 ns, and the operating point starts from the voltage of every node of the cell at the end of that transient, so it keeps the stored level. Each state has an operating point of its own: in one operating point of every state together, the state C=1 with Q low of ``hc_th34w22_loop_x1`` came out with Q high, which that state alone keeps low. Each output must stand within 10 % of its rail in the transient and at the operating point. Each state has a ``when`` on the input pins, and on ``IQ`` where two states share their inputs. ``cell_leakage_power`` is the mean over the states.
    * - input capacitance
      - charge over swing of the input's source, for a 50 ps ramp on the pin in every state, the other pins held and the output unloaded. ``rise_capacitance`` and ``fall_capacitance`` are the greatest of each direction and ``capacitance`` the greatest of both.
 

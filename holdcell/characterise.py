@@ -53,6 +53,10 @@ ERROR = re.compile(
     re.I | re.M)
 
 
+# the one copy of the cell in an operating-point deck of reach()
+STATE_COPY = "xstate0"
+
+
 class MeasurementError(Exception):
     pass
 
@@ -570,8 +574,9 @@ class Deck:
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def operating_points(self, order, levels, seeds):
-        """One copy of the cell for each state, its inputs at levels, every node seeded as seeds gives it."""
+    def operating_points(self, order, levels, seeds, raw=None):
+        """One copy of the cell for each state, its inputs at levels, every node seeded as seeds gives it;
+        with raw, every node voltage is written there too."""
         vdd = self.corner.vdd
         lines = [f"* {self.title}, operating points", *self.models, f".temp {self.corner.temp:g}", f".param vdd={vdd:g}",
                  f'.include "{self.netlist}"']
@@ -582,10 +587,12 @@ class Deck:
             lines += [f"vin_{self.node(pin)} {self.node(pin)} 0 {level * vdd:g}" for pin, level in zip(self.inputs, vector)]
             lines += [".ends", f"xstate{at} state{at}"]
             lines += [f".nodeset v(xstate{at}.{node})={volts:.9g}" for node, volts in sorted(nodes.items())]
-        lines += [f".option {OPTIONS}", ".control", "op"]
+        lines += [f".option {OPTIONS}", ".control", "set filetype=ascii", "op"]
         for at in range(len(levels)):
             lines += [f"print i(v.xstate{at}.vsupply_{self.node(POWER)})"]
             lines += [f"print v(xstate{at}.{self.node(pin)})" for pin in self.outputs]
+        if raw:
+            lines.append(f"write {raw}")
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -725,8 +732,12 @@ def capacitance_job(job):
 
 
 def reach(job, paths, folder=None):
-    """{node: volts} of the cell at the end of each path: each state is reached from all-low in a transient,
-    its outputs are checked, and every node of the cell is read at the end."""
+    """The DC operating point of the state at the end of each path: (supply amperes, {node: volts}).
+    Each state is reached from all-low in one transient of every path, its outputs are checked, and
+    the operating point starts from the voltage of every node of the cell at the end of it, so a
+    stored level is kept; the outputs are checked there again. Each state has an operating point of
+    its own: in one operating point of every state together, a state of the 3W22-of-4 hold-loop cell
+    came out with the other stored level, which that state alone keeps."""
     logic = job.logic
     runs = []
     for path in paths:
@@ -735,51 +746,49 @@ def reach(job, paths, folder=None):
         runs.append(Run(edges, (), end - LEAD, end, end - LEAD))
     deck = job.deck(runs, f"{job.cell} states at {job.corner}", dump=True, folder=folder)
     driven = {deck.node(pin) for pin in logic.inputs} | {deck.node(POWER), deck.node(GROUND)}
-    seeds = []
+    order = subcircuit_ports(deck.netlist, deck.cell)
+    found = []
     for at, (path, waves) in enumerate(zip(paths, simulate(deck))):
         vector, held = path[-1], held_levels(logic, path + (path[-1],))
         check_state(deck, logic, vector, held, {pin: waves.columns[f"v:{pin}"][-1] for pin in logic.outputs})
+        point = deck.folder / f"op{at}.sp"
         try:
-            seeds.append(read_nodes(deck.folder / f"nodes{at}.raw", driven))
+            seeds = read_nodes(deck.folder / f"nodes{at}.raw", driven)
+            write_text(point, deck.operating_points(order, [vector], [seeds], point.with_suffix(".raw").name))
+            ngspice(point)
+            nodes = read_nodes(point.with_suffix(".raw"), {f"{STATE_COPY}.{node}" for node in driven})
         except MeasurementError as error:
             raise CharacterisationError(deck.path, f"run {at}: {error}") from None
-    return deck, seeds
+        printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", point.with_suffix(".log").read_text()))
+        try:
+            amperes = -float(printed[f"i(v.{STATE_COPY}.vsupply_{deck.node(POWER)})"])
+            volts = {pin: float(printed[f"v({STATE_COPY}.{deck.node(pin)})"]) for pin in logic.outputs}
+        except (KeyError, ValueError):
+            raise CharacterisationError(point, f"no operating point printed for state {at}") from None
+        check_state(deck, logic, vector, held, volts, point)
+        found.append((amperes, {node.removeprefix(f"{STATE_COPY}."): value for node, value in nodes.items()}))
+    return found
 
 
 def state_seeds(job):
-    """The node voltages of the state before the job's last edge: the job's own where characterise() found
-    them in its states run, else from a transient of the job's own into that state."""
+    """The node voltages at the DC operating point of the state before the job's last edge: the job's own
+    where characterise() found them in its leakage job, else from a transient and operating point of the
+    job's own."""
     if job.seeds:
         return job.seeds
-    _, (nodes,) = reach(job, [job.path[:-1]], job.folder / "state")
+    ((_, nodes),) = reach(job, [job.path[:-1]], job.folder / "state")
     return tuple(sorted(nodes.items()))
 
 
 def leakage_job(job):
-    """Supply power of every state at its DC operating point. Each state is reached from all-low in a transient,
-    and the operating point starts from that transient's node voltages, so a stored level is kept.
-    Each state has a deck of its own: in one operating point of every state together, a state of the
-    3W22-of-4 hold-loop cell came out with the other stored level, which that state alone keeps.
-    The result holds those node voltages too, under "nodes", for the runs that start in a state."""
+    """Supply power of every state at its DC operating point, which reach() finds. The result holds the
+    node voltages of each operating point too, under "nodes", for the runs that start in a state."""
     logic, vdd = job.logic, job.corner.vdd
     paths = list(states(logic).items())
-    deck, seeds = reach(job, [path for _, path in paths])
-
-    order = subcircuit_ports(deck.netlist, deck.cell)
     found = []
-    for at, ((vector, held), _) in enumerate(paths):
-        path = deck.folder / f"op{at}.sp"
-        write_text(path, deck.operating_points(order, [vector], [seeds[at]]))
-        ngspice(path)
-        printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", path.with_suffix(".log").read_text()))
-        try:
-            amperes = -float(printed[f"i(v.xstate0.vsupply_{deck.node(POWER)})"])
-            volts = {pin: float(printed[f"v(xstate0.{deck.node(pin)})"]) for pin in logic.outputs}
-        except (KeyError, ValueError):
-            raise CharacterisationError(path, f"no operating point printed for state {at}") from None
-        check_state(deck, logic, vector, held, volts, path)
+    for ((vector, held), _), (amperes, nodes) in zip(paths, reach(job, [path for _, path in paths])):
         found.append({"inputs": dict(zip(logic.inputs, vector)), "outputs": dict(zip(logic.outputs, held)),
-                      "watts": vdd * amperes, "nodes": seeds[at]})
+                      "watts": vdd * amperes, "nodes": nodes})
     return found
 
 
