@@ -366,10 +366,11 @@ Q is listed in ``full_strips`` of every cell, so its strips take contacts over t
 Characterisation
 ----------------
 
-The 3W22-of-4 cells are not yet characterised, and neither Liberty file is written while they are in the library. In the ``make`` above, ``python3 -m holdcell characterise`` (2 workers, pinned to two cores while other jobs shared the machine) took 1837 s for the library and refused every 3W22-of-4 cell at both corners, for two reasons.
+Every cell is characterised at both corners, each arc in every side state that reaches it (up to four for the 3W22-of-4 gates) over the 5 by 5 grid, and every input edge that moves no output at the five slews. The method is in the characterisation chapter. Each run starts at the DC operating point of the state before its edge, so the inner nodes that no device drives stand where the operating point puts them, as in signoff's own decks.
 
-* After an input edge that moves no output, the supply current of 117 of the 3,700 runs of these cells that were simulated was still above 1 % of its peak at the stop time, which falls 2 ns plus 60 ps per fF of load after the input ramp. The worst run kept 20 % (``hc_th34w22_loop_x1`` at ss). Run again with the stop time 3 ns later, 5 runs stayed open, and with it 6 ns later, none did. The 2-of-2 cells close within the present stop time.
-* The operating point of ``hc_th34w22_loop_x1`` at tt with A high alone and Q stored low converges to Q high. A transient of the extracted cell in the same state keeps Q low (5.4 uV at 100 ns, 0.05 uV at 2 us), so Q low is a stable state and the operating point has taken the other one.
+In the ``make`` of commit 0f9fded on 2026-12-20 (6 workers, ``taskset -c 2-7``, while other jobs shared the machine), ``python3 -m holdcell characterise`` took 397 s for the ten cell corners of the library and 35 min of processor time. Of the 2,040 runs of edges that move no output in the 3W22-of-4 cells, 151 were still open at their stop time and were run again 6 ns longer, and all of them closed then. No run of a 2-of-2 cell needed that. ``signoff run signoff/holdcell.toml`` on that build passed ``liberty`` (103 items) and ``arcs`` (454 items) for every cell at both corners.
+
+Before runs started in their state, the 3W22-of-4 cells could not be characterised. 117 of the 3,700 runs of edges that move no output still drew over 1 % of their peak supply current at the stop time, and the operating point of every state together in one deck gave ``hc_th34w22_loop_x1`` with C high alone and Q stored low the other stored level. Each state now has an operating point of its own, in which that state keeps Q low.
 
 Tests
 -----

@@ -16,7 +16,7 @@ module hc_th22_loop_x1 (A, B, Q);
   assign Q = IQ;
 
   specify
-    (A => Q) = (0.215, 0.310);
+    (A => Q) = (0.216, 0.310);
     (B => Q) = (0.222, 0.321);
   endspecify
 endmodule

@@ -16,7 +16,7 @@ module hc_th22_static_x1 (A, B, Q);
   assign Q = IQ;
 
   specify
-    (A => Q) = (0.237, 0.284);
+    (A => Q) = (0.238, 0.285);
     (B => Q) = (0.267, 0.302);
   endspecify
 endmodule
