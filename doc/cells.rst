@@ -314,7 +314,7 @@ The 3W22-of-4 rows are from ``make`` with the gate table of commit b1381ef and f
      - 70.0
      - 68.8
 
-The routing figures below are from ``python3 -m holdcell gds`` on commit 2173224, which writes them into ``build/cells.json`` for every placed cell. The strap length is the drawn GatPoly joining the gates of neighbouring columns, and the Metal2 length is the longer side of each merged Metal2 shape, of which the part along the Metal1 tracks is given apart. Every cell routes at its proven least width with Metal2 on the site centres only, so no site was added. ``tests/test_build.py`` holds these figures, so a change in routing shows there even where the kit's DRC and LVS stay clean.
+The routing figures below are from ``python3 -m holdcell gds`` on commit 2173224 (the 3W22-of-4 rows on commit 50f2f53), which writes them into ``build/cells.json`` for every placed cell. The strap length is the drawn GatPoly joining the gates of neighbouring columns, and the Metal2 length is the longer side of each merged Metal2 shape, of which the part along the Metal1 tracks is given apart. Every cell routes at its proven least width with Metal2 on the site centres only, so no site was added. ``tests/test_build.py`` holds these figures, so a change in routing shows there even where the kit's DRC and LVS stay clean.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +360,30 @@ The routing figures below are from ``python3 -m holdcell gds`` on commit 2173224
      - 1140
      - 0
      - 2
+   * - ``hc_th34w22_static_x1``
+     - 22
+     - 22
+     - 0
+     - 0
+     - 12720
+     - 0
+     - 13
+   * - ``hc_th34w22_semistatic_x1``
+     - 18
+     - 18
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``hc_th34w22_loop_x1``
+     - 26
+     - 26
+     - 0
+     - 0
+     - 11040
+     - 0
+     - 13
 
 Q is listed in ``full_strips`` of every cell, so its strips take contacts over the whole finger. The hold-loop cell places P3 and N3 in columns of their own, so nine columns hold its 16 devices.
 

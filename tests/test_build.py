@@ -247,8 +247,8 @@ def test_routing_figures_of_every_placed_cell_are_recorded(library_build):
                if "order" in entry}
     assert figures == {"hc_inv_x1": (0, 0, 0), "hc_th22_static_x1": (0, 1140, 2),
                        "hc_th22_semistatic_x1": (0, 0, 0), "hc_th22_loop_x1": (0, 1140, 2),
-                       "hc_th34w22_static_x1": (0, 8100, 12), "hc_th34w22_semistatic_x1": (0, 0, 0),
-                       "hc_th34w22_loop_x1": (0, 5820, 8)}
+                       "hc_th34w22_static_x1": (0, 12720, 13), "hc_th34w22_semistatic_x1": (0, 0, 0),
+                       "hc_th34w22_loop_x1": (0, 11040, 13)}
     assert not any(key in entry for entry in cells.values() if "order" not in entry
                    for key in ("strap_nm", "metal2_nm", "vias"))
 

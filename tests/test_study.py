@@ -583,7 +583,7 @@ def simulated_edges(tmp_path_factory, th22_netlist):
         key = ("A", "Q", rising)
         figures = runner.arc(key, POINT_SLEW, POINT_LOAD)
         path = c.arcs(runner.logic)[key][0]
-        _, start = c.walk(runner.logic, path, POINT_LOAD, POINT_SLEW)
+        _, start, _ = c.from_state(runner.logic, path, POINT_SLEW)
         stop = start + c.ramp(POINT_SLEW) + c.settle(POINT_LOAD)
         project = {"delay": figures["delay"], "peak": figures["peak"],
                    "energy": study.supply_energy(figures, POINT_LOAD, TYPICAL.vdd, rising)}
