@@ -24,7 +24,7 @@ The decks load the same model sections as signoff's own decks: ``cornerMOSlv.lib
 
 One ngspice process simulates one arc in one side state over the whole grid, as a ``.control`` loop of 25 transient runs, in its own folder ``build/characterise/CORNER/CELL/ARC/``, which holds ``deck.sp``, ``deck.log`` and one ``wrdata`` file for each run. A process pool with one worker for each core of the process's CPU set runs the decks. Every run has a maximum time step of 20 ps and a stop time for each load column, and nothing is limited by wall-clock time.
 
-Every state is reached from the all-low input state, which the simulator starts from its DC operating point. All-low resets every NCL gate, so that operating point is never one of a bistable. From there the inputs change one at a time, each with a 50 ps edge, until the state is reached: a step that moves an output is held 2 ns, as is any other step, and the last for 5 ns. The leakage job makes one such transient for every state and reads the voltage of every node of the cell at its end. Each run of an arc or of an edge that moves no output then starts in the state before its edge: the inputs stand at that state's levels from time zero, the node voltages of its transient are the run's initial conditions (``.ic``), which ngspice holds while it finds the operating point and then releases, and the measured edge starts 0.5 ns later. The run stops one settling time after the end of the edge's ramp: 2 ns plus 60 ps for each fF of load. The supply current of ``hc_inv_x1`` at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF after a fast edge, so this holds 2.4 times that. An edge that moves no output can leave an inner node of a long stack charging through a device that is nearly off; a run of such an edge whose supply current is still above 1 % of its peak at the stop time is run once more, 6 ns longer, in a deck of its own (``longer/`` in the edge's folder), and fails if it is still open then. A job that is not given the node voltages, as in the tests and the topology study, makes the same transient into its state itself, in ``state/`` of its folder. Before runs started in their state, each run walked from all-low through every step of its path under its own load; the two methods gave the delays of the three 2-of-2 cells within 1.1 % at every grid point and corner, and the arc energies within 5.5 % (``hc_th22_loop_x1``), in a comparison of the two builds on 2026-12-20. The deck of A falling with Q falling of ``hc_th34w22_loop_x1`` at ss, 25 runs, took 34.7 s as walks and 14.1 s started in its state, one ngspice process each on an otherwise idle core.
+Every state is reached from the all-low input state, which the simulator starts from its DC operating point. All-low resets every NCL gate, so that operating point is never one of a bistable. From there the inputs change one at a time, each with a 50 ps edge, until the state is reached: a step that moves an output is held 2 ns, as is any other step, and the last for 5 ns. The leakage job makes one such transient for every state and reads the voltage of every node of the cell at its end. Each run of an arc or of an edge that moves no output then starts in the state before its edge: the inputs stand at that state's levels from time zero, the node voltages of its transient are the run's initial conditions (``.ic``), which ngspice holds while it finds the operating point and then releases, and the measured edge starts 0.5 ns later. The run stops one settling time after the end of the edge's ramp: 2 ns plus 60 ps for each fF of load. The supply current of ``hc_inv_x1`` at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF after a fast edge, so this holds 2.4 times that. An edge that moves no output can leave an inner node of a long stack charging through a device that is nearly off; a run of such an edge whose supply current is still above 1 % of its peak at the stop time is run once more, 6 ns longer, in a deck of its own (``longer/`` in the edge's folder), and fails if it is still open then. A job that is not given the node voltages, as in the tests and the topology study, makes the same transient into its state itself, in ``state/`` of its folder. The load grid comes from the input capacitance of ``hc_inv_x1``, whose job therefore finds its states itself and runs with the leakage jobs, before any other capacitance, arc or hold job. Before runs started in their state, each run walked from all-low through every step of its path under its own load; the two methods gave the delays of the three 2-of-2 cells within 1.1 % at every grid point and corner, and the arc energies within 5.5 % (``hc_th22_loop_x1``), in a comparison of the two builds on 2026-12-20. The deck of A falling with Q falling of ``hc_th34w22_loop_x1`` at ss, 25 runs, took 34.7 s as walks and 14.1 s started in its state, one ngspice process each on an otherwise idle core.
 
 Grid
 ----
@@ -66,7 +66,7 @@ The measurements are plain Python over the waveforms that ngspice writes with ``
    * - leakage
      - every static state, hold states included, as the supply power at a DC operating point. The state is reached by a transient from all-low and held 5 ns, and the operating point starts from the voltage of every node of the cell at the end of that transient, so it keeps the stored level. Each state has an operating point of its own: in one operating point of every state together, the state C=1 with Q low of ``hc_th34w22_loop_x1`` came out with Q high, which that state alone keeps low. Each output must stand within 10 % of its rail in the transient and at the operating point. Each state has a ``when`` on the input pins, and on ``IQ`` where two states share their inputs. ``cell_leakage_power`` is the mean over the states.
    * - input capacitance
-     - charge over swing of the input's source, for a 50 ps ramp on the pin in every state, the other pins held and the output unloaded. ``rise_capacitance`` and ``fall_capacitance`` are the greatest of each direction and ``capacitance`` the greatest of both.
+     - charge over swing of the input's source, for a 50 ps ramp on the pin in every state, the other pins held and the output unloaded. The runs of one state share a deck, which starts at that state's operating point. ``rise_capacitance`` and ``fall_capacitance`` are the greatest of each direction and ``capacitance`` the greatest of both.
 
 The energy runs on to the stop time because an exponential tail still holds 1 % of the charge when its current has fallen to 1 % of the peak. Falling-output energy is negative at fast input edges, where the supply takes back more charge over the edge than it gives. Only the sum of the rise and fall energy is compared by signoff.
 
@@ -99,7 +99,7 @@ An arc is every input edge that moves Q, in every state from which that edge mov
      - A=0, Q high
      - A rises, B rises, A falls, then B falls
 
-An input edge that moves no output (in TH22, A rising or falling with B low and Q low, or with B high and Q high) is simulated at each input slew with the smallest load, and its supply energy, less leakage, goes into an ``internal_power`` group on the input pin. The group's ``when`` names the other inputs and ``IQ``, and it holds ``rise_power`` and ``fall_power`` over the input slew (template ``energy_5``). Q must stay within 50 % of its rail throughout, and within 10 % of it at the end. Each edge of such a pair is large, of either sign, because an input edge couples into the supply through the gate capacitance, and only the sum of the rise and fall energy is a loss.
+An input edge that moves no output (in TH22, A rising or falling with B low and Q low, or with B high and Q high) is simulated at each input slew with the smallest load, and its supply energy, less leakage, goes into an ``internal_power`` group on the input pin. The group's ``when`` names the other inputs and ``IQ``, and it holds ``rise_power`` and ``fall_power`` over the input slew (template ``energy_5``). Q must stay within 50 % of its rail throughout, and within 10 % of it at the end. The edges of one state that move no output share a deck, which starts at that state's operating point. Each edge of such a pair is large, of either sign, because an input edge couples into the supply through the gate capacitance, and only the sum of the rise and fall energy is a loss.
 
 Liberty describes the cell with a ``statetable`` over the inputs and ``IQ``, an internal pin ``IQ`` and ``function : "IQ"`` on Q. Each input vector has one row, in binary order with the first input as the most significant bit, and its next state is ``H`` where the gate sets, ``L`` where it resets and ``N`` where it holds. The arcs are ``positive_unate`` and ``combinational``. The Liberty writer refuses a result that lacks a state, an arc or an edge that holds, or that gives one that all-low inputs never reach.
 

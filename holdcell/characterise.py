@@ -702,6 +702,7 @@ class Job:
     loads: tuple = ()
     max_step: float = MAX_STEP
     seeds: tuple = ()
+    state_seeds: tuple = ()
 
     def deck(self, runs, title, dump=False, seeds=(), folder=None):
         return Deck(self.cell, self.ports, self.logic.inputs, self.logic.outputs, self.netlist, self.corner,
@@ -716,18 +717,29 @@ def toggles(logic):
 
 
 def capacitance_job(job):
+    """Input capacitance: the charge over swing of every input edge from every state, with a quick edge and
+    no load. The runs of a state start at its operating point, so each state has a deck of its own, under
+    capacitance/ in the job's folder. job.state_seeds gives the node voltages of every state; without them
+    the job finds them itself."""
     logic, vdd = job.logic, job.corner.vdd
-    cases = list(toggles(logic))
-    runs = []
-    for path, pin in cases:
-        edges, start = walk(logic, path, 0, QUICK_SLEW)
-        runs.append(Run(edges, (), start - LEAD / 2, start + ramp(QUICK_SLEW) + settle(0), start))
-    deck = job.deck(runs, f"{job.cell} input capacitance at {job.corner}")
+    paths = states(logic)
+    seeds = dict(job.state_seeds)
+    if not seeds:
+        seeds = {state: tuple(sorted(nodes.items()))
+                 for state, (_, nodes) in zip(paths, reach(job, list(paths.values()), job.folder / "state"))}
     found = {pin: {"rise": [], "fall": []} for pin in logic.inputs}
-    for (path, pin), run, waves in zip(cases, runs, simulate(deck)):
-        rises = bool(path[-1][logic.inputs.index(pin)])
-        farads = capacitance(waves.time, waves.columns[f"i:{pin}"], run.start, vdd)
-        found[pin]["rise" if rises else "fall"].append(farads)
+    for at, ((vector, held), path) in enumerate(paths.items()):
+        runs, pins = [], []
+        for index, pin in enumerate(logic.inputs):
+            moved = vector[:index] + (1 - vector[index],) + vector[index + 1:]
+            edges, start, levels = from_state(logic, path + (moved,), QUICK_SLEW)
+            runs.append(Run(edges, (), start - LEAD / 2, start + ramp(QUICK_SLEW) + settle(0), start, levels=levels))
+            pins.append((pin, bool(moved[index])))
+        deck = job.deck(runs, f"{job.cell} input capacitance from state {at} at {job.corner}",
+                        seeds=seeds[vector, held], folder=job.folder / f"state{at}")
+        for (pin, rises), run, waves in zip(pins, runs, simulate(deck)):
+            farads = capacitance(waves.time, waves.columns[f"i:{pin}"], run.start, vdd)
+            found[pin]["rise" if rises else "fall"].append(farads)
     return {pin: {f"{way}_capacitance": worst(values) for way, values in ways.items()} for pin, ways in found.items()}
 
 
@@ -746,9 +758,10 @@ def reach(job, paths, folder=None):
         runs.append(Run(edges, (), end - LEAD, end, end - LEAD))
     deck = job.deck(runs, f"{job.cell} states at {job.corner}", dump=True, folder=folder)
     driven = {deck.node(pin) for pin in logic.inputs} | {deck.node(POWER), deck.node(GROUND)}
+    records = simulate(deck)
     order = subcircuit_ports(deck.netlist, deck.cell)
     found = []
-    for at, (path, waves) in enumerate(zip(paths, simulate(deck))):
+    for at, (path, waves) in enumerate(zip(paths, records)):
         vector, held = path[-1], held_levels(logic, path + (path[-1],))
         check_state(deck, logic, vector, held, {pin: waves.columns[f"v:{pin}"][-1] for pin in logic.outputs})
         point = deck.folder / f"op{at}.sp"
@@ -835,15 +848,39 @@ def arc_job(job):
 
 
 def hold_job(job):
-    """Supply energy of an input edge that moves no output, at each input slew and the smallest load.
-    A run whose supply current is still above WINDOW_SHARE of its peak at its stop time is run once
-    more, HOLD_TAIL longer, in a deck of its own; if it is still open then, the job fails."""
+    """Supply energy of an input edge that moves no output, at each input slew and the smallest load."""
+    return measure_holds(job, [job.path], state_seeds(job))[0]
+
+
+def holds_job(job):
+    """hold_job() for every edge from the state at the end of job.path that moves no output, in one deck."""
+    paths = [path for found in holds(job.logic).values() for path in found if path[:-1] == job.path]
+    if not paths:
+        raise MeasurementError(f"no edge from the state at the end of {job.path} holds the outputs")
+    if job.seeds:
+        seeds = job.seeds
+    else:
+        ((_, nodes),) = reach(job, [job.path], job.folder / "state")
+        seeds = tuple(sorted(nodes.items()))
+    return measure_holds(job, paths, seeds)
+
+
+def moved(logic, path):
+    """(pin, rises) of the last edge of path."""
+    index = next(at for at, (old, new) in enumerate(zip(path[-2], path[-1])) if old != new)
+    return logic.inputs[index], bool(path[-1][index])
+
+
+def measure_holds(job, paths, seeds):
+    """One deck of the edges at the ends of paths, all from one state, at each input slew. A run whose supply
+    current is still above WINDOW_SHARE of its peak at its stop time is run once more, HOLD_TAIL longer,
+    in a deck of its own; if it is still open then, the job fails."""
     logic, vdd = job.logic, job.corner.vdd
-    pin, input_rising = job.arc
-    held = held_levels(logic, job.path)
+    held = held_levels(logic, paths[0])
     loads = (job.loads[0],) * len(logic.outputs)
-    title = f"{job.cell} {pin} {'rise' if input_rising else 'fall'} holding the outputs at {job.corner}"
-    seeds = state_seeds(job)
+    edges_of = [moved(logic, path) for path in paths]
+    title = f"{job.cell} " + ", ".join(f"{pin} {'rise' if rises else 'fall'}" for pin, rises in edges_of) + \
+        f" holding the outputs at {job.corner}"
 
     def measure(run, waves):
         supply = [-i for i in waves.columns[f"i:{POWER}"]]
@@ -854,12 +891,19 @@ def hold_job(job):
                 raise MeasurementError(f"{output} leaves {level * vdd:g} V and ends at {volts[-1]:.3g} V")
         return supply_energy(waves.time, supply, vdd, run.start)
 
-    runs = []
-    for slew in job.slews:
-        edges, start, levels = from_state(logic, job.path, slew)
-        stop = start + ramp(slew) + settle(job.loads[0])
-        runs.append(Run(edges, loads, start - LEAD / 2, stop, start, job.max_step, levels))
+    runs, cases = [], []
+    for path in paths:
+        for slew in job.slews:
+            edges, start, levels = from_state(logic, path, slew)
+            stop = start + ramp(slew) + settle(job.loads[0])
+            runs.append(Run(edges, loads, start - LEAD / 2, stop, start, job.max_step, levels))
+            cases.append((path, slew))
     deck = job.deck(runs, title, seeds=seeds)
+
+    def where(number, more=""):
+        (pin, rises), slew = edges_of[number // len(job.slews)], cases[number][1]
+        return f"run {number} ({pin} {'rise' if rises else 'fall'}, slew {slew * 1e12:.4g} ps{more})"
+
     energies, longer = {}, []
     for number, (run, waves) in enumerate(zip(runs, simulate(deck))):
         try:
@@ -867,7 +911,7 @@ def hold_job(job):
         except OpenWindow:
             longer.append(number)
         except MeasurementError as error:
-            raise CharacterisationError(deck.path, f"run {number} (slew {job.slews[number] * 1e12:.4g} ps): {error}") from None
+            raise CharacterisationError(deck.path, f"{where(number)}: {error}") from None
     if longer:
         again = [dataclasses.replace(runs[number], stop=runs[number].stop + HOLD_TAIL) for number in longer]
         deck = job.deck(again, f"{title}, {HOLD_TAIL * 1e9:g} ns longer", seeds=seeds, folder=job.folder / "longer")
@@ -875,11 +919,14 @@ def hold_job(job):
             try:
                 energies[number] = measure(run, waves)
             except MeasurementError as error:
-                raise CharacterisationError(deck.path, f"run {number} (slew {job.slews[number] * 1e12:.4g} ps, "
-                                                       f"run again {HOLD_TAIL * 1e9:g} ns longer): {error}") from None
-    return {"pin": pin, "rise": input_rising, "side_state": dict(zip(logic.inputs, job.path[-2])),
-            "outputs": dict(zip(logic.outputs, held)), "energy": [energies[number] for number in range(len(runs))],
-            "deck": str(job.folder / "deck.sp")}
+                raise CharacterisationError(deck.path, f"{where(number, f', run again {HOLD_TAIL * 1e9:g} ns longer')}: "
+                                                       f"{error}") from None
+    count = len(job.slews)
+    return [{"pin": pin, "rise": rises, "side_state": dict(zip(logic.inputs, path[-2])),
+             "outputs": dict(zip(logic.outputs, held)),
+             "energy": [energies[number] for number in range(at * count, (at + 1) * count)],
+             "deck": str(job.folder / "deck.sp")}
+            for at, (path, (pin, rises)) in enumerate(zip(paths, edges_of))]
 
 
 def combine_sides(results):
@@ -898,7 +945,7 @@ def combine_sides(results):
             "slowest": max(results, key=middle)["side_state"], "decks": [result["deck"] for result in results]}
 
 
-WORK = {"capacitance": capacitance_job, "leakage": leakage_job, "arc": arc_job, "hold": hold_job}
+WORK = {"capacitance": capacitance_job, "leakage": leakage_job, "arc": arc_job, "hold": hold_job, "holds": holds_job}
 
 
 def run_job(job):
@@ -957,7 +1004,9 @@ def characterise(entries, netlists, found_corners, folder, kit_setup, count=None
         return Job(kind, name, logic, ports, Path(netlists[name]).resolve(), corner, folder / corner.name / name / label,
                    tuple(kit_setup.models(corner)), init, max_step=max_step, **more)
 
-    first = [job(kind, name, corner, kind) for corner in found_corners for name in logics for kind in ("capacitance", "leakage")]
+    # the load cell's capacitance sets the grid, so it finds its states itself and runs first
+    first = [job("leakage", name, corner, "leakage") for corner in found_corners for name in logics]
+    first += [job("capacitance", LOAD_CELL, corner, "capacitance") for corner in found_corners if LOAD_CELL in logics]
     partial, reached = {}, {}
     for done, result, error in pool_map(first, count):
         key = (done.cell, done.corner.name)
@@ -993,21 +1042,26 @@ def characterise(entries, netlists, found_corners, folder, kit_setup, count=None
                     label = f"{pin}_{output}_{'rise' if rising else 'fall'}_{side}"
                     second.append(job("arc", name, corner, label, arc=(pin, output, rising), path=path,
                                       slews=tuple(slews), loads=loads, seeds=seeds((name, corner.name), path)))
-            for (pin, rising), paths in sorted(holds(logic).items()):
-                for side, path in enumerate(paths):
-                    label = f"{pin}_hold_{'rise' if rising else 'fall'}_{side}"
-                    second.append(job("hold", name, corner, label, arc=(pin, rising), path=path,
-                                      slews=tuple(slews), loads=loads, seeds=seeds((name, corner.name), path)))
+            held = {path[:-1] for paths in holds(logic).values() for path in paths}
+            for at, ((vector, state), path) in enumerate(states(logic).items()):
+                if path in held:
+                    second.append(job("holds", name, corner, f"holds_{at}", path=path, slews=tuple(slews),
+                                      loads=loads, seeds=reached[name, corner.name][vector, state]))
+            if name != LOAD_CELL:
+                second.append(job("capacitance", name, corner, "capacitance", path=(),
+                                  state_seeds=tuple(reached[name, corner.name].items())))
 
     # the longest decks first, so that no long one starts last
-    second.sort(key=lambda done: (done.kind != "arc", -len(done.path), -max(done.loads)))
+    second.sort(key=lambda done: (done.kind != "arc", -len(done.path), -max(done.loads or (0,))))
     sides, kept = {}, {}
     for done, result, error in pool_map(second, count):
         key = (done.cell, done.corner.name)
         if error:
             outcome.failures.setdefault(key, error)
-        elif done.kind == "hold":
-            kept.setdefault(key, []).append(result)
+        elif done.kind == "holds":
+            kept.setdefault(key, []).extend(result)
+        elif done.kind == "capacitance":
+            partial.setdefault(key, {})["capacitance"] = result
         else:
             sides.setdefault(key, {}).setdefault(done.arc, []).append(result)
 
@@ -1026,7 +1080,10 @@ def characterise(entries, netlists, found_corners, folder, kit_setup, count=None
             outcome.results[key] = {"cell": name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                                     "slews": list(slews), "loads": list(outcome.loads[corner.name]),
                                     "inputs": partial[key]["capacitance"], "leakage": partial[key]["leakage"],
-                                    "arcs": list(timing.values()), "holds": kept.get(key, [])}
+                                    "arcs": list(timing.values()),
+                                    "holds": sorted(kept.get(key, []), key=lambda edge: (
+                                        edge["pin"], edge["rise"], tuple(edge["side_state"].values()),
+                                        tuple(edge["outputs"].values())))}
     return outcome
 
 

@@ -801,6 +801,42 @@ def test_open_hold_run_runs_once_longer(tmp_path, th22, monkeypatch, tail, fails
     assert found["energy"][0] == pytest.approx(plain["energy"][0], rel=0.02, abs=0.05e-15)
 
 
+def test_holds_job_gives_each_edge_as_hold_job_does(tmp_path, th22):
+    """Every edge that holds Q from all-low (A rising, B rising), in one deck, against a deck each."""
+    logic = th22_logic()
+    low = ((0, 0),)
+    together = c.holds_job(th22_job("holds", tmp_path / "together", th22, path=low, slews=(63e-12,), loads=(6e-15,)))
+    assert [(edge["pin"], edge["rise"]) for edge in together] == [("A", True), ("B", True)]
+    for edge in together:
+        path = low + ((1, 0) if edge["pin"] == "A" else (0, 1),)
+        alone = c.hold_job(th22_job("hold", tmp_path / edge["pin"], th22, arc=(edge["pin"], True), path=path,
+                                    slews=(63e-12,), loads=(6e-15,)))
+        assert path in c.holds(logic)[edge["pin"], True]
+        assert edge["energy"] == pytest.approx(alone["energy"], rel=1e-6, abs=0)
+        assert (edge["side_state"], edge["outputs"]) == (alone["side_state"], alone["outputs"])
+
+
+def test_holds_job_from_a_state_without_such_an_edge_fails(tmp_path, inverter):
+    with pytest.raises(c.MeasurementError, match="no edge from the state"):
+        c.holds_job(job("holds", tmp_path, inverter, path=((0,),), slews=(63e-12,), loads=(6e-15,)))
+
+
+def test_capacitance_from_given_states_equals_its_own(tmp_path, th22):
+    """characterise() hands the capacitance job the operating point of every state from the leakage job;
+    without them the job finds them itself, so the figures must be the same."""
+    states = c.leakage_job(th22_job("leakage", tmp_path / "leakage", th22))
+    given = tuple(((tuple(state["inputs"].values()), tuple(state["outputs"].values())),
+                   tuple(sorted(state["nodes"].items()))) for state in states)
+    seeded = c.capacitance_job(th22_job("capacitance", tmp_path / "seeded", th22, state_seeds=given))
+    own = c.capacitance_job(th22_job("capacitance", tmp_path / "own", th22))
+    assert (tmp_path / "own" / "state").is_dir() and not (tmp_path / "seeded" / "state").exists()
+    assert len(list((tmp_path / "seeded").glob("state*/deck.sp"))) == len(states) == 6
+    for pin in ("A", "B"):
+        for way in ("rise_capacitance", "fall_capacitance"):
+            assert seeded[pin][way] == pytest.approx(own[pin][way], rel=1e-6, abs=0)
+            assert 5e-15 < seeded[pin][way] < 15e-15
+
+
 def test_each_state_has_an_operating_point_of_its_own(tmp_path):
     """In one operating point of all 21 states, the state C=1 Q=0 of the extracted 3W22-of-4 hold-loop
     cell came out with Q high; alone, it keeps Q low. Here the committed schematic."""
