@@ -20,9 +20,9 @@ Every cell with logic is simulated in ngspice on the netlist that ``signoff extr
 Simulator set-up
 ----------------
 
-The decks load the same model sections as signoff's own decks: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's process, the typical resistor, capacitor and HBT sections, the diode section of the process and ``sg13g2_bondpad.lib``. ngspice finds the PSP models only through OSDI, which it loads from a ``.spiceinit``. The kit's own ``.spiceinit`` (under ``libs.tech/ngspice``) names its four OSDI files through ``$PDK_ROOT`` and ``$PDK``, and this machine sets ``PDK`` to another kit, so each run folder receives its own ``.spiceinit`` with those ``osdi`` lines written out in full and ``set num_threads=1``. ``SPICE_USERINIT_DIR`` points ngspice at that folder. The options are those of signoff's timing decks (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU), with ngspice's own ``abstol``.
+The decks load the same model sections as signoff's own decks: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's process, the typical resistor, capacitor and HBT sections, the diode section of the process and ``sg13g2_bondpad.lib``. ngspice finds the PSP models only through OSDI, which it loads from a ``.spiceinit``. The kit's own ``.spiceinit`` (under ``libs.tech/ngspice``) names its four OSDI files through ``$PDK_ROOT`` and ``$PDK``, and this machine sets ``PDK`` to another kit, so each run folder receives its own ``.spiceinit`` with those ``osdi`` lines written out in full and ``set num_threads=1``. ``SPICE_USERINIT_DIR`` points ngspice at that folder. The options are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5`` with KLU and ngspice's own ``abstol``. signoff's timing decks take ``trtol=0.15``. On the 25 runs of A falling of ``hc_th34w22_static_x1`` at ss, ``trtol=0.5`` with a 100 ps maximum step took 6.1 s where ``trtol=0.15`` with 20 ps took 10.5 s, and moved no delay by more than 0.06 % (0.9 ps), no slew by more than 0.5 % (3.5 ps), and the energy, peak and RMS current by at most 0.1, 0.15 and 0.4 %. Over the three 2-of-2 cells and ``hc_th34w22_static_x1`` at both corners, the two settings gave every delay within 3.9 ps and every slew within 5.3 ps (about 1 %), the energies within 2.2 %, the peak currents within 0.4 % and the input capacitances within 1.7 % (builds of 2026-12-20). ``trtol=1`` was faster again but moved the inverter's delay by 0.54 ps from a run with a 1 ps step, past the 0.5 ps that the tests allow.
 
-One ngspice process simulates one arc in one side state over the whole grid, as a ``.control`` loop of 25 transient runs, in its own folder ``build/characterise/CORNER/CELL/ARC/``, which holds ``deck.sp``, ``deck.log`` and one ``wrdata`` file for each run. A process pool with one worker for each core of the process's CPU set runs the decks. Every run has a maximum time step of 20 ps and a stop time for each load column, and nothing is limited by wall-clock time.
+One ngspice process simulates one arc in one side state over the whole grid, as a ``.control`` loop of 25 transient runs, in its own folder ``build/characterise/CORNER/CELL/ARC/``, which holds ``deck.sp``, ``deck.log`` and one ``wrdata`` file for each run. A process pool with one worker for each core of the process's CPU set runs the decks. Every run has a maximum time step of 100 ps and a stop time for each load column, and nothing is limited by wall-clock time.
 
 Every state is reached from the all-low input state, which the simulator starts from its DC operating point. All-low resets every NCL gate, so that operating point is never one of a bistable. From there the inputs change one at a time, each with a 50 ps edge, until the state is reached: a step that moves an output is held 2 ns, as is any other step, and the last for 5 ns. The leakage job makes one such transient for every state and reads the voltage of every node of the cell at its end. Each run of an arc or of an edge that moves no output then starts in the state before its edge: the inputs stand at that state's levels from time zero, the node voltages of its transient are the run's initial conditions (``.ic``), which ngspice holds while it finds the operating point and then releases, and the measured edge starts 0.5 ns later. The run stops one settling time after the end of the edge's ramp: 2 ns plus 60 ps for each fF of load. The supply current of ``hc_inv_x1`` at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF after a fast edge, so this holds 2.4 times that. An edge that moves no output can leave an inner node of a long stack charging through a device that is nearly off; a run of such an edge whose supply current is still above 1 % of its peak at the stop time is run once more, 6 ns longer, in a deck of its own (``longer/`` in the edge's folder), and fails if it is still open then. A job that is not given the node voltages, as in the tests and the topology study, makes the same transient into its state itself, in ``state/`` of its folder. The load grid comes from the input capacitance of ``hc_inv_x1``, whose job therefore finds its states itself and runs with the leakage jobs, before any other capacitance, arc or hold job. Before runs started in their state, each run walked from all-low through every step of its path under its own load; the two methods gave the delays of the three 2-of-2 cells within 1.1 % at every grid point and corner, and the arc energies within 5.5 % (``hc_th22_loop_x1``), in a comparison of the two builds on 2026-12-20. The deck of A falling with Q falling of ``hc_th34w22_loop_x1`` at ss, 25 runs, took 34.7 s as walks and 14.1 s started in its state, one ngspice process each on an otherwise idle core.
 
@@ -288,7 +288,7 @@ Run time
 Checks of the method
 --------------------
 
-``tests/test_characterise.py`` and ``tests/test_second_runs.py`` hold the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge, the falling edge must give only the charge of a short triangle of current through both devices, and each edge given the other's sense misses by C·V². A supply current that never moves after the input edge, or a window that starts at or after the last sample, is an error for the energy and for the input capacitance, never a zero. The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the 20 ps delays within 0.5 ps at the four grid points of the test (the largest difference seen was 0.11 ps).
+``tests/test_characterise.py`` and ``tests/test_second_runs.py`` hold the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge, the falling edge must give only the charge of a short triangle of current through both devices, and each edge given the other's sense misses by C·V². A supply current that never moves after the input edge, or a window that starts at or after the last sample, is an error for the energy and for the input capacitance, never a zero. The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the delays of the 100 ps step within 0.5 ps at the four grid points of the test (the largest difference seen was 0.25 ps with ``trtol=0.5``, and 0.11 ps earlier with a 20 ps step and ``trtol=0.15``).
 
 The second runs are ngspice decks of their own, in their own folder with the kit's OSDI loads on one thread, that measure with ``.meas`` what the project reads from ``wrdata`` records. Both simulate the schematic of ``hc_inv_x1`` with X cards at the typical corner.
 

@@ -30,11 +30,11 @@ SLEW_SHARES = (0.2, 0.8)
 SETTLED_SHARE = 0.1
 
 # simulation
-MAX_STEP = 20e-12
+MAX_STEP = 100e-12
 QUICK_SLEW = 50e-12
 LEAD = 0.5e-9
 LEAKAGE_HOLD = 5e-9
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"
 
 # the supply current of hc_inv_x1 at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF
 # after a fast input edge, so each stop time allows 2.4 times that plus a fixed lead for inner stages

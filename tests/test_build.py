@@ -210,7 +210,11 @@ def test_device_of_another_length_is_a_miss(tmp_path):
         path = cells / "hc_inv_x1.spice"
         path.write_text(path.read_text().replace("w=2.2u l=0.45u", "w=2.2u l=0.455u"))
 
-    build = built(tmp_path, "long", long_channel)
+    def long_inverter(cells):
+        inverter_and_tap(cells)
+        long_channel(cells)
+
+    build = built(tmp_path, "long", long_inverter)
     misses = (build / "misses.txt").read_text().splitlines()
     assert len(misses) == 1
     assert misses[0].startswith("hc_inv_x1\tNetlistError") and "MP0 has l=0.455 um" in misses[0]
