@@ -257,7 +257,9 @@ def logic_cell(entry, result, area, gate=None):
         levels = dict(state["inputs"])
         if vectors.count(tuple(levels.values())) > 1:
             levels.update(state["outputs"])
-        lines += ["    leakage_power () {", f'      when : "{condition(levels, logic.stored)}";',
+        # a cell without inputs has one state, and its leakage group takes no condition
+        when = [f'      when : "{condition(levels, logic.stored)}";'] if levels else []
+        lines += ["    leakage_power () {", *when,
                   f"      value : {number(state['watts'] / PICOWATT)};", f"      related_pg_pin : {POWER};", "    }"]
     if logic.stored:
         lines += statetable(gate)

@@ -317,3 +317,46 @@ def test_stage_with_an_undefined_gate(tmp_path, capsys):
     assert len(misses) == 2
     assert all("\tliberty\tnot written: cell hc_th22_x1 names gate th22, which cells/library.toml does not define"
                in line for line in misses)
+
+
+# ties: one state, no input and no arc
+
+TIES = [{"name": "hc_tiehi", "inputs": [], "outputs": {"Y": "1"}}, {"name": "hc_tielo", "inputs": [], "outputs": {"Y": "0"}}]
+
+
+def tie(name, level, watts=2e-12):
+    return {"cell": name, "corner": TYPICAL.name, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp, "slews": SLEWS,
+            "loads": LOADS, "inputs": {}, "leakage": [{"inputs": {}, "outputs": {"Y": level}, "watts": watts}],
+            "arcs": [], "holds": []}
+
+
+def tie_library(tmp_path, results):
+    path = tmp_path / "ties.lib"
+    write_library(path, TYPICAL, TIES, results, {"hc_tiehi": 7.8624, "hc_tielo": 7.8624})
+    return parse(path.read_text())
+
+
+def test_ties_give_their_constant_and_leakage(tmp_path):
+    library = tie_library(tmp_path, {"hc_tiehi": tie("hc_tiehi", 1, 1e-12), "hc_tielo": tie("hc_tielo", 0, 3e-12)})
+    high, low = library.all("cell")
+    for cell, constant, watts in ((high, "1", "1"), (low, "0", "3")):
+        (pin,) = cell.all("pin")
+        assert pin.attributes["direction"] == "output" and pin.attributes["function"] == constant
+        assert not pin.all("timing") and not pin.all("internal_power")
+        (leakage,) = cell.all("leakage_power")
+        assert "when" not in leakage.attributes and leakage.attributes["value"] == watts
+        assert cell.attributes["cell_leakage_power"] == watts
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda result: result["leakage"].clear(), r"no leakage in state Y=1"),
+    (lambda result: result["leakage"][0]["outputs"].update(Y=0), r"leakage in state Y=0, which all-low inputs never reach"),
+    (lambda result: result["leakage"][0].update(inputs={"A": 0}), r"leakage in state A=0 Y=1, which"),
+    (lambda result: result["leakage"].append(dict(result["leakage"][0])), r"a leakage state is given twice"),
+])
+def test_tie_with_a_missing_or_garbled_state_is_refused(tmp_path, change, reason):
+    result = tie("hc_tiehi", 1)
+    change(result)
+    with pytest.raises(LibertyError, match=reason):
+        tie_library(tmp_path, {"hc_tiehi": result, "hc_tielo": tie("hc_tielo", 0)})
+    assert not (tmp_path / "ties.lib").exists()
