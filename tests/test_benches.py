@@ -460,3 +460,100 @@ def test_missing_or_garbled_row_fails(text, message, tmp_path):
         path.write_text(text)
     with pytest.raises(keeper.KeeperError, match=re.escape(message)):
         keeper.row_limit(path)
+
+
+# tie levels: each tie against the tie_levels row, on stand-in schematics
+
+TIE_BENCH = "tie_levels"
+TIES = ("hc_tiehi", "hc_tielo")
+TIE_FIGURES = ("high_drop", "low_rise", "level_margin")
+
+
+@pytest.fixture(scope="module")
+def tie_levels(tmp_path_factory):
+    """Items and {(figure, process): value} of the tie_levels row, with each tie's schematic as named:
+    "committed" or a case of tests/cases."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not installed")
+    bench, row = configured("bench", TIE_BENCH), configured("spec", TIE_BENCH)
+    found = {}
+
+    def run(high="committed", low="committed"):
+        if (high, low) in found:
+            return found[high, low]
+        project = tmp_path_factory.mktemp(f"tie_{high}_{low}")
+        for source in (LIMITS, ROOT / bench["deck"]):
+            target = project / source.relative_to(ROOT)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, target)
+        (project / "cells").mkdir()
+        for cell, case in zip(TIES, (high, low)):
+            source = ROOT / "cells" / f"{cell}.spice" if case == "committed" else CASES / f"{case}.spice"
+            shutil.copy(source, project / "cells" / f"{cell}.spice")
+
+        parts = ['include = "signoff/holdcell.limits.toml"\n',
+                 toml_table("[library]", {"cells": list(TIES), "schematic": "cells/{cell}.spice"})]
+        parts += [toml_table("[[cell]]", {"name": cell, "ports": "Y VDD VSS"}) for cell in TIES]
+        parts += [toml_table("[[bench]]", bench), toml_table("[[spec]]", row)]
+        parts += [toml_table("[[spec]]", {"name": name, "figure": f"{TIE_BENCH}.{name}", "stretch": True, "unit": "V"})
+                  for name in TIE_FIGURES if name != "level_margin"]
+        (project / "signoff" / "bench.toml").write_text("\n".join(parts))
+
+        environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+        done = subprocess.run(["signoff", "run", "signoff/bench.toml", "--only", "spec"], cwd=project, env=environment,
+                              capture_output=True, text=True)
+        report = project / "build" / "signoff" / "bench" / "report.json"
+        assert report.is_file(), f"signoff wrote no report: {done.stdout[-2000:]}{done.stderr[-2000:]}"
+        items = {item["name"]: item for item in json.loads(report.read_text())["checks"]["spec"]["items"]}
+        names = {entry["name"]: process for process, entry in corners().items()}
+        values = {}
+        with open(project / "build" / "signoff" / "bench" / "spec" / "values.csv", newline="") as table:
+            for line in csv.DictReader(table):
+                figure = "level_margin" if line["row"] == TIE_BENCH else line["row"]
+                values[figure, names[line["where"]]] = float(line["value"])
+        found[high, low] = items, values
+        return found[high, low]
+
+    return run
+
+
+def tie_judged(items):
+    return items[f"{TIE_BENCH}/schematic"]["status"]
+
+
+def test_committed_ties_meet_the_row(tie_levels):
+    items, values = tie_levels()
+    assert tie_judged(items) == "pass"
+    limit = configured("spec", TIE_BENCH)["min"]
+    assert min(values["level_margin", process] for process in corners()) >= limit
+
+
+def test_margin_is_the_band_less_the_worse_tie(tie_levels):
+    _, values = tie_levels()
+    for process, corner in corners().items():
+        worse = max(values["high_drop", process], values["low_rise", process])
+        assert values["level_margin", process] == pytest.approx(0.1 * corner["vdd"] - worse, abs=1e-5)
+
+
+@pytest.mark.parametrize("high, low, worse", [("tie_weak_high", "committed", "high_drop"),
+                                              ("committed", "tie_weak_low", "low_rise")],
+                         ids=["weak_high", "weak_low"])
+def test_weaker_tie_sets_the_margin_and_misses(tie_levels, high, low, worse):
+    items, values = tie_levels(high, low)
+    assert tie_judged(items) != "pass"
+    for process, corner in corners().items():
+        assert values["level_margin", process] == pytest.approx(0.1 * corner["vdd"] - values[worse, process], abs=1e-5)
+    assert min(values["level_margin", process] for process in corners()) < configured("spec", TIE_BENCH)["min"]
+
+
+def test_tie_at_the_other_rail_fails(tie_levels):
+    items, values = tie_levels("tie_swapped_high")
+    assert tie_judged(items) != "pass"
+    assert values["high_drop", "tt"] > 3.0
+
+
+def test_missing_tie_fails(tie_levels):
+    # the tie-high schematic holds a tie-low only
+    items, values = tie_levels("tie_weak_low", "committed")
+    assert tie_judged(items) != "pass"
+    assert not [key for key in values if key[0] == "level_margin"]
