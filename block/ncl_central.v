@@ -1,7 +1,7 @@
 // taps and fill are placed by block/flow.tcl
-module ncl_central (a, b, c, y0, y1, y2, y3, y4);
+module ncl_central (a, b, c, y0, y1, y2, y3, y4, y5, y6, y7);
   input a, b, c;
-  output y0, y1, y2, y3, y4;
+  output y0, y1, y2, y3, y4, y5, y6, y7;
 
   wire n0_1, n0_2, n0_3, n0_4, n0_5, n0_6, n0_7;
   wire n1_1, n1_2, n1_3, n1_4, n1_5;
@@ -49,4 +49,9 @@ module ncl_central (a, b, c, y0, y1, y2, y3, y4);
   hc_th34w22_static_x1 g3 (.A(n0_3), .B(n1_3), .C(n2_3), .D(q2), .Q(q3));
   hc_th34w22_semistatic_x1 g4 (.A(q3), .B(n0_5), .C(n1_4), .D(n3_2), .Q(q4));
   hc_th34w22_loop_x1 g5 (.A(q4), .B(n0_6), .C(n1_5), .D(n2_4), .Q(y4));
+
+  // core cells: a buffer off the third chain, and constant outputs from the ties
+  hc_buf_x2 u5_0 (.A(n2_3), .Y(y5));
+  hc_tiehi u6_0 (.Y(y6));
+  hc_tielo u7_0 (.Y(y7));
 endmodule

@@ -396,6 +396,105 @@ In the ``make`` of commit 0f9fded on 2026-12-20 (6 workers, ``taskset -c 2-7``, 
 
 Before runs started in their state, the 3W22-of-4 cells could not be characterised. 117 of the 3,700 runs of edges that move no output still drew over 1 % of their peak supply current at the stop time, and the operating point of every state together in one deck gave ``hc_th34w22_loop_x1`` with C high alone and Q stored low the other stored level. Each state now has an operating point of its own, in which that state keeps Q low.
 
+Core cells
+----------
+
+The core library holds the buffer and the two ties beside the inverter. Every device is ``sg13_hv_nmos`` or ``sg13_hv_pmos`` at the template gate length of 0.45 um, and the schematics in ``cells/`` are written by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - cell
+     - function
+     - circuit
+   * - ``hc_buf_x2``
+     - Y = A
+     - an X1 inverter (MN0 1.0 um, MP0 2.2 um) drives the inner node an, and an X2 inverter (MN1 2.0 um, MP1 4.4 um, two fingers each) drives Y
+   * - ``hc_tiehi``
+     - Y = 1
+     - MP0 (2.2 um) pulls Y to VDD, and its gate lo is held low by MN0 (0.305 um), an NMOS whose gate and drain are both lo
+   * - ``hc_tielo``
+     - Y = 0
+     - MN0 (1.0 um) pulls Y to VSS, and its gate hi is held high by MP0 (0.305 um), a PMOS whose gate and drain are both hi
+
+The buffer's first stage is the X1 inverter, so its input presents the load of one X1 input and the inner node a fanout of two. The output stage is twice the X1 stage, and the generator folds each of its devices into two fingers of the X1 width.
+
+A tie never connects a gate to a supply, so no gate oxide sits on a rail. The output device takes its gate from the diode-connected device of the other kind, which holds that node one rail away from the output and keeps the output device fully on. The output device has the X1 width of its kind, and the diode-connected device has the least width that draws cleanly. A tie has no input, no timing arc and no input capacitance, and its Liberty holds the constant function and the leakage of its one state.
+
+The table below is from ``python3 -m holdcell gds`` and ``lef``, ``signoff extract``, ``python3 -m holdcell characterise hc_buf_x2 hc_tiehi hc_tielo`` and ``liberty`` on commit 3a9eb95, and from ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs`` on that build. Every cell was placed at a proven least width (verdict OPTIMAL on both solves). The delay and the peak supply current are those of the typical Liberty's middle grid point (input slew 200 ps from 20 % to 80 %, load 24.6 fF, four inputs of ``hc_inv_x1``), and the peak is the greater of the two output edges. The inverter's fanout-of-four delay proper, with real inverters as the load, is given in the characterisation chapter. The kit's 1.2 V cell of the same function is given as context only, with the area of its LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 7 10 17 12 16 14
+
+   * - cell
+     - devices
+     - sites
+     - area (um²)
+     - delay rise, fall (ps)
+     - peak (mA)
+     - kit cell
+     - kit area (um²)
+   * - ``hc_inv_x1``
+     - 2
+     - 3
+     - 7.86
+     - 177.5, 147.2
+     - 0.43
+     - ``sg13g2_inv_1``
+     - 5.44
+   * - ``hc_buf_x2``
+     - 4 (6 fingers)
+     - 7
+     - 18.35
+     - 177.3, 200.6
+     - 0.78
+     - ``sg13g2_buf_2``
+     - 9.07
+   * - ``hc_tiehi``
+     - 2
+     - 3
+     - 7.86
+     -
+     -
+     - ``sg13g2_tiehi``
+     - 7.26
+   * - ``hc_tielo``
+     - 2
+     - 3
+     - 7.86
+     -
+     -
+     - ``sg13g2_tielo``
+     - 7.26
+
+At the slow corner (ss, 3.0 V, 125 C) the same grid point gives 228.3 and 191.2 ps with a peak of 0.27 mA for the inverter, and 246.0 and 265.3 ps with a peak of 0.48 mA for the buffer. The input capacitance of the buffer is 6.28 fF at tt, against 6.14 fF for the inverter.
+
+Tie levels
+~~~~~~~~~~
+
+signoff's ``logic`` check simulates each tie at both corners with its output open and requires it to settle within a tenth of the supply from its rail. The ``tie_levels`` row asks for more. ``benches/tie_levels.sp`` loads each tie with 10 uA toward the other rail, far more than the gate inputs that a tie drives can draw, and prints the drop of ``hc_tiehi`` below VDD and the rise of ``hc_tielo`` above VSS. The figure is the band of a tenth of the corner's supply less the larger of the two, and the row asks for at least 0.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - corner
+     - tiehi drop (mV)
+     - tielo rise (mV)
+     - level margin (V)
+   * - tt, 3.3 V, 25 C
+     - 22.9
+     - 14.8
+     - 0.307
+   * - ss, 3.0 V, 125 C
+     - 37.4
+     - 23.3
+     - 0.263
+
+These are from ``signoff sim signoff/holdcell.toml tie_levels`` on the extracted netlists of the same build. Without load, the operating points of the characteriser put both ties at their rails, and their supply current lies below the resolution of ngspice's operating point (the stored leakage figures are within 1e-16 W of zero, of either sign).
+
 Tests
 -----
 

@@ -118,9 +118,11 @@ def test_block_is_routed_with_taps_rails_and_fill(routed):
     masters = {master for _, master, _, _ in components(text)}
     ncl = {"hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1", "hc_th34w22_static_x1",
            "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"}
-    assert {"hc_inv_x1", "hc_tap", "hc_fill_x2"} | ncl <= masters <= {"hc_inv_x1", "hc_tap", "hc_fill_x1",
-                                                                       "hc_fill_x2"} | ncl
+    core = {"hc_buf_x2", "hc_tiehi", "hc_tielo"}
+    assert {"hc_inv_x1", "hc_tap", "hc_fill_x2"} | ncl | core <= masters <= {"hc_inv_x1", "hc_tap", "hc_fill_x1",
+                                                                              "hc_fill_x2"} | ncl | core
     assert sum(master == "hc_inv_x1" for _, master, _, _ in components(text)) == 22
+    assert all(sum(master == name for _, master, _, _ in components(text)) == 1 for name in core)
 
     # Metal1 follow-pins of the template's rail width, taps at both ends of every row
     assert followpin_widths(text) == {values["rail_width"]}
@@ -204,7 +206,8 @@ def test_stream_holds_every_cell_as_drawn(routed, tmp_path):
     layout.read(str(root / "build" / "block" / f"{DESIGN}.gds"))
     assert [cell.name for cell in layout.top_cells()] == [DESIGN]
     for name in ("hc_inv_x1", "hc_tap", "hc_fill_x2", "hc_th22_static_x1", "hc_th22_semistatic_x1",
-                 "hc_th22_loop_x1", "hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"):
+                 "hc_th22_loop_x1", "hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1",
+                 "hc_buf_x2", "hc_tiehi", "hc_tielo"):
         drawn = db.Layout()
         drawn.read(str(root / "build" / "gds" / f"{name}.gds"))
         for index in drawn.layer_indexes():
@@ -217,7 +220,7 @@ def test_stream_holds_every_cell_as_drawn(routed, tmp_path):
     texts = {(layout.get_info(index).layer, layout.get_info(index).datatype): sorted(
         shape.text.string for shape in layout.top_cell().shapes(index).each() if shape.is_text())
         for index in layout.layer_indexes()}
-    assert texts[(10, 25)] == ["a", "b", "c", "y0", "y1", "y2", "y3", "y4"]
+    assert texts[(10, 25)] == ["a", "b", "c", "y0", "y1", "y2", "y3", "y4", "y5", "y6", "y7"]
     assert texts[(50, 25)] == ["VDD", "VSS"]
 
     run = python(root / "block" / "picture.py", root)

@@ -79,9 +79,10 @@ def test_two_builds_identical(tmp_path, library_build):
     first, second = library_build, built(tmp_path, "two")
     assert (first / "misses.txt").read_text() == ""
     names = sorted(p.name for p in (first / "gds").glob("*.gds"))
-    assert names == ["hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
-                     "hc_th22_semistatic_x1.gds", "hc_th22_static_x1.gds", "hc_th34w22_loop_x1.gds",
-                     "hc_th34w22_semistatic_x1.gds", "hc_th34w22_static_x1.gds"]
+    assert names == ["hc_buf_x2.gds", "hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds",
+                     "hc_th22_loop_x1.gds", "hc_th22_semistatic_x1.gds", "hc_th22_static_x1.gds",
+                     "hc_th34w22_loop_x1.gds", "hc_th34w22_semistatic_x1.gds", "hc_th34w22_static_x1.gds",
+                     "hc_tiehi.gds", "hc_tielo.gds"]
     for name in names:
         assert (first / "gds" / name).read_bytes() == (second / "gds" / name).read_bytes()
     lef = Path("views/lef/holdcell.lef")
@@ -169,8 +170,8 @@ def test_miss_is_listed_and_others_built(tmp_path):
     misses = (build / "misses.txt").read_text().splitlines()
     assert len(misses) == 1 and misses[0].startswith("hc_broken\tNetlistError")
     assert sorted(p.name for p in (build / "gds").glob("*.gds")) == [
-        "hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
-        "hc_th22_semistatic_x1.gds", "hc_th22_static_x1.gds"]
+        "hc_buf_x2.gds", "hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
+        "hc_th22_semistatic_x1.gds", "hc_th22_static_x1.gds", "hc_tiehi.gds", "hc_tielo.gds"]
 
 
 def test_failed_cell_leaves_no_layout(tmp_path):
@@ -219,10 +220,11 @@ def test_device_of_another_length_is_a_miss(tmp_path):
 def test_cell_widths_are_the_drawn_outlines(library_build):
     # sites of 0.48 um: one and two for the fill cells, three for the inverter, two for the tap,
     # twelve for the static 2-of-2 gate, eight for the semi-static one and sixteen for the hold-loop one,
-    # and 22, 18 and 26 for the 3W22-of-4 gates in the same order
+    # 22, 18 and 26 for the 3W22-of-4 gates in the same order, seven for the buffer and three for each tie
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     assert {name: entry["width_um"] for name, entry in cells.items()} == {
         "hc_fill_x1": 0.48, "hc_fill_x2": 0.96, "hc_inv_x1": 1.44, "hc_tap": 0.96,
+        "hc_buf_x2": 3.36, "hc_tiehi": 1.44, "hc_tielo": 1.44,
         "hc_th22_static_x1": 5.76, "hc_th22_semistatic_x1": 3.84, "hc_th22_loop_x1": 7.68,
         "hc_th34w22_static_x1": 10.56, "hc_th34w22_semistatic_x1": 8.64, "hc_th34w22_loop_x1": 12.48}
 
@@ -233,6 +235,8 @@ def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     placed = {name: (entry["verdict"], entry["second_verdict"]) for name, entry in cells.items() if "order" in entry}
     assert placed == {"hc_inv_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_static_x1": ("OPTIMAL", "OPTIMAL"),
+                      "hc_buf_x2": ("OPTIMAL", "OPTIMAL"), "hc_tiehi": ("OPTIMAL", "OPTIMAL"),
+                      "hc_tielo": ("OPTIMAL", "OPTIMAL"),
                       "hc_th22_semistatic_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_loop_x1": ("OPTIMAL", "FEASIBLE"),
                       "hc_th34w22_static_x1": ("OPTIMAL", "FEASIBLE"),
                       "hc_th34w22_semistatic_x1": ("OPTIMAL", "FEASIBLE"),
@@ -245,7 +249,8 @@ def test_routing_figures_of_every_placed_cell_are_recorded(library_build):
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     figures = {name: (entry["strap_nm"], entry["metal2_nm"], entry["vias"]) for name, entry in cells.items()
                if "order" in entry}
-    assert figures == {"hc_inv_x1": (0, 0, 0), "hc_th22_static_x1": (0, 1140, 2),
+    assert figures == {"hc_inv_x1": (0, 0, 0), "hc_th22_static_x1": (0, 1140, 2), "hc_buf_x2": (1280, 0, 0),
+                       "hc_tiehi": (0, 0, 0), "hc_tielo": (0, 0, 0),
                        "hc_th22_semistatic_x1": (0, 0, 0), "hc_th22_loop_x1": (0, 1140, 2),
                        "hc_th34w22_static_x1": (0, 12720, 13), "hc_th34w22_semistatic_x1": (0, 0, 0),
                        "hc_th34w22_loop_x1": (0, 11040, 13)}

@@ -128,4 +128,29 @@ library (block_case) {
       direction : output;
     }
   }
+  cell (hc_buf_x2) {
+    area : 18.3456;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+    }
+  }
+  cell (hc_tiehi) {
+    area : 7.8624;
+    pin (Y) {
+      direction : output;
+      function : "1";
+    }
+  }
+  cell (hc_tielo) {
+    area : 7.8624;
+    pin (Y) {
+      direction : output;
+      function : "0";
+    }
+  }
 }
