@@ -887,3 +887,53 @@ def test_cell_with_an_undefined_gate_is_a_miss(tmp_path, inverter, capsys):
     assert sorted(line.split(": ")[0] for line in misses if line.startswith("hc_th22_x1")) == [
         "hc_th22_x1\tcharacterise\tslow_3p0V_125C", "hc_th22_x1\tcharacterise\ttyp_3p3V_25C"]
     assert all("names gate th22, which cells/library.toml does not define" in line for line in misses if "th22" in line)
+
+
+# ties: one state, no input
+
+TIES = {"hc_tiehi": {"name": "hc_tiehi", "inputs": [], "outputs": {"Y": "1"}},
+        "hc_tielo": {"name": "hc_tielo", "inputs": [], "outputs": {"Y": "0"}}}
+
+
+def tie_job(kind, folder, name, netlist, corner=TYPICAL):
+    kit = c.kit()
+    return c.Job(kind, name, c.Logic.from_entry(TIES[name]), ("Y", "VDD", "VSS"), netlist, corner, folder,
+                 tuple(kit.models(corner)), kit.init())
+
+
+@pytest.fixture(scope="module")
+def ties(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ties")
+    for name in TIES:
+        (folder / f"{name}.spice").write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / f"{name}.spice").read_text()))
+    return folder
+
+
+@pytest.mark.parametrize("name, level", [("hc_tiehi", 1), ("hc_tielo", 0)])
+@pytest.mark.parametrize("corner", c.corners(LIMITS), ids=lambda corner: corner.name)
+def test_tie_holds_its_level_with_no_leakage_path(tmp_path, ties, name, level, corner):
+    # the output device has no voltage across it and the diode-connected device carries only the leakage
+    # of the gate it holds, so the supply current must stay far below a femtowatt of power
+    job = tie_job("leakage", tmp_path, name, ties / f"{name}.spice", corner)
+    assert c.capacitance_job(job) == {}
+    (state,) = c.leakage_job(job)
+    assert (state["inputs"], state["outputs"]) == ({}, {"Y": level})
+    assert abs(state["watts"]) < 1e-15
+    assert abs(state["nodes"]["y"] - level * corner.vdd) < 1e-3
+
+
+def test_tie_at_the_other_rail_is_refused(tmp_path):
+    netlist = ROOT / "tests" / "cases" / "tie_swapped_high.spice"
+    with pytest.raises(c.CharacterisationError, match=r"Y stands at \S+ V in state \{\}"):
+        c.leakage_job(tie_job("leakage", tmp_path, "hc_tiehi", netlist))
+
+
+def test_ties_are_characterised_without_arcs(tmp_path, ties, inverter):
+    netlists = {name: ties / f"{name}.spice" for name in TIES} | {"hc_inv_x1": inverter}
+    entries = [INVERTER, *TIES.values()]
+    outcome = c.characterise(entries, netlists, [TYPICAL], tmp_path, c.kit(), count=1, slews=(20e-12,))
+    assert not outcome.failures
+    for name, level in (("hc_tiehi", 1), ("hc_tielo", 0)):
+        result = outcome.results[name, TYPICAL.name]
+        assert (result["inputs"], result["arcs"], result["holds"]) == ({}, [], [])
+        assert [state["outputs"] for state in result["leakage"]] == [{"Y": level}]

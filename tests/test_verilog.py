@@ -615,3 +615,13 @@ def test_command_lists_the_inverter_without_its_timing(tmp_path):
     assert not (tmp_path / "build" / "views" / "verilog" / "hc_inv_x1.v").exists()
     assert (tmp_path / "build" / "misses.txt").read_text() == (
         "hc_inv_x1\tverilog\tno model: hc_inv_x1: the delays give no arc from A to Y\n")
+
+
+@pytest.mark.parametrize("name, constant", [("hc_tiehi", "1"), ("hc_tielo", "0")])
+def test_tie_model(tmp_path, name, constant):
+    path = tmp_path / f"{name}.v"
+    write_model(path, name, [], {"Y": constant}, {})
+    assert path.read_text().endswith(f"module {name} (Y);\n  output Y;\n\n  assign Y = {constant};\nendmodule\n")
+    compile_verilog(path)
+    with pytest.raises(VerilogError, match="from A to Y names no input to output path"):
+        write_model(path, name, [], {"Y": constant}, {("A", "Y"): {"rise": 1e-10, "fall": 1e-10}})
