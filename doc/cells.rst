@@ -493,7 +493,7 @@ signoff's ``logic`` check simulates each tie at both corners with its output ope
      - 23.3
      - 0.263
 
-These are from ``signoff sim signoff/holdcell.toml tie_levels`` on the extracted netlists of the same build. Without load, the operating points of the characteriser put both ties at their rails, and their supply current lies below the resolution of ngspice's operating point (the stored leakage figures are within 1e-16 W of zero, of either sign).
+These are from ``signoff sim signoff/holdcell.toml tie_levels`` on the extracted netlists of the same build. Without load, the operating points of the characteriser put both ties at their rails. Their supply current is far below ngspice's absolute current tolerance (1 pA by default), so the leakage figures of the characterisation above lie within 1e-16 W of zero with either sign, and the Liberty carries them as they are.
 
 Tests
 -----
