@@ -45,8 +45,13 @@ module ncl_central (a, b, c, y0, y1, y2, y3, y4);
   hc_th22_loop_x1 g2 (.A(q1), .B(n3_1), .Q(q2));
 
   // 3W22-of-4 gates, one of each topology, after the 2-of-2 chain
-  wire q3, q4;
+  wire q3, q4, q5;
   hc_th34w22_static_x1 g3 (.A(n0_3), .B(n1_3), .C(n2_3), .D(q2), .Q(q3));
   hc_th34w22_semistatic_x1 g4 (.A(q3), .B(n0_5), .C(n1_4), .D(n3_2), .Q(q4));
-  hc_th34w22_loop_x1 g5 (.A(q4), .B(n0_6), .C(n1_5), .D(n2_4), .Q(y4));
+  hc_th34w22_loop_x1 g5 (.A(q4), .B(n0_6), .C(n1_5), .D(n2_4), .Q(q5));
+
+  // drive 4 cells, one of each, from the 3W22-of-4 chain to y4
+  wire q7;
+  hc_th22_semistatic_x4 g7 (.A(q5), .B(n2_3), .Q(q7));
+  hc_inv_x4 u4_0 (.A(q7), .Y(y4));
 endmodule

@@ -128,4 +128,29 @@ library (block_case) {
       direction : output;
     }
   }
+  cell (hc_inv_x4) {
+    area : 20.9664;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+  cell (hc_th22_semistatic_x4) {
+    area : 62.8992;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
+    }
+  }
 }
