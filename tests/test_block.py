@@ -117,10 +117,11 @@ def test_block_is_routed_with_taps_rails_and_fill(routed):
     assert len(found) == 4 and {site for site, *_ in found} == {"HvSite"}
     masters = {master for _, master, _, _ in components(text)}
     ncl = {"hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1", "hc_th34w22_static_x1",
-           "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"}
+           "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1", "hc_inv_x4", "hc_th22_semistatic_x4"}
     assert {"hc_inv_x1", "hc_tap", "hc_fill_x2"} | ncl <= masters <= {"hc_inv_x1", "hc_tap", "hc_fill_x1",
                                                                        "hc_fill_x2"} | ncl
     assert sum(master == "hc_inv_x1" for _, master, _, _ in components(text)) == 22
+    assert sum(master == "hc_inv_x4" for _, master, _, _ in components(text)) == 1
 
     # Metal1 follow-pins of the template's rail width, taps at both ends of every row
     assert followpin_widths(text) == {values["rail_width"]}
@@ -204,7 +205,8 @@ def test_stream_holds_every_cell_as_drawn(routed, tmp_path):
     layout.read(str(root / "build" / "block" / f"{DESIGN}.gds"))
     assert [cell.name for cell in layout.top_cells()] == [DESIGN]
     for name in ("hc_inv_x1", "hc_tap", "hc_fill_x2", "hc_th22_static_x1", "hc_th22_semistatic_x1",
-                 "hc_th22_loop_x1", "hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"):
+                 "hc_th22_loop_x1", "hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1",
+                 "hc_inv_x4", "hc_th22_semistatic_x4"):
         drawn = db.Layout()
         drawn.read(str(root / "build" / "gds" / f"{name}.gds"))
         for index in drawn.layer_indexes():

@@ -45,14 +45,17 @@ def inverter_and_tap(cells):
     path.write_text("\n[[cell]]\n".join([head] + kept))
 
 
-def without_3w22(cells):
-    """Cuts the 3W22-of-4 gates, the slowest to place, from cells/library.toml."""
+SLOW = ('name = "hc_th34w22_', 'name = "hc_th22_semistatic_x4"')
+
+
+def without_slow_gates(cells):
+    """Cuts the 3W22-of-4 gates and the X4 gates, the slowest to place, from cells/library.toml."""
     path = cells / "library.toml"
     head, *entries = path.read_text().split("\n[[cell]]\n")
-    kept = [entry for entry in entries if not entry.startswith('name = "hc_th34w22_')]
-    assert len(entries) - len(kept) == 3
+    kept = [entry for entry in entries if not entry.startswith(SLOW)]
+    assert len(entries) - len(kept) == 4
     # the gate tables follow the last entry after a blank line
-    tail = entries[-1].partition("\n\n")[2] if entries[-1].startswith('name = "hc_th34w22_') else ""
+    tail = entries[-1].partition("\n\n")[2] if entries[-1].startswith(SLOW) else ""
     assert "[gate.th22]" in tail + kept[-1]
     path.write_text("\n[[cell]]\n".join([head] + kept) + "\n\n" + tail)
 
@@ -79,8 +82,9 @@ def test_two_builds_identical(tmp_path, library_build):
     first, second = library_build, built(tmp_path, "two")
     assert (first / "misses.txt").read_text() == ""
     names = sorted(p.name for p in (first / "gds").glob("*.gds"))
-    assert names == ["hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
-                     "hc_th22_semistatic_x1.gds", "hc_th22_static_x1.gds", "hc_th34w22_loop_x1.gds",
+    assert names == ["hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_inv_x4.gds", "hc_tap.gds",
+                     "hc_th22_loop_x1.gds", "hc_th22_semistatic_x1.gds",
+                     "hc_th22_semistatic_x4.gds", "hc_th22_static_x1.gds", "hc_th34w22_loop_x1.gds",
                      "hc_th34w22_semistatic_x1.gds", "hc_th34w22_static_x1.gds"]
     for name in names:
         assert (first / "gds" / name).read_bytes() == (second / "gds" / name).read_bytes()
@@ -162,20 +166,20 @@ def test_miss_is_listed_and_others_built(tmp_path):
             library.write('\n[[cell]]\nname = "hc_broken"\nclass = "CORE"\ninputs = ["A"]\noutputs = { Y = "~A" }\n')
 
     def add_broken_cell(cells):
-        without_3w22(cells)
+        without_slow_gates(cells)
         add_broken(cells)
 
     build = built(tmp_path, "broken", add_broken_cell)
     misses = (build / "misses.txt").read_text().splitlines()
     assert len(misses) == 1 and misses[0].startswith("hc_broken\tNetlistError")
     assert sorted(p.name for p in (build / "gds").glob("*.gds")) == [
-        "hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
+        "hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_inv_x4.gds", "hc_tap.gds", "hc_th22_loop_x1.gds",
         "hc_th22_semistatic_x1.gds", "hc_th22_static_x1.gds"]
 
 
 def test_failed_cell_leaves_no_layout(tmp_path):
     folder = tmp_path / "stale"
-    build = built(tmp_path, "stale", without_3w22)
+    build = built(tmp_path, "stale", without_slow_gates)
     assert (build / "gds" / "hc_inv_x1.gds").is_file()
 
     # the same cell, now unreadable, must lose its earlier GDS and its LEF macro
@@ -191,7 +195,7 @@ def test_failed_cell_leaves_no_layout(tmp_path):
 
 def test_lef_lists_a_cell_without_layout(tmp_path):
     folder = tmp_path / "lost"
-    build = built(tmp_path, "lost", without_3w22)
+    build = built(tmp_path, "lost", without_slow_gates)
     (build / "gds" / "hc_tap.gds").unlink()
     assert driver.main(["lef", "--root", str(folder)]) == 0
     assert (build / "misses.txt").read_text() == "hc_tap\tlef\tno GDS of this build\n"
@@ -219,24 +223,27 @@ def test_device_of_another_length_is_a_miss(tmp_path):
 def test_cell_widths_are_the_drawn_outlines(library_build):
     # sites of 0.48 um: one and two for the fill cells, three for the inverter, two for the tap,
     # twelve for the static 2-of-2 gate, eight for the semi-static one and sixteen for the hold-loop one,
-    # and 22, 18 and 26 for the 3W22-of-4 gates in the same order
+    # 22, 18 and 26 for the 3W22-of-4 gates in the same order, eight for the X4 inverter, and 24
+    # for the semi-static X4 gate
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     assert {name: entry["width_um"] for name, entry in cells.items()} == {
         "hc_fill_x1": 0.48, "hc_fill_x2": 0.96, "hc_inv_x1": 1.44, "hc_tap": 0.96,
         "hc_th22_static_x1": 5.76, "hc_th22_semistatic_x1": 3.84, "hc_th22_loop_x1": 7.68,
-        "hc_th34w22_static_x1": 10.56, "hc_th34w22_semistatic_x1": 8.64, "hc_th34w22_loop_x1": 12.48}
+        "hc_th34w22_static_x1": 10.56, "hc_th34w22_semistatic_x1": 8.64, "hc_th34w22_loop_x1": 12.48,
+        "hc_inv_x4": 3.84, "hc_th22_semistatic_x4": 11.52}
 
 
 def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):
-    # the second solves of the 2-of-2 hold-loop gate and of every 3W22-of-4 gate stop at their
-    # conflict limit with the pinned OR-Tools
+    # the second solves of the 2-of-2 hold-loop gate, of every 3W22-of-4 gate and of the folded
+    # 2-of-2 gate stop at their conflict limit with the pinned OR-Tools
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     placed = {name: (entry["verdict"], entry["second_verdict"]) for name, entry in cells.items() if "order" in entry}
     assert placed == {"hc_inv_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_static_x1": ("OPTIMAL", "OPTIMAL"),
                       "hc_th22_semistatic_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_loop_x1": ("OPTIMAL", "FEASIBLE"),
                       "hc_th34w22_static_x1": ("OPTIMAL", "FEASIBLE"),
                       "hc_th34w22_semistatic_x1": ("OPTIMAL", "FEASIBLE"),
-                      "hc_th34w22_loop_x1": ("OPTIMAL", "FEASIBLE")}
+                      "hc_th34w22_loop_x1": ("OPTIMAL", "FEASIBLE"), "hc_inv_x4": ("OPTIMAL", "OPTIMAL"),
+                      "hc_th22_semistatic_x4": ("OPTIMAL", "FEASIBLE")}
     assert all(isinstance(cells[name]["cut"], int) for name in placed)
 
 
@@ -248,7 +255,8 @@ def test_routing_figures_of_every_placed_cell_are_recorded(library_build):
     assert figures == {"hc_inv_x1": (0, 0, 0), "hc_th22_static_x1": (0, 1140, 2),
                        "hc_th22_semistatic_x1": (0, 0, 0), "hc_th22_loop_x1": (0, 1140, 2),
                        "hc_th34w22_static_x1": (0, 8100, 12), "hc_th34w22_semistatic_x1": (0, 0, 0),
-                       "hc_th34w22_loop_x1": (0, 5820, 8)}
+                       "hc_th34w22_loop_x1": (0, 5820, 8), "hc_inv_x4": (1280, 0, 0),
+                       "hc_th22_semistatic_x4": (3840, 25500, 19)}
     assert not any(key in entry for entry in cells.values() if "order" not in entry
                    for key in ("strap_nm", "metal2_nm", "vias"))
 

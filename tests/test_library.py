@@ -16,7 +16,10 @@ LIBRARY = driver.Project(PROJECT).library()
 # the 3W22-of-4 gates have too many orders for the exhaustive search, so only their width is
 # checked, as the solver's proven least number of sites
 LEAST_3W22 = {"hc_th34w22_static_x1": 22, "hc_th34w22_semistatic_x1": 18, "hc_th34w22_loop_x1": 26}
-CELLS = [c["name"] for c in LIBRARY["cell"] if c["class"] == "CORE" and c["name"] not in LEAST_3W22]
+# so has the folded 2-of-2 gate of drive 4
+LEAST_X4 = {"hc_th22_semistatic_x4": 24}
+PROVEN = LEAST_3W22 | LEAST_X4
+CELLS = [c["name"] for c in LIBRARY["cell"] if c["class"] == "CORE" and c["name"] not in PROVEN]
 
 
 def key(column):
@@ -138,5 +141,25 @@ def test_3w22_gates_are_placed_at_their_least_width(name, template):
     assert (result.verdict, result.sites) == ("OPTIMAL", LEAST_3W22[name])
 
 
+@pytest.mark.parametrize("name", LEAST_X4)
+def test_x4_gates_are_placed_at_their_least_width(name, template):
+    # the output stage, SET and RESET fold into fingers of the X1 widths
+    circuit, found = fingers_of(name, template)
+    assert len(found) > len(circuit.devices)
+    assert max(f.width for f in found if f.kind == "n") <= LIBRARY["template"]["wn"]
+    assert max(f.width for f in found if f.kind == "p") <= LIBRARY["template"]["wp"]
+    result = place(circuit, found, template.pitches, spread_conflicts=0)
+    assert (result.verdict, result.sites) == ("OPTIMAL", LEAST_X4[name])
+
+
+def test_folded_inverter_is_eight_sites(template):
+    # MN0 and MP0 fold into four fingers each, paired in four columns
+    circuit, found = fingers_of("hc_inv_x4", template)
+    assert sorted((f.kind, f.width) for f in found) == [("n", 1.0)] * 4 + [("p", 2.2)] * 4
+    solved, exhaustive = solved_and_searched("hc_inv_x4", template)
+    assert (solved.verdict, solved.sites) == ("OPTIMAL", 8)
+    assert (exhaustive.sites, exhaustive.width) == (8, solved.width)
+
+
 def test_every_core_cell_is_compared_or_proven():
-    assert sorted(CELLS + list(LEAST_3W22)) == sorted(c["name"] for c in LIBRARY["cell"] if c["class"] == "CORE")
+    assert sorted(CELLS + list(PROVEN)) == sorted(c["name"] for c in LIBRARY["cell"] if c["class"] == "CORE")

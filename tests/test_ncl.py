@@ -1,6 +1,7 @@
 import copy
 import itertools
 import json
+import math
 import os
 import re
 import shutil
@@ -23,6 +24,7 @@ PROJECT = Path(__file__).resolve().parents[1]
 LIBRARY = driver.Project(PROJECT).library()
 NAMES = ["hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1"]
 NAMES_3W22 = ["hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"]
+NAMES_X4 = ["hc_th22_semistatic_x4"]
 
 TH22 = Gate("th22", (("A", 1), ("B", 1)), 2)
 TH34W22 = Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)
@@ -127,6 +129,10 @@ def test_device_counts_of_the_library_cells(length):
     counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES_3W22}
     assert counts == {"hc_th34w22_static_x1": 24, "hc_th34w22_semistatic_x1": 14 + 2, "hc_th34w22_loop_x1": 28}
 
+    # the X4 gate folds their wide devices in layout only, so the schematic count is that of X1
+    counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES_X4}
+    assert counts == {"hc_th22_semistatic_x4": 6 + 2}
+
 
 def semistatic_3w22(library, length, pmos, nmos):
     cell = {"name": "s", "gate": "th34w22", "topology": "semistatic", "drive": 1,
@@ -176,7 +182,7 @@ def keeper_chains(found):
     return chains
 
 
-@pytest.mark.parametrize("name", ["hc_th22_semistatic_x1", "hc_th34w22_semistatic_x1"])
+@pytest.mark.parametrize("name", ["hc_th22_semistatic_x1", "hc_th34w22_semistatic_x1", "hc_th22_semistatic_x4"])
 def test_semistatic_keeper_is_a_stack_on_q(name, length):
     stated = entry(name)["keeper"]
     assert keeper_chains(devices(LIBRARY, entry(name), length)) == {"p": stated["pmos"], "n": stated["nmos"]}
@@ -205,11 +211,58 @@ def test_loop_topology(length):
     assert {found[name].width for name in ("MP1", "MP2", "MP3", "MN1", "MN2", "MN3")} == {0.305}
 
 
+# SET and RESET keep the X1 ratio of an input, wn and wp for wn + wp of gate, rounded up to 0.05 um
+SIZING_STEP = 0.05
+DRIVEN = {"static": ("qn", "qn"), "semistatic": ("qn", "qn"), "loop": ("sn", "rn")}
+
+
+def ratio_widths(found, topology):
+    wn, wp = LIBRARY["template"]["wn"], LIBRARY["template"]["wp"]
+    set_node, reset_node = DRIVEN[topology]
+    gate = {node: sum(d.width for d in found if d.gate == node) for node in (set_node, reset_node)}
+    return (math.ceil(round(gate[set_node] * wn / (wn + wp) / SIZING_STEP, 6)) * SIZING_STEP,
+            math.ceil(round(gate[reset_node] * wp / (wn + wp) / SIZING_STEP, 6)) * SIZING_STEP)
+
+
+def loop_at_drive_4(set_width=2.85, reset_width=3.0):
+    cell = entry("hc_th22_loop_x1")
+    cell.update(name="l4", drive=4, widths=dict(cell["widths"], set=set_width, reset=reset_width))
+    return cell
+
+
+def test_sizing_rule_by_hand(length):
+    # hold loop: SET drives P0 and N2, RESET drives N0 and P2
+    # X1: 2.505 * 1.0 / 3.2 = 0.783 to 0.80, 1.305 * 2.2 / 3.2 = 0.897 to 0.90
+    # X4: 9.105 * 1.0 / 3.2 = 2.845 to 2.85, 4.305 * 2.2 / 3.2 = 2.960 to 3.00
+    loop = loop_at_drive_4()
+    assert ratio_widths(devices(LIBRARY, entry("hc_th22_loop_x1"), length), "loop") == pytest.approx((0.8, 0.9))
+    assert ratio_widths(devices(library_with(loop), loop, length), "loop") == pytest.approx((2.85, 3.0))
+    # the output inverter alone: 12.8 um of gate at X4 takes exactly 4.0 and 8.8 um
+    found = devices(LIBRARY, entry("hc_th22_semistatic_x4"), length)
+    assert ratio_widths(found, "semistatic") == pytest.approx((4.0, 8.8))
+
+
+@pytest.mark.parametrize("name", NAMES + NAMES_3W22 + NAMES_X4)
+def test_set_and_reset_follow_the_sizing_rule(name, length):
+    cell = entry(name)
+    found = devices(LIBRARY, cell, length)
+    stated = (cell["widths"]["set"], cell["widths"]["reset"])
+    assert stated == pytest.approx(ratio_widths(found, cell["topology"]), abs=1e-9)
+
+
+@pytest.mark.parametrize("set_width", [2.80, 2.90])
+def test_sizing_rule_refuses_a_step_off(set_width, length):
+    cell = loop_at_drive_4(set_width=set_width)
+    found = devices(library_with(cell), cell, length)
+    assert ratio_widths(found, "loop")[0] == pytest.approx(2.85)
+    assert cell["widths"]["set"] != pytest.approx(ratio_widths(found, "loop")[0], abs=1e-9)
+
+
 def test_widths_are_written_as_given():
     assert [ncl._number(value) for value in (1.0, 2.2, 0.305, 0.45, 12.0)] == ["1.0", "2.2", "0.305", "0.45", "12.0"]
 
 
-@pytest.mark.parametrize("name", NAMES + NAMES_3W22)
+@pytest.mark.parametrize("name", NAMES + NAMES_3W22 + NAMES_X4)
 def test_schematic_reads_back(name, tmp_path, length):
     text = ncl.schematic(LIBRARY, entry(name), length)
     lines = text.splitlines()
@@ -324,7 +377,7 @@ def test_stage_writes_every_ncl_cell(tmp_path):
     shutil.copytree(PROJECT / "cells", tmp_path / "cells")
     assert driver.main(["schematics", "--root", str(tmp_path)]) == 0
     written = sorted(path.name for path in (tmp_path / "build" / "cells").iterdir())
-    assert written == sorted(f"{name}.spice" for name in NAMES + NAMES_3W22)
+    assert written == sorted(f"{name}.spice" for name in NAMES + NAMES_3W22 + NAMES_X4)
     for name in written:
         assert (tmp_path / "build" / "cells" / name).read_text() == (PROJECT / "cells" / name).read_text()
 
@@ -426,7 +479,7 @@ def test_walk_covers_every_vector_and_state():
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", NAMES + NAMES_X4)
 def test_cell_sets_holds_and_resets(name, corner, tmp_path):
     samples = bench(tmp_path, PROJECT / "cells" / f"{name}.spice", name, corner)
     assert levels_of(samples, corner.vdd) == walk(TH22)[0], samples
