@@ -51,7 +51,8 @@ module ncl_central (a, b, c, y0, y1, y2, y3, y4);
   hc_th34w22_loop_x1 g5 (.A(q4), .B(n0_6), .C(n1_5), .D(n2_4), .Q(q5));
 
   // drive 4 cells, one of each, from the 3W22-of-4 chain to y4
-  wire q7;
+  wire q7, q8;
   hc_th22_semistatic_x4 g7 (.A(q5), .B(n2_3), .Q(q7));
-  hc_inv_x4 u4_0 (.A(q7), .Y(y4));
+  hc_th22_loop_x4 g8 (.A(q7), .B(n3_2), .Q(q8));
+  hc_inv_x4 u4_0 (.A(q8), .Y(y4));
 endmodule

@@ -366,7 +366,7 @@ Q is listed in ``full_strips`` of every cell, so its strips take contacts over t
 Drive 4 cells
 -------------
 
-``hc_inv_x4`` and ``hc_th22_semistatic_x4`` carry four times the output stage of their X1 cells, a 4.0 um NMOS and an 8.8 um PMOS. The inverter is written by hand in ``cells/hc_inv_x4.spice``, and the gate is generated from its entry with ``drive = 4``. The schematics hold each device at its full width. The generator folds every device wider than the X1 width of its kind (1.0 um NMOS, 2.2 um PMOS) into the fewest fingers of equal width on the 5 nm grid, so the output stage takes four fingers on each side.
+``hc_inv_x4``, ``hc_th22_semistatic_x4`` and ``hc_th22_loop_x4`` carry four times the output stage of their X1 cells, a 4.0 um NMOS and an 8.8 um PMOS. The inverter is written by hand in ``cells/hc_inv_x4.spice``, and the two gates are generated from their entries with ``drive = 4``. The schematics hold each device at its full width. The generator folds every device wider than the X1 width of its kind (1.0 um NMOS, 2.2 um PMOS) into the fewest fingers of equal width on the 5 nm grid, so the output stage takes four fingers on each side.
 
 SET and RESET follow the X1 rule of the section on sizing, 1.0 um of NMOS and 2.2 um of PMOS for each 3.2 um of gate that their node drives, rounded up to 0.05 um.
 
@@ -389,8 +389,18 @@ SET and RESET follow the X1 rule of the section on sizing, 1.0 um of NMOS and 2.
      - 12.8
      - 12.8 × 2.2 / 3.2 = 8.8
      - 4 × 2.2
+   * - ``hc_th22_loop_x4``
+     - SET
+     - P0 and N2, 8.8 + 0.305 = 9.105
+     - 9.105 × 1.0 / 3.2 = 2.845, so 2.85
+     - 3 × 0.95
+   * - ``hc_th22_loop_x4``
+     - RESET
+     - N0 and P2, 4.0 + 0.305 = 4.305
+     - 4.305 × 2.2 / 3.2 = 2.960, so 3.0
+     - 2 × 1.5
 
-The keeper stays at 0.305 um. ``python3 -m holdcell.keeper hc_th22_semistatic_x4`` on 2026-12-20 found one device on each side, as in the X1 cell, at ``write_ratio = { set = 6.56, reset = 14.43 }`` (two 4.0 um NMOS or two 8.8 um PMOS in series against one 0.305 um keeper). Its margins in V were:
+The keeper, the hold loop, HOLD0 and HOLD1 stay at 0.305 um. ``python3 -m holdcell.keeper hc_th22_semistatic_x4`` on 2026-12-20 found one device on each side, as in the X1 cell, at ``write_ratio = { set = 6.56, reset = 14.43 }`` (two 4.0 um NMOS or two 8.8 um PMOS in series against one 0.305 um keeper). Its margins in V were:
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +427,7 @@ The keeper stays at 0.305 um. ``python3 -m holdcell.keeper hc_th22_semistatic_x4
 
 signoff has no write row for this cell yet, because ``benches/`` holds no write deck that instantiates it.
 
-The layout figures below are from ``make gds lef extract`` on 2026-12-20 (2 workers, pinned to two cores while other jobs shared the machine). The area is the width times the 5.46 um row height. The folded gate is the first cell to need Metal2 along the Metal1 tracks.
+The layout figures below are from ``make gds lef extract`` on 2026-12-20 (2 workers, pinned to two cores while other jobs shared the machine). The area is the width times the 5.46 um row height. The folded gates are the first cells to need Metal2 along the Metal1 tracks.
 
 .. list-table::
    :header-rows: 1
@@ -453,8 +463,18 @@ The layout figures below are from ``make gds lef extract`` on 2026-12-20 (2 work
      - 3840
      - 25500
      - 21120
+   * - ``hc_th22_loop_x4``
+     - 16
+     - 28
+     - 31
+     - 14.88
+     - 81.24
+     - OPTIMAL, FEASIBLE
+     - 0
+     - 39950
+     - 33600
 
-Both are routed at their proven least width. On the same build, ``python3 -m holdcell characterise hc_inv_x4 hc_th22_semistatic_x4 hc_th22_loop_x4`` (2 workers, pinned to two cores) characterised both at both corners in a run of 151 s, which also took a hold-loop gate of drive 4 and ``hc_inv_x1`` as the load cell. ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec`` then passed drc, abutment, lvs, pex, lef, original, logic, liberty and spec, and every arcs item of both cells.
+Every one is routed at its proven least width. On the same build, ``python3 -m holdcell characterise hc_inv_x4 hc_th22_semistatic_x4 hc_th22_loop_x4`` (2 workers, pinned to two cores) characterised all three at both corners in 151 s, together with ``hc_inv_x1`` as the load cell. ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec`` then passed drc, abutment, lvs, pex, lef, original, logic, liberty and spec, and failed arcs on one of its 599 items. The summed input energy of A of ``hc_th22_loop_x4`` at ss with B and Q high is 277 fJ in the Liberty file and 160.8 fJ in signoff's own simulation, while the typical corner agrees within 3 %. When A falls in that state, HOLD0 (one 0.305 um PMOS) charges sn, which carries 9.1 um of gate. At ss 1.3 % of the peak supply current still flows at the regular stop time of that run, so the characteriser takes its longer run, which settles at 197 fJ for the falling edge.
 
 ``hc_th22_static_x4`` (SET 4.0 um, RESET 8.8 um, HOLD0, HOLD1 and the Q devices 0.305 um, 30 fingers) is not in the library. Its width proof stops at its conflict limit with a placement in 28 sites against a bound of 27, so the placer refuses it.
 
@@ -469,11 +489,11 @@ The 3W22-of-4 cells are not yet characterised, and neither Liberty file is writt
 Tests
 -----
 
-``tests/test_library.py`` checks each 2-of-2 cell's candidate count first, the closed form against a count by enumeration (2,880, 24 and 161,280 orders before merging for the static, semi-static and hold-loop cells), then requires the solver's verdict OPTIMAL and its width equal to that of the exhaustive search, which builds its own pairings. A conflict limit that the proof cannot meet is a miss and fails. The 3W22-of-4 cells have too many column orders for the exhaustive search, so the file requires only the solver's width proof, OPTIMAL at 22, 18 and 26 sites for the static, semi-static and hold-loop cells, with no conflicts given to the second solve. The semi-static gate of drive 4 is proven the same way, OPTIMAL at 24 sites, and ``hc_inv_x4`` is compared with the exhaustive search at eight sites. Every core cell is either compared with the exhaustive search or proven this way.
+``tests/test_library.py`` checks each 2-of-2 cell's candidate count first, the closed form against a count by enumeration (2,880, 24 and 161,280 orders before merging for the static, semi-static and hold-loop cells), then requires the solver's verdict OPTIMAL and its width equal to that of the exhaustive search, which builds its own pairings. A conflict limit that the proof cannot meet is a miss and fails. The 3W22-of-4 cells have too many column orders for the exhaustive search, so the file requires only the solver's width proof, OPTIMAL at 22, 18 and 26 sites for the static, semi-static and hold-loop cells, with no conflicts given to the second solve. The drive 4 gates are proven the same way, OPTIMAL at 24 and 31 sites for the semi-static and hold-loop cells, and ``hc_inv_x4`` is compared with the exhaustive search at eight sites. Every core cell is either compared with the exhaustive search or proven this way.
 
 ``tests/test_ncl.py`` checks the networks against the gate for every input vector, the topologies device by device, the gate table entries with each key missing or garbled, the stated write ratio one rounding step off either way, and that the committed schematics are the generated ones. It also runs each committed schematic in ngspice at both corners through every input vector from each stored state, from the all-low reset, with 10 fF on Q, and requires Q within 10 % of the expected rail after each step. The same bench must reject a schematic generated with threshold 1. The 3W22-of-4 schematics run a longer walk at both corners, which applies each of the 16 input vectors once after the all-low reset and once after the all-high set, and a schematic generated with A and C of the other weights must fail it.
 
-``tests/test_ncl.py`` also recomputes SET and RESET of every gate from the gate width of the node that each drives, and requires the stated widths. The semi-static gate of drive 4 runs the same walk as the 2-of-2 gates.
+``tests/test_ncl.py`` also recomputes SET and RESET of every gate from the gate width of the node that each drives, and requires the stated widths. The drive 4 gates run the same walk as the 2-of-2 gates.
 
 ``tests/test_benches.py`` runs the keeper search on every semi-static cell of the gate table and requires the stated stacks to be the ones found. For each side longer than one device it runs the bench with one device less and requires a miss at one corner or more, and a side of one device is checked to be exactly one. The search on the 3W22-of-4 entry must take three NMOS, where two meet the row at tt alone, and the search must fail when its count stops at two. signoff's own run of the configured deck on the committed schematic must pass and agree with the search's margins and V\ :sub:`M` within 5 mV at both corners. The same holds for ``hc_th34w22_semistatic_x1`` and its own deck. ``hc_th22_semistatic_x4`` has no deck yet, so its row check and this comparison are kept as expected failures. That deck is also run by signoff on generated stand-ins: with two NMOS in the keeper the row must fail at ss and hold at tt, with the A·B path or the B·D path narrowed to 0.5 um that product must be the least and set the figure, and a schematic without the inner node qn must fail. The margin comparison is checked on written logs just inside and just outside 0.33 V, the weakest set product in both orders, and a missing, repeated, failed or non-numeric figure, a missing model file and a missing or garbled row must each fail.
 

@@ -117,7 +117,8 @@ def test_block_is_routed_with_taps_rails_and_fill(routed):
     assert len(found) == 4 and {site for site, *_ in found} == {"HvSite"}
     masters = {master for _, master, _, _ in components(text)}
     ncl = {"hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1", "hc_th34w22_static_x1",
-           "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1", "hc_inv_x4", "hc_th22_semistatic_x4"}
+           "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1", "hc_inv_x4", "hc_th22_semistatic_x4",
+           "hc_th22_loop_x4"}
     assert {"hc_inv_x1", "hc_tap", "hc_fill_x2"} | ncl <= masters <= {"hc_inv_x1", "hc_tap", "hc_fill_x1",
                                                                        "hc_fill_x2"} | ncl
     assert sum(master == "hc_inv_x1" for _, master, _, _ in components(text)) == 22
@@ -137,17 +138,17 @@ def test_tap_distance_and_rail_width_come_from_the_template(cells, tmp_path):
     root = project_copy(tmp_path, cells)
     path = root / "build" / "template.json"
     values = json.loads(path.read_text())
-    # the widest cell, hc_th34w22_loop_x1 at 12.48 um, must still fit between two taps
-    values.update(tap_distance=15000, rail_width=250)
+    # the widest cell, hc_th22_loop_x4 at 14.88 um, must still fit between two taps
+    values.update(tap_distance=18000, rail_width=250)
     path.write_text(json.dumps(values, indent=1, sort_keys=True) + "\n")
     run = flow(root)
     assert run.returncode == 0, run.stdout[-3000:]
-    assert "no two taps more than 15.000 um apart" in run.stdout
+    assert "no two taps more than 18.000 um apart" in run.stdout
     text = (root / "build" / "block" / f"{DESIGN}.def").read_text()
     assert followpin_widths(text) == {250}
     for _, x, y, sites, step in rows(text):
         taps = tap_positions(text, y)
-        assert len(taps) >= 3 and max(b - a for a, b in zip(taps, taps[1:])) <= 15000
+        assert len(taps) >= 3 and max(b - a for a, b in zip(taps, taps[1:])) <= 18000
 
 
 @pytest.mark.parametrize("missing, message", [
@@ -206,7 +207,7 @@ def test_stream_holds_every_cell_as_drawn(routed, tmp_path):
     assert [cell.name for cell in layout.top_cells()] == [DESIGN]
     for name in ("hc_inv_x1", "hc_tap", "hc_fill_x2", "hc_th22_static_x1", "hc_th22_semistatic_x1",
                  "hc_th22_loop_x1", "hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1",
-                 "hc_inv_x4", "hc_th22_semistatic_x4"):
+                 "hc_inv_x4", "hc_th22_semistatic_x4", "hc_th22_loop_x4"):
         drawn = db.Layout()
         drawn.read(str(root / "build" / "gds" / f"{name}.gds"))
         for index in drawn.layer_indexes():

@@ -45,7 +45,7 @@ def inverter_and_tap(cells):
     path.write_text("\n[[cell]]\n".join([head] + kept))
 
 
-SLOW = ('name = "hc_th34w22_', 'name = "hc_th22_semistatic_x4"')
+SLOW = ('name = "hc_th34w22_', 'name = "hc_th22_semistatic_x4"', 'name = "hc_th22_loop_x4"')
 
 
 def without_slow_gates(cells):
@@ -53,7 +53,7 @@ def without_slow_gates(cells):
     path = cells / "library.toml"
     head, *entries = path.read_text().split("\n[[cell]]\n")
     kept = [entry for entry in entries if not entry.startswith(SLOW)]
-    assert len(entries) - len(kept) == 4
+    assert len(entries) - len(kept) == 5
     # the gate tables follow the last entry after a blank line
     tail = entries[-1].partition("\n\n")[2] if entries[-1].startswith(SLOW) else ""
     assert "[gate.th22]" in tail + kept[-1]
@@ -83,7 +83,7 @@ def test_two_builds_identical(tmp_path, library_build):
     assert (first / "misses.txt").read_text() == ""
     names = sorted(p.name for p in (first / "gds").glob("*.gds"))
     assert names == ["hc_fill_x1.gds", "hc_fill_x2.gds", "hc_inv_x1.gds", "hc_inv_x4.gds", "hc_tap.gds",
-                     "hc_th22_loop_x1.gds", "hc_th22_semistatic_x1.gds",
+                     "hc_th22_loop_x1.gds", "hc_th22_loop_x4.gds", "hc_th22_semistatic_x1.gds",
                      "hc_th22_semistatic_x4.gds", "hc_th22_static_x1.gds", "hc_th34w22_loop_x1.gds",
                      "hc_th34w22_semistatic_x1.gds", "hc_th34w22_static_x1.gds"]
     for name in names:
@@ -224,18 +224,18 @@ def test_cell_widths_are_the_drawn_outlines(library_build):
     # sites of 0.48 um: one and two for the fill cells, three for the inverter, two for the tap,
     # twelve for the static 2-of-2 gate, eight for the semi-static one and sixteen for the hold-loop one,
     # 22, 18 and 26 for the 3W22-of-4 gates in the same order, eight for the X4 inverter, and 24
-    # for the semi-static X4 gate
+    # and 31 for the semi-static and hold-loop X4 gates
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     assert {name: entry["width_um"] for name, entry in cells.items()} == {
         "hc_fill_x1": 0.48, "hc_fill_x2": 0.96, "hc_inv_x1": 1.44, "hc_tap": 0.96,
         "hc_th22_static_x1": 5.76, "hc_th22_semistatic_x1": 3.84, "hc_th22_loop_x1": 7.68,
         "hc_th34w22_static_x1": 10.56, "hc_th34w22_semistatic_x1": 8.64, "hc_th34w22_loop_x1": 12.48,
-        "hc_inv_x4": 3.84, "hc_th22_semistatic_x4": 11.52}
+        "hc_inv_x4": 3.84, "hc_th22_semistatic_x4": 11.52, "hc_th22_loop_x4": 14.88}
 
 
 def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):
     # the second solves of the 2-of-2 hold-loop gate, of every 3W22-of-4 gate and of the folded
-    # 2-of-2 gate stop at their conflict limit with the pinned OR-Tools
+    # 2-of-2 gates stop at their conflict limit with the pinned OR-Tools
     cells = json.loads((library_build / "cells.json").read_text())["cells"]
     placed = {name: (entry["verdict"], entry["second_verdict"]) for name, entry in cells.items() if "order" in entry}
     assert placed == {"hc_inv_x1": ("OPTIMAL", "OPTIMAL"), "hc_th22_static_x1": ("OPTIMAL", "OPTIMAL"),
@@ -243,7 +243,7 @@ def test_both_verdicts_of_every_placed_cell_are_recorded(library_build):
                       "hc_th34w22_static_x1": ("OPTIMAL", "FEASIBLE"),
                       "hc_th34w22_semistatic_x1": ("OPTIMAL", "FEASIBLE"),
                       "hc_th34w22_loop_x1": ("OPTIMAL", "FEASIBLE"), "hc_inv_x4": ("OPTIMAL", "OPTIMAL"),
-                      "hc_th22_semistatic_x4": ("OPTIMAL", "FEASIBLE")}
+                      "hc_th22_semistatic_x4": ("OPTIMAL", "FEASIBLE"), "hc_th22_loop_x4": ("OPTIMAL", "FEASIBLE")}
     assert all(isinstance(cells[name]["cut"], int) for name in placed)
 
 
@@ -256,7 +256,7 @@ def test_routing_figures_of_every_placed_cell_are_recorded(library_build):
                        "hc_th22_semistatic_x1": (0, 0, 0), "hc_th22_loop_x1": (0, 1140, 2),
                        "hc_th34w22_static_x1": (0, 8100, 12), "hc_th34w22_semistatic_x1": (0, 0, 0),
                        "hc_th34w22_loop_x1": (0, 5820, 8), "hc_inv_x4": (1280, 0, 0),
-                       "hc_th22_semistatic_x4": (3840, 25500, 19)}
+                       "hc_th22_semistatic_x4": (3840, 25500, 19), "hc_th22_loop_x4": (0, 39950, 31)}
     assert not any(key in entry for entry in cells.values() if "order" not in entry
                    for key in ("strap_nm", "metal2_nm", "vias"))
 

@@ -16,8 +16,8 @@ LIBRARY = driver.Project(PROJECT).library()
 # the 3W22-of-4 gates have too many orders for the exhaustive search, so only their width is
 # checked, as the solver's proven least number of sites
 LEAST_3W22 = {"hc_th34w22_static_x1": 22, "hc_th34w22_semistatic_x1": 18, "hc_th34w22_loop_x1": 26}
-# so has the folded 2-of-2 gate of drive 4
-LEAST_X4 = {"hc_th22_semistatic_x4": 24}
+# so have the folded 2-of-2 gates of drive 4
+LEAST_X4 = {"hc_th22_semistatic_x4": 24, "hc_th22_loop_x4": 31}
 PROVEN = LEAST_3W22 | LEAST_X4
 CELLS = [c["name"] for c in LIBRARY["cell"] if c["class"] == "CORE" and c["name"] not in PROVEN]
 

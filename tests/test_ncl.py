@@ -24,7 +24,7 @@ PROJECT = Path(__file__).resolve().parents[1]
 LIBRARY = driver.Project(PROJECT).library()
 NAMES = ["hc_th22_static_x1", "hc_th22_semistatic_x1", "hc_th22_loop_x1"]
 NAMES_3W22 = ["hc_th34w22_static_x1", "hc_th34w22_semistatic_x1", "hc_th34w22_loop_x1"]
-NAMES_X4 = ["hc_th22_semistatic_x4"]
+NAMES_X4 = ["hc_th22_semistatic_x4", "hc_th22_loop_x4"]
 
 TH22 = Gate("th22", (("A", 1), ("B", 1)), 2)
 TH34W22 = Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)
@@ -129,9 +129,9 @@ def test_device_counts_of_the_library_cells(length):
     counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES_3W22}
     assert counts == {"hc_th34w22_static_x1": 24, "hc_th34w22_semistatic_x1": 14 + 2, "hc_th34w22_loop_x1": 28}
 
-    # the X4 gate folds their wide devices in layout only, so the schematic count is that of X1
+    # the X4 gates fold their wide devices in layout only, so the schematic counts are those of X1
     counts = {name: len(devices(LIBRARY, entry(name), length)) for name in NAMES_X4}
-    assert counts == {"hc_th22_semistatic_x4": 6 + 2}
+    assert counts == {"hc_th22_semistatic_x4": 6 + 2, "hc_th22_loop_x4": 16}
 
 
 def semistatic_3w22(library, length, pmos, nmos):

@@ -153,4 +153,18 @@ library (block_case) {
       direction : output;
     }
   }
+  cell (hc_th22_loop_x4) {
+    area : 81.2448;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
+    }
+  }
 }
