@@ -35,7 +35,7 @@ library (block_case) {
     }
   }
   cell (hc_th22_semistatic_x1) {
-    area : 31.4496;
+    area : 20.9664;
     pin (A) {
       direction : input;
       capacitance : 0.006;
@@ -151,6 +151,45 @@ library (block_case) {
     pin (Y) {
       direction : output;
       function : "0";
+    }
+  }
+  cell (hc_inv_x4) {
+    area : 20.9664;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+  cell (hc_th22_semistatic_x4) {
+    area : 62.8992;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
+    }
+  }
+  cell (hc_th22_loop_x4) {
+    area : 81.2448;
+    pin (A) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (Q) {
+      direction : output;
     }
   }
 }
