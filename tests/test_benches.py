@@ -26,6 +26,11 @@ FIGURES = {"vm": "semistatic_write.vm", "reset_margin": "semistatic_write.reset_
            "reset_before": "flip.reset_before", "reset_after": "flip.reset_after",
            "set_before": "flip.set_before", "set_after": "flip.set_after"}
 
+# the drive 4 semi-static gate, on its own copy of the 2-of-2 deck
+CELL_X4 = "hc_th22_semistatic_x4"
+BENCH_X4 = "semistatic_write_x4"
+FIGURES_X4 = {name: f"{BENCH_X4}.{name}" for name in ("vm", "reset_margin", "set_margin")}
+
 # the 3W22-of-4 deck, with a set margin for each product of the set function
 CELL_3W22 = "hc_th34w22_semistatic_x1"
 BENCH_3W22 = "semistatic_write_3w22"
@@ -62,7 +67,12 @@ def measure(tmp_path_factory):
         if case in found:
             return found[case]
         project = tmp_path_factory.mktemp(case)
-        if text is None:
+        if case == "committed_x4":
+            cell, ports, figures = CELL_X4, "A B Q VDD VSS", FIGURES_X4
+            benches, rows = [configured("bench", BENCH_X4)], [configured("spec", BENCH_X4)]
+            schematic = ROOT / "cells" / f"{CELL_X4}.spice"
+            sources = (LIMITS, ROOT / benches[0]["deck"], schematic)
+        elif text is None:
             cell, ports, benches, figures = CELL, "A B Q VDD VSS", [bench, {"name": "flip", "deck": FLIP}], FIGURES
             schematic = ROOT / "cells" / f"{CELL}.spice" if case == "committed" else CASES / f"{case}.spice"
             sources = (LIMITS, ROOT / bench["deck"], ROOT / FLIP, schematic)
@@ -236,7 +246,7 @@ def shorter_misses(bench_setup, cell, stacks, side, folder):
 
 
 # semi-static cells whose write deck is not in benches/ yet, so signoff has no row for them
-NO_ROW = {"hc_th22_semistatic_x4": "benches/ has no write deck for hc_th22_semistatic_x4 yet"}
+NO_ROW = {}
 
 
 def with_rows(cells):
@@ -296,7 +306,8 @@ def test_search_count_without_a_writing_stack_fails(bench_setup, tmp_path):
 def test_search_agrees_with_the_signoff_row(cell, searched, measure):
     # a second simulation: signoff's own run of each configured deck on the committed schematic
     rows = {CELL: (BENCH, "committed", None),
-            CELL_3W22: (BENCH_3W22, "committed_3w22", (ROOT / "cells" / f"{CELL_3W22}.spice").read_text())}
+            CELL_3W22: (BENCH_3W22, "committed_3w22", (ROOT / "cells" / f"{CELL_3W22}.spice").read_text()),
+            CELL_X4: (BENCH_X4, "committed_x4", None)}
     assert cell["name"] in rows, f"{cell['name']} has no deck that signoff runs"
     name = {entry.name: entry.process for entry in characterise.corners(LIMITS)}
     bench, case, text = rows[cell["name"]]
