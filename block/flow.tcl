@@ -82,7 +82,12 @@ global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name rows -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid rows -layer Metal1 -width [um $rail_width] -followpins
-add_pdn_stripe -grid rows -layer Metal4 -width 0.8 -spacing 1.2 -pitch 20.16 -offset 4.8
+# the Metal4 straps stand over the end taps of the rows only, VSS on the left and VDD on the right:
+# the via stack down to a rail lands Metal2 across the rail, closer than M2.b to a cell's own Metal2
+# near its top or bottom edge, and the taps hold no Metal2
+set strap_width [expr {$tap_width / 2}]
+add_pdn_stripe -grid rows -layer Metal4 -width [um $strap_width] -pitch [um [expr {2 * $core_x}]] \
+    -spacing [um [expr {$core_x - $tap_width - $strap_width}]] -offset [um [expr {$tap_width / 2}]]
 add_pdn_connect -grid rows -layers {Metal1 Metal4}
 pdngen
 

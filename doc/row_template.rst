@@ -108,3 +108,8 @@ Cell sizes
      - 5.2416
 
 The areas are the ``area_um2`` figures of ``signoff run signoff/holdcell.toml`` on the same build, and the sites those of ``build/cells.json``. The locked goal for ``hc_inv_x1`` is 7.87 um². For context, the kit's 1.2 V ``sg13g2_inv_1`` is 1.44 by 3.78 um (5.44 um²).
+
+Supply straps in a block
+------------------------
+
+A block connects the Metal1 follow-pins to its Metal4 supply straps through a via stack at each crossing, which lands Metal2 across the rail. That landing reaches 0.145 um above the rail's centre line, and a cell may draw its own Metal2 from 0.27 um above its bottom edge, so the two can stand closer than ``M2.b`` (0.21 um). In the test block of commit e54ec68, with straps every 20.16 um, the kit's DRC found one such pair under ``hc_th34w22_static_x1`` (0.125 um). ``block/flow.tcl`` therefore puts the two straps over the end taps of the rows, VSS on the left and VDD on the right, each half a tap wide and centred on it. The taps hold no Metal2, and the outermost Metal2 of a neighbouring cell stays 0.38 um away. ``tests/test_block.py`` checks that every strap stands inside an end tap.

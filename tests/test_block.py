@@ -136,6 +136,31 @@ def test_block_is_routed_with_taps_rails_and_fill(routed):
         assert (out / f"{DESIGN}.{suffix}").stat().st_size > 0
 
 
+def straps(text):
+    """(net, x, width) of every Metal4 stripe."""
+    found = []
+    for words in section(text, "SPECIALNETS"):
+        line = " ".join(words)
+        for width, x in re.findall(r"(?:ROUTED|NEW) Metal4 (\d+) \+ SHAPE STRIPE \( (\d+) \d+ \)", line):
+            found.append((words[1], int(x), int(width)))
+    return found
+
+
+def test_straps_stand_over_the_end_taps_only(routed):
+    # the via stack from a strap lands Metal2 across each rail, closer than M2.b to a cell's own Metal2
+    root, _ = routed
+    text = (root / "build" / "block" / f"{DESIGN}.def").read_text()
+    values = template(root)
+    _, x, _, sites, step = rows(text)[0]
+    found = sorted(straps(text), key=lambda strap: strap[1])
+    assert [net for net, _, _ in found] == ["VSS", "VDD"]
+    ends = (x, x + sites * step - values["tap_width"])
+    for (_, centre, width), left in zip(found, ends):
+        assert left <= centre - width // 2 and centre + width // 2 <= left + values["tap_width"]
+    for _, _, y, _, _ in rows(text):
+        assert tap_positions(text, y)[0] == ends[0] and tap_positions(text, y)[-1] == ends[1]
+
+
 def test_tap_distance_and_rail_width_come_from_the_template(cells, tmp_path):
     root = project_copy(tmp_path, cells)
     path = root / "build" / "template.json"
