@@ -449,7 +449,7 @@ The keeper, the hold loop, HOLD0 and HOLD1 stay at 0.305 um. ``python3 -m holdce
      - 1.585
      - 1.368
 
-signoff has no write row for this cell yet, because ``benches/`` holds no write deck that instantiates it.
+signoff judges it by the ``semistatic_write_x4`` row, which runs ``benches/semistatic_write_x4.sp``, the 2-of-2 deck on this cell, against the same 0.33 V.
 
 The layout figures below are from ``make gds lef extract`` on 2026-12-20 (2 workers, pinned to two cores while other jobs shared the machine). The area is the width times the 5.46 um row height. The folded gates are the first cells to need Metal2 along the Metal1 tracks.
 
@@ -498,7 +498,7 @@ The layout figures below are from ``make gds lef extract`` on 2026-12-20 (2 work
      - 39950
      - 33600
 
-Every one is routed at its proven least width. On the same build, ``python3 -m holdcell characterise hc_inv_x4 hc_th22_semistatic_x4 hc_th22_loop_x4`` (2 workers, pinned to two cores) characterised all three at both corners in 151 s, together with ``hc_inv_x1`` as the load cell. ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec`` then passed drc, abutment, lvs, pex, lef, original, logic, liberty and spec, and failed arcs on one of its 599 items. The summed input energy of A of ``hc_th22_loop_x4`` at ss with B and Q high is 277 fJ in the Liberty file and 160.8 fJ in signoff's own simulation, while the typical corner agrees within 3 %. When A falls in that state, HOLD0 (one 0.305 um PMOS) charges sn, which carries 9.1 um of gate. At ss 1.3 % of the peak supply current still flows at the regular stop time of that run, so the characteriser takes its longer run, which settles at 197 fJ for the falling edge.
+Every one is routed at its proven least width. On the same build, ``python3 -m holdcell characterise hc_inv_x4 hc_th22_semistatic_x4 hc_th22_loop_x4`` (2 workers, pinned to two cores) characterised all three at both corners in 151 s, together with ``hc_inv_x1`` as the load cell. ``signoff run signoff/holdcell.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec`` then passed drc, abutment, lvs, pex, lef, original, logic, liberty and spec, and failed arcs on one of its 599 items. The summed input energy of A of ``hc_th22_loop_x4`` at ss with B and Q high is 277 fJ in the Liberty file and 160.8 fJ in signoff's own simulation, while the typical corner agrees within 3 %. When A falls in that state, HOLD0 (one 0.305 um PMOS) charges sn, which carries 9.1 um of gate. At ss 1.3 % of the peak supply current still flows at the regular stop time of that run, so the characteriser takes its longer run, which settles at 197 fJ for the falling edge. signoff's run of that edge stops 2.1 ns after it, by when the characteriser's longer run has drawn 176.9 fJ, so the window explains about 20 fJ of the difference. The rising edge gives 80.5 fJ in the Liberty file, and the cause of the rest is not found. The item stands in ``signoff/pending``.
 
 ``hc_th22_static_x4`` (SET 4.0 um, RESET 8.8 um, HOLD0, HOLD1 and the Q devices 0.305 um, 30 fingers) is not in the library. Its width proof stops at its conflict limit with a placement in 28 sites against a bound of 27, so the placer refuses it.
 
