@@ -323,10 +323,12 @@ def schematic(library: dict, cell: dict, length: float) -> str:
     name = cell["name"]
     gate = gate_of(library, cell)
     groups = transistors(library, cell, length)
-    weights = ", ".join(f"{pin} {weight}" for pin, weight in gate.weights)
+    if gate.products:
+        rule = f"set by {gate.set_expression()}"
+    else:
+        rule = f"weights {', '.join(f'{pin} {weight}' for pin, weight in gate.weights)}, threshold {gate.threshold}"
     lines = [HEADER,
-             f"* {name}: 3.3 V NCL gate {gate.name} (weights {weights}, threshold {gate.threshold}), "
-             f"{DESCRIPTION[cell['topology']]} topology",
+             f"* {name}: 3.3 V NCL gate {gate.name} ({rule}), {DESCRIPTION[cell['topology']]} topology",
              f".subckt {name} {' '.join(gate.inputs)} {gate.output} VDD VSS"]
     models = {"n": ("sg13_hv_nmos", "VSS"), "p": ("sg13_hv_pmos", "VDD")}
     for label, group in groups:

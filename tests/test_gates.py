@@ -49,3 +49,53 @@ def test_gate_of_library_cell():
         gate_of(library, {"name": "c", "gate": "th23", "inputs": ["A", "B"]})
     with pytest.raises(GateError, match="lists inputs"):
         gate_of(library, {"name": "c", "gate": "th22", "inputs": ["B", "A"]})
+
+
+# gates given by their set products
+
+AO24 = Gate("ao24", (("A", 1), ("B", 1), ("C", 1), ("D", 1)), None, "Q", (("A", "B"), ("C", "D")))
+
+
+def test_and_or_sets_on_either_product_only():
+    assert AO24.set_products() == [("A", "B"), ("C", "D")]
+    assert AO24.next_state({"A": 1, "B": 1, "C": 0, "D": 0}, False) is True
+    assert AO24.next_state({"A": 0, "B": 0, "C": 1, "D": 1}, False) is True
+    assert AO24.next_state({"A": 1, "B": 0, "C": 1, "D": 0}, False) is False
+    assert AO24.next_state({"A": 1, "B": 0, "C": 1, "D": 0}, True) is True
+    assert AO24.next_state({"A": 0, "B": 0, "C": 0, "D": 0}, True) is False
+    assert AO24.next_expression() == "(A & B) | (C & D) | Q & (A | B | C | D)"
+
+
+def test_products_keep_only_the_least():
+    # A·B·C is covered by A·B, so it sets nothing that A·B does not
+    gate = Gate("g", (("A", 1), ("B", 1), ("C", 1)), None, "Q", (("A", "B", "C"), ("A", "B"), ("C",)))
+    assert gate.set_products() == [("C",), ("A", "B")]
+
+
+@pytest.mark.parametrize("products, threshold, reason", [
+    ((("A", "B"), ("C", "E")), None, "names E, which is no input"),
+    ((("A", "B"), ()), None, "not a list of distinct inputs"),
+    ((("A", "A"), ("C", "D")), None, "not a list of distinct inputs"),
+    ((("A", "B"), ("C",)), None, "input D is in no product"),
+    ((("A", "B"), ("C", "D")), 2, "takes no weights or threshold"),
+])
+def test_garbled_products(products, threshold, reason):
+    with pytest.raises(GateError, match=reason):
+        Gate("g", (("A", 1), ("B", 1), ("C", 1), ("D", 1)), threshold, "Q", products)
+
+
+def test_gate_without_threshold_or_products():
+    with pytest.raises(GateError, match="neither a threshold nor products"):
+        Gate("g", (("A", 1), ("B", 1)), None)
+
+
+def test_gate_of_a_product_table():
+    table = {"inputs": ["A", "B", "C", "D"], "products": [["A", "B"], ["C", "D"]]}
+    cell = {"name": "c", "gate": "ao24", "inputs": ["A", "B", "C", "D"]}
+    assert gate_of({"gate": {"ao24": table}}, cell) == AO24
+    for garbled in ({"inputs": ["A", "B", "C", "D"], "products": "A B"},
+                    {"inputs": ["A", "B", "C", "D"], "products": []},
+                    {"inputs": "ABCD", "products": [["A", "B"], ["C", "D"]]},
+                    dict(table, threshold=2)):
+        with pytest.raises(GateError, match="products"):
+            gate_of({"gate": {"ao24": garbled}}, cell)

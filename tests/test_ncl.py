@@ -30,7 +30,8 @@ TH22 = Gate("th22", (("A", 1), ("B", 1)), 2)
 TH34W22 = Gate("th34w22", (("A", 2), ("B", 2), ("C", 1), ("D", 1)), 3)
 GATES = [TH22, TH34W22, Gate("th23", (("A", 1), ("B", 1), ("C", 1)), 2),
          Gate("th34", (("A", 1), ("B", 1), ("C", 1), ("D", 1)), 3),
-         Gate("th33w3", (("A", 3), ("B", 1), ("C", 1), ("D", 1)), 3)]
+         Gate("th33w3", (("A", 3), ("B", 1), ("C", 1), ("D", 1)), 3),
+         Gate("ao24", (("A", 1), ("B", 1), ("C", 1), ("D", 1)), None, "Q", (("A", "B"), ("C", "D")))]
 
 
 def entry(name):
@@ -79,7 +80,7 @@ def test_set_trees():
     # A.B + (A+B).(C+D) in six devices, where the five products take ten
     assert ncl.set_network(TH34W22) == Parallel((Series(("A", "B")),
                                                  Series((Parallel(("A", "B")), Parallel(("C", "D"))))))
-    assert [ncl.size(ncl.set_network(gate)) for gate in GATES] == [2, 6, 5, 8, 4]
+    assert [ncl.size(ncl.set_network(gate)) for gate in GATES] == [2, 6, 5, 8, 4, 4]
 
 
 def test_series_chain_starts_at_the_rail():
