@@ -720,6 +720,86 @@ def test_bound_of_bad_input():
     assert width_bound(load("tap")[0], [], PITCHES) == 0
 
 
+
+# the row template's pitches, which test_library.py holds against the kit
+TEMPLATE = dict(contacted=830, uncontacted=700, stepped=750, broken=1300, edge=650, site=480, grid=5)
+
+# hc_th22_static_x4 in one trail per row, every share contacted. Its P and N rows are the
+# same graph with VDD, r1 and h0 for VSS, s1 and g0, so one gate order runs both trails.
+# Gate, P device and sides, N device and sides, alike fingers taken in their order.
+STATIC_X4_TRAILS = [
+    ("B", "MP3", ("qn", "r1"), "MN3", ("qn", "s1")), ("A", "MP2", ("r1", "VDD"), "MN2", ("s1", "VSS")),
+    ("qn", "MP0", ("VDD", "Q"), "MN0", ("VSS", "Q")), ("qn", "MP0", ("Q", "VDD"), "MN0", ("Q", "VSS")),
+    ("A", "MP2", ("VDD", "r1"), "MN2", ("VSS", "s1")), ("B", "MP3", ("r1", "qn"), "MN3", ("s1", "qn")),
+    ("B", "MP3", ("qn", "r1"), "MN3", ("qn", "s1")), ("A", "MP2", ("r1", "VDD"), "MN2", ("s1", "VSS")),
+    ("qn", "MP0", ("VDD", "Q"), "MN0", ("VSS", "Q")), ("qn", "MP0", ("Q", "VDD"), "MN0", ("Q", "VSS")),
+    ("A", "MP2", ("VDD", "r1"), "MN2", ("VSS", "s1")), ("B", "MP3", ("r1", "qn"), "MN3", ("s1", "qn")),
+    ("Q", "MP1", ("qn", "h0"), "MN1", ("qn", "g0")), ("A", "MP4", ("h0", "VDD"), "MN4", ("g0", "VSS")),
+    ("B", "MP5", ("VDD", "h0"), "MN5", ("VSS", "g0")),
+]
+
+
+def static_x4():
+    """The drive-4 static 2-of-2 gate folded like a library cell, P at 2.2 um and N at 1.0 um."""
+    circuit = read_spice(CASES / "hc_th22_static_x4.spice")
+    found = []
+    for kind, limit in (("n", 1.0), ("p", 2.2)):
+        devices = tuple(d for d in circuit.devices if d.kind == kind)
+        found += fingers(replace(circuit, devices=devices), limit, GRID)
+    return circuit, found
+
+
+def static_x4_trails(found):
+    pool = {}
+    for f in found:
+        pool.setdefault(f.device, []).append(f)
+    order, orientation = [], []
+    for gate, p_device, p_sides, n_device, n_sides in STATIC_X4_TRAILS:
+        order.append(Column(gate, pool[p_device].pop(0), pool[n_device].pop(0)))
+        orientation.append((p_sides, n_sides))
+    assert not any(pool.values())
+    return order, orientation
+
+
+@pytest.mark.parametrize("edge, sites", [(650, 27), (670, 27), (675, 28)])
+def test_static_x4_bound_is_met_by_one_trail_per_row(edge, sites):
+    # 2 x 650 + 14 x 830 = 12920 dbu, 26.9 so 27 sites. 40 dbu are left, so edges of
+    # 670 still fit 27 sites and 675 take 28, in the bound and in both measures.
+    circuit, found = static_x4()
+    assert (len(found), sum(f.kind == "p" for f in found)) == (30, 15)
+    values = dict(TEMPLATE, edge=edge)
+    pitches = Pitches(**values)
+    spacing = Spacing(**{name: value for name, value in values.items() if name != "grid"})
+    order, orientation = static_x4_trails(found)
+    free = contact_free_nets(circuit, lone(found))
+    assert free == frozenset() == exhaustive.free_nets(circuit, found)
+    ours = build_placement(circuit.name, order, orientation, free, pitches, "HAND")
+    theirs = exhaustive.measure(circuit.name, order, orientation, free, spacing)
+    assert all(ours.shared_p + ours.shared_n + ours.contacted_p + ours.contacted_n)
+    assert ours.sites == theirs.sites == width_bound(circuit, found, pitches) == sites
+
+
+def test_static_x4_trails_are_a_placement_of_the_model():
+    # with every choice of the hand placement fixed, the width model takes it at once,
+    # so a width solve that stops above 27 sites has not found it
+    circuit, found = static_x4()
+    pitches = Pitches(**TEMPLATE)
+    order, orientation = static_x4_trails(found)
+    model = placer._Model(circuit, found, pitches)
+    index = {column: k for k, column in enumerate(model.columns)}
+    chosen = [index[column] for column in order]
+    for k, used in enumerate(model.use):
+        model.model.add(used == (k in chosen))
+    model.model.add(model.first[chosen[0]] == 1)
+    for a, b in zip(chosen, chosen[1:]):
+        model.model.add(model.follows[a, b] == 1)
+    for column, sides in zip(order, orientation):
+        for f, side in zip((column.p, column.n), sides):
+            model.model.add(model.flip[f] == (side != f.nets))
+    solver, verdict = model.solve(1, 1)
+    assert (verdict, solver.value(model.objective), solver.num_conflicts, model.bound) == ("OPTIMAL", 27, 0, 27)
+
+
 # exhaustive search on its own
 # exhaustive search on its own
 
