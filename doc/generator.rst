@@ -82,6 +82,8 @@ Before the search the placer takes a least width from the diffusion of each row.
 
 A placement in as few sites as the bound is proven least for the whole cell, so the width solve stops there with the verdict OPTIMAL. The tests require the bound never to exceed the width of the exhaustive search on the test netlists and on random cells, and a cell that meets it to come back OPTIMAL after a limit of one conflict, with none used. A placement narrower than the bound makes the cell a ``MISMATCH`` miss. The bound is not a constraint of the model: as a lower bound of the objective it slowed the proof of ``tests/cases/th34w22_static.spice`` from 1,522 to 5,716 conflicts. The same reach written as linear constraints on the shares that the solver takes was measured too, and is not used: it cut the latch probe from 1,776 to 226 conflicts but raised the AO2-of-4 probe from 996 to 1,719 and the 24-device 3W22-of-4 netlist from 1,522 to 2,689.
 
+The bound can be met where the width solve does not reach it. The static 2-of-2 gate at drive 4 (``tests/cases/hc_th22_static_x4.spice``) folds into 15 fingers in each row. Each row's diffusion graph has two nets of odd degree (qn and h0 in the P row), so the best a row can do is one trail of 14 contacted shares, 2 x 650 + 14 x 830 = 12,920 dbu or 27 sites. The two rows are the same graph with VDD, r1 and h0 in place of VSS, s1 and g0, so one gate order runs both trails with every column paired, and that placement takes 27 sites. ``tests/test_place.py`` builds it, measures it with the placer and with the exhaustive search, and has the width model accept it with every choice fixed, after no conflict. A bound that also asks both rows to share one column order would therefore stay at 27 for this cell. In a run of ``place`` on commit ee1ff48 (2026-12-20) with seed 1 and the limit of its class (2,000 conflicts), the width solve ended FEASIBLE at 28 sites after 4,294 conflicts and 559 s on one core, so the cell is a miss of the search and not of the bound.
+
 Conflict limits
 ~~~~~~~~~~~~~~~
 
