@@ -66,7 +66,7 @@ schematics-update: schematics
 clean:
 	rm -rf build
 
-.PHONY: probes probes-signoff bench-place
+.PHONY: probes probes-signoff bench-place bench
 
 probes:
 	$(PYTHON) -m holdcell probes
@@ -77,3 +77,17 @@ probes-signoff: probes
 # width proofs of the library cells and probes, one after the other, into build/bench_place.tsv
 bench-place:
 	$(PYTHON) -m holdcell bench-place
+
+# the pipeline bench on the cell models of this build; BENCH_NETLIST=build/block/ncl_pipe.v runs it on the routed
+# netlist, and the stand-in models of the winning topology go once its cells are built
+BENCH_NETLIST ?= block/ncl_pipe.v
+BENCH_MODELS ?= $(wildcard build/views/verilog/*.v) tests/cases/pipe_winner_models.v
+BENCH_FLAGS ?=
+
+bench:
+	mkdir -p build/bench
+	rm -f build/bench/tb_ncl_pipe.vvp build/bench/tb_ncl_pipe.log
+	iverilog -g2012 -gspecify $(BENCH_FLAGS) -o build/bench/tb_ncl_pipe.vvp block/tb_ncl_pipe.v $(BENCH_NETLIST) \
+		$(BENCH_MODELS)
+	vvp -n build/bench/tb_ncl_pipe.vvp > build/bench/tb_ncl_pipe.log; status=$$?; cat build/bench/tb_ncl_pipe.log; \
+		[ $$status -eq 0 ] && tail -n 1 build/bench/tb_ncl_pipe.log | grep -q '^PASS'
