@@ -1,6 +1,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build $root/build
-set design ncl_central
+# the block's top module, named once in block/design.txt
+set handle [open $root/block/design.txt]
+set design [string trim [read $handle]]
+close $handle
+if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $design]} {
+    error "flow: block/design.txt names no module"
+}
 set out $build/block
 
 # a failed run must leave no block of an earlier build behind

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # the holdcell package of this checkout, before any installed one
 sys.path.insert(0, str(ROOT))
 from holdcell.layers import LAYER_PROPERTIES, LayerError, kit_file, read_layer_map  # noqa: E402
+from stream import StreamError, top_module  # noqa: E402
 
 # NWell stays in view to show the fill keeping it whole; implants and markers would hide the routing
 SHOWN = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "NWell.drawing", "Metal1.drawing", "Via1.drawing",
@@ -49,15 +50,16 @@ def picture(gds, png, properties, width=1600):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a PNG of the routed block")
-    parser.add_argument("--design", default="ncl_central")
+    parser.add_argument("--design", help="the top module; block/design.txt names it by default")
     parser.add_argument("--root", type=Path, default=ROOT)
     parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args(argv)
     folder = args.root / "build" / "block"
     try:
-        path = picture(folder / f"{args.design}.gds", folder / f"{args.design}.png", kit_file(LAYER_PROPERTIES),
+        design = args.design or top_module(args.root)
+        path = picture(folder / f"{design}.gds", folder / f"{design}.png", kit_file(LAYER_PROPERTIES),
                        args.width)
-    except (OSError, ValueError, RuntimeError, LayerError) as error:
+    except (OSError, ValueError, RuntimeError, LayerError, StreamError) as error:
         print(f"picture: {error}", file=sys.stderr)
         return 1
     print(f"picture: wrote {path}")

@@ -20,6 +20,17 @@ class StreamError(Exception):
     pass
 
 
+def top_module(root):
+    """The block's top module, as block/design.txt names it."""
+    path = Path(root) / "block" / "design.txt"
+    if not path.is_file():
+        raise StreamError(f"{path} is missing")
+    name = path.read_text().strip()
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise StreamError(f"{path} names no module")
+    return name
+
+
 def masters(def_text):
     """Cell names of the DEF's COMPONENTS."""
     body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
@@ -87,11 +98,12 @@ def stream(root, design):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the routed block's GDS with every cell's own layout")
-    parser.add_argument("--design", default="ncl_central")
+    parser.add_argument("--design", help="the top module; block/design.txt names it by default")
     parser.add_argument("--root", type=Path, default=ROOT)
     args = parser.parse_args(argv)
     try:
-        path = stream(args.root, args.design)
+        design = args.design or top_module(args.root)
+        path = stream(args.root, design)
     except (StreamError, LayerError, RuntimeError) as error:
         print(f"stream: {error}", file=sys.stderr)
         return 1

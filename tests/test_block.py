@@ -275,6 +275,45 @@ def test_picture_fails_without_the_block_gds(routed, tmp_path):
     assert run.returncode == 1 and "is missing; run make block first" in run.stderr
 
 
+# the top module, named once
+
+def test_block_design_file_names_the_top_module():
+    assert (PROJECT / "block" / "design.txt").read_text().strip() == DESIGN
+
+
+def test_flow_stream_and_picture_follow_the_design_file(routed, tmp_path):
+    root = project_copy(tmp_path, routed[0])
+    netlist = (root / "block" / f"{DESIGN}.v").read_text()
+    (root / "block" / "ncl_other.v").write_text(netlist.replace(f"module {DESIGN} ", "module ncl_other "))
+    (root / "block" / "design.txt").write_text("ncl_other\n")
+    run = flow(root)
+    assert run.returncode == 0, run.stdout[-3000:]
+    for script in ("stream.py", "picture.py"):
+        run = python(root / "block" / script, root)
+        assert run.returncode == 0, run.stderr
+    for suffix in ("def", "odb", "v", "gds", "png"):
+        assert (root / "build" / "block" / f"ncl_other.{suffix}").stat().st_size > 0
+
+
+@pytest.mark.parametrize("text", [None, "", "ncl central\n"])
+def test_missing_or_garbled_design_file_stops_every_step(routed, tmp_path, text):
+    root = project_copy(tmp_path, routed[0])
+    path = root / "block" / "design.txt"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    message = "is missing" if text is None else "names no module"
+    run = flow(root)
+    assert run.returncode != 0
+    assert "design.txt" in run.stdout + run.stderr
+    assert text is None or message in run.stdout + run.stderr
+    for script in ("stream.py", "picture.py"):
+        run = python(root / "block" / script, root)
+        assert run.returncode == 1
+        assert "design.txt" in run.stderr and message in run.stderr
+
+
 # the flow's own checks, on one row of 84 sites (40.32 um) from x 0
 
 CHECKS = PROJECT / "block" / "checks.tcl"
