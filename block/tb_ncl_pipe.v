@@ -14,7 +14,7 @@ module tb_ncl_pipe #(parameter real LIMIT = 100.0);
   wire [3:0] q = {q1_1, q1_0, q0_1, q0_0};
   wire d_data = (d0_0 ^ d0_1) & (d1_0 ^ d1_1);
   wire d_null = d === 4'b0000;
-  wire q_data = (q0_0 | q0_1) & (q1_0 | q1_1);
+  wire q_data = complete(q);
   wire q_null = q === 4'b0000;
 
   // a in bit 0 and b in bit 1; the sequence holds every ordered pair of the four values
@@ -65,27 +65,31 @@ module tb_ncl_pipe #(parameter real LIMIT = 100.0);
     else if (armed && ko === 1'b1 && !d_null)
       fail($sformatf("ko rose while the input %b was not all NULL", d));
 
-  // output channel
+  // output channel; the levels are taken from q itself, because the wires above may not have followed it yet
+  function automatic complete(input [3:0] rails);
+    complete = (rails[0] | rails[1]) & (rails[2] | rails[3]);
+  endfunction
+
   always @(q)
     if (armed) begin
-      if ((q0_0 & q0_1) | (q1_0 & q1_1))
+      if ((q[0] & q[1]) | (q[2] & q[3]))
         fail($sformatf("both rails of an output bit are high (q %b)", q));
       else if (wave_data && (q_last & ~q) != 0)
         fail($sformatf("an output rail fell during a DATA wavefront (q %b after %b)", q, q_last));
       else if (!wave_data && (~q_last & q) != 0)
         fail($sformatf("an output rail rose during a NULL wavefront (q %b after %b)", q, q_last));
-      else if (wave_data && q_data) begin
+      else if (wave_data && complete(q) === 1'b1) begin
         if (ki !== 1'b1)
           fail("the outputs became complete DATA while ki was low");
         else if (received >= HANDSHAKES)
           fail($sformatf("an output token beyond the %0d sent", HANDSHAKES));
-        else if ({q1_1, q0_1} !== expected(tokens[received]))
+        else if ({q[3], q[1]} !== expected(tokens[received]))
           fail($sformatf("token %0d: a %0d, b %0d gave xor %0d, and %0d", received, tokens[received][0],
-                         tokens[received][1], q0_1, q1_1));
+                         tokens[received][1], q[1], q[3]));
         received = received + 1;
         wave_data = 0;
       end
-      else if (!wave_data && q_null) begin
+      else if (!wave_data && q === 4'b0000) begin
         if (ki !== 1'b0)
           fail("the outputs became all NULL while ki was high");
         wave_data = 1;
