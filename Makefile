@@ -86,8 +86,9 @@ BENCH_FLAGS ?=
 
 bench:
 	mkdir -p build/bench
-	rm -f build/bench/tb_ncl_pipe.vvp build/bench/tb_ncl_pipe.log
+	rm -f build/bench/tb_ncl_pipe.vvp build/bench/tb_ncl_pipe.log build/bench/tb_ncl_pipe.vcd
 	iverilog -g2012 -gspecify $(BENCH_FLAGS) -o build/bench/tb_ncl_pipe.vvp block/tb_ncl_pipe.v $(BENCH_NETLIST) \
 		$(BENCH_MODELS)
-	vvp -n build/bench/tb_ncl_pipe.vvp > build/bench/tb_ncl_pipe.log; status=$$?; cat build/bench/tb_ncl_pipe.log; \
-		[ $$status -eq 0 ] && tail -n 1 build/bench/tb_ncl_pipe.log | grep -q '^PASS'
+	vvp -n build/bench/tb_ncl_pipe.vvp +vcd=build/bench/tb_ncl_pipe.vcd > build/bench/tb_ncl_pipe.log; status=$$?; \
+		cat build/bench/tb_ncl_pipe.log; [ $$status -eq 0 ] && tail -n 1 build/bench/tb_ncl_pipe.log | grep -q '^PASS'
+	$(PYTHON) block/coverage.py --vcd build/bench/tb_ncl_pipe.vcd --netlist $(BENCH_NETLIST) $(BENCH_MODELS)

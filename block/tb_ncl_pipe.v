@@ -3,6 +3,7 @@
 module tb_ncl_pipe #(parameter real LIMIT = 100.0);
   localparam integer HANDSHAKES = 16;
   localparam real NULL_PHASE = 40.0;
+  localparam real SKEW = 0.5;
 
   reg d0_0, d0_1, d1_0, d1_1, ki;
   wire ko, q0_0, q0_1, q1_0, q1_1, hi;
@@ -126,7 +127,15 @@ module tb_ncl_pipe #(parameter real LIMIT = 100.0);
                      data ? "complete DATA" : "all NULL", LIMIT));
   endtask
 
-  // sender; ki stays low through the NULL phase, so that every register sees all-low inputs while the
+  // waveform for the gate coverage, when asked for
+  string vcd;
+  initial
+    if ($value$plusargs("vcd=%s", vcd)) begin
+      $dumpfile(vcd);
+      $dumpvars(0, dut);
+    end
+
+  // sender, one bit a skew after the other in turn; ki stays low through the NULL phase, so that every register sees all-low inputs while the
   // model outputs are still X at power-up, which a high ki would latch as X
   integer sent;
   initial begin
@@ -139,10 +148,24 @@ module tb_ncl_pipe #(parameter real LIMIT = 100.0);
     for (sent = 0; sent < HANDSHAKES; sent = sent + 1) begin
       await_ko(1'b1, sent);
       #1;
-      {d1_1, d1_0, d0_1, d0_0} = {tokens[sent][1], ~tokens[sent][1], tokens[sent][0], ~tokens[sent][0]};
+      if (sent % 2) begin
+        {d1_1, d1_0} = {tokens[sent][1], ~tokens[sent][1]};
+        #(SKEW) {d0_1, d0_0} = {tokens[sent][0], ~tokens[sent][0]};
+      end
+      else begin
+        {d0_1, d0_0} = {tokens[sent][0], ~tokens[sent][0]};
+        #(SKEW) {d1_1, d1_0} = {tokens[sent][1], ~tokens[sent][1]};
+      end
       await_ko(1'b0, sent);
       #1;
-      {d1_1, d1_0, d0_1, d0_0} = 4'b0000;
+      if (sent % 2) begin
+        {d0_1, d0_0} = 2'b00;
+        #(SKEW) {d1_1, d1_0} = 2'b00;
+      end
+      else begin
+        {d1_1, d1_0} = 2'b00;
+        #(SKEW) {d0_1, d0_0} = 2'b00;
+      end
     end
     await_ko(1'b1, HANDSHAKES);
     sent_all = 1;

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -51,8 +52,10 @@ def bench(root, *variables):
                           text=True)
 
 
-def verdict(run):
-    lines = run.stdout.strip().splitlines()
+def verdict(run, what="bench"):
+    """The bench's final line, or the coverage line."""
+    lines = [line for line in run.stdout.splitlines() if re.match(r"(PASS|FAIL): ", line)
+             and line.startswith(("PASS: coverage", "FAIL: coverage")) == (what == "coverage")]
     return lines[-1] if lines else ""
 
 
@@ -66,6 +69,7 @@ def test_bench_passes_on_the_pipeline(clean):
     _, run = clean
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     assert verdict(run).startswith("PASS: 16 handshakes on each channel")
+    assert verdict(run, "coverage") == "PASS: coverage: every one of 20 gates set, held at 0 and at 1, and reset"
 
 
 # the bench reports its longest wait, and a limit just under it must fail where one just over it passes
@@ -142,3 +146,110 @@ def test_token_sequence_holds_every_ordered_pair():
     assert len(tokens) == 16
     pairs = {(tokens[index], tokens[(index + 1) % len(tokens)]) for index in range(len(tokens))}
     assert pairs == {(first, second) for first in range(4) for second in range(4)}
+
+
+# gate coverage
+
+def load_coverage():
+    spec = importlib.util.spec_from_file_location("block_coverage", PROJECT / "block" / "coverage.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+COVERAGE = load_coverage()
+
+TH22_MODEL = """module hc_th22_static_x1 (A, B, Q);
+  input A;
+  input B;
+  output Q;
+  reg IQ;
+  initial IQ = 1'b0;
+  always @(A or B)
+    IQ = (A & B) | IQ & (A | B);
+  assign Q = IQ;
+endmodule
+module hc_inv_x1 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+endmodule
+"""
+TH22_NETLIST = "  hc_th22_static_x1 g (.A(a), .B(b), .Q(q));\n  hc_inv_x1 u (.A(q), .Y(y));\n"
+
+
+def vcd(steps):
+    """A VCD of tb.dut.g, with steps [(time, {"A" or "B" or "IQ": level})]."""
+    lines = ["$timescale 1ps $end", "$scope module tb $end", "$scope module dut $end", "$scope module g $end",
+             "$var wire 1 ! A $end", "$var wire 1 \" B $end", "$var reg 1 # IQ $end", "$upscope $end",
+             "$upscope $end", "$upscope $end", "$enddefinitions $end"]
+    codes = {"A": "!", "B": "\"", "IQ": "#"}
+    for time, levels in steps:
+        lines.append(f"#{time}")
+        lines += [f"{level}{codes[name]}" for name, level in levels.items()]
+    return "\n".join(lines) + "\n"
+
+
+# a 2-of-2 gate through its whole cycle: A first, B sets it, A falls and it holds, B falls and it resets
+CYCLE = [(0, {"A": 0, "B": 0, "IQ": 0}), (1000, {"A": 1}), (2000, {"B": 1, "IQ": 1}), (3000, {"A": 0}),
+         (4000, {"B": 0, "IQ": 0})]
+
+
+def test_coverage_of_a_whole_cycle():
+    assert COVERAGE.coverage(vcd(CYCLE), TH22_NETLIST, [TH22_MODEL], "tb.dut") == (1, [])
+
+
+@pytest.mark.parametrize("steps, lacking", [
+    # both inputs fall in one step, so the gate never holds at 1
+    (CYCLE[:3] + [(3000, {"A": 0, "B": 0, "IQ": 0})], "hold at 1"),
+    # both inputs rise in one step, so the gate never holds at 0
+    ([CYCLE[0], (1000, {"A": 1, "B": 1, "IQ": 1})] + CYCLE[3:], "hold at 0"),
+    (CYCLE[:4], "reset"),
+    (CYCLE[:1], "set, hold at 0, hold at 1, reset"),
+])
+def test_coverage_names_the_missing_event(steps, lacking):
+    count, misses = COVERAGE.coverage(vcd(steps), TH22_NETLIST, [TH22_MODEL], "tb.dut")
+    assert count == 1
+    assert misses == [f"g (hc_th22_static_x1) never saw {lacking}"]
+
+
+# a stored level that starts unknown makes neither a hold at 0 nor a set
+def test_coverage_skips_steps_with_an_unknown_level():
+    steps = [(0, {"A": 0, "B": 0, "IQ": "x"}), (1000, {"A": 1}), (2000, {"B": 1, "IQ": 1})] + CYCLE[3:]
+    assert COVERAGE.coverage(vcd(steps), TH22_NETLIST, [TH22_MODEL], "tb.dut")[1] == [
+        "g (hc_th22_static_x1) never saw set, hold at 0"]
+
+
+@pytest.mark.parametrize("text, netlist, message", [
+    (vcd(CYCLE).replace("$enddefinitions $end", ""), TH22_NETLIST, "no $enddefinitions"),
+    (vcd(CYCLE).replace("#3000", "#3e3"), TH22_NETLIST, "garbled time"),
+    (vcd(CYCLE).replace("\n1!\n", "\n1?\n"), TH22_NETLIST, "cannot be read"),
+    (vcd(CYCLE).replace("IQ $end", "QQ $end"), TH22_NETLIST, "tb.dut.g has no IQ in the VCD"),
+    (vcd(CYCLE), "  hc_inv_x1 u (.A(q), .Y(y));\n", "holds no gate with a stored level"),
+])
+def test_coverage_refuses_a_missing_or_garbled_input(text, netlist, message):
+    with pytest.raises(COVERAGE.CoverageError, match=re.escape(message)):
+        COVERAGE.coverage(text, netlist, [TH22_MODEL], "tb.dut")
+
+
+def test_coverage_command_fails_on_a_missing_file(tmp_path):
+    netlist = tmp_path / "netlist.v"
+    netlist.write_text(TH22_NETLIST)
+    model = tmp_path / "model.v"
+    model.write_text(TH22_MODEL)
+    run = subprocess.run([sys.executable, str(PROJECT / "block" / "coverage.py"), "--vcd", str(tmp_path / "none.vcd"),
+                          "--netlist", str(netlist), str(model)], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout.strip() == f"FAIL: coverage: {tmp_path / 'none.vcd'} is missing"
+
+
+# the bench with both bits of every token applied at once leaves the first completion gate without a hold
+def test_bench_without_skew_fails_the_coverage(tmp_path):
+    patch = "pipe_bench_without_skew.patch"
+    assert (FAULTS / patch).read_text().startswith("Deliberate test bug:")
+    run = bench(project_copy(tmp_path / "project", patch))
+    assert run.returncode != 0
+    assert verdict(run).startswith("PASS: 16 handshakes")
+    assert "coverage: s1_done (hc_th34w22_static_x1) never saw hold at 0, hold at 1" in run.stdout
+    assert re.fullmatch(r"FAIL: coverage: \d+ of 20 gates never set, held at 0 and at 1, and reset",
+                        verdict(run, "coverage"))
