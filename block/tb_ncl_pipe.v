@@ -135,8 +135,9 @@ module tb_ncl_pipe #(parameter real LIMIT = 100.0);
       $dumpvars(0, dut);
     end
 
-  // sender, one bit a skew after the other in turn; ki stays low through the NULL phase, so that every register sees all-low inputs while the
-  // model outputs are still X at power-up, which a high ki would latch as X
+  // sender, one bit a skew after the other in turn
+  // ki stays low through the NULL phase, because a model output is X for one path delay after power-up and a
+  // register whose acknowledge is already high would latch that X
   integer sent;
   initial begin
     {d1_1, d1_0, d0_1, d0_0} = 4'b0000;
@@ -196,8 +197,8 @@ module tb_ncl_pipe #(parameter real LIMIT = 100.0);
       fail($sformatf("the pipeline did not settle to NULL (ko %b, q %b)", ko, q));
     else if (!finished) begin
       finished = 1;
-      $display("PASS: %0d handshakes on each channel, every output token the function of its input token, longest wait %0.3f ns",
-               HANDSHAKES, longest);
+      $display({"PASS: %0d handshakes on each channel, every output token the function of its input token, ",
+                "longest wait %0.3f ns"}, HANDSHAKES, longest);
       $finish_and_return(0);
     end
   end
