@@ -163,7 +163,28 @@ Place and route
 .. image:: ../build/block/ncl_central.png
    :alt: the routed ncl_central block, drawn by block/picture.py after make block
 
-ROUTED_FIGURES
+The figures below are from ``block/flow.tcl``, ``block/stream.py`` and ``block/picture.py`` on ``ncl_central`` at commit f0bc9c1, with the LEF and GDS of ``make gds lef`` on that commit. The typical Liberty of that run came from an earlier build without the X4, buffer and tie cells, and the flow only warns of a LEF master without a Liberty cell. Placement here is not timing-driven, and the flow log of a full ``make`` of commit baa72bd gives the same area and wire length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - figure
+     - value
+   * - rows
+     - 4 rows of 123 ``HvSite`` sites (59.04 um)
+   * - core
+     - 59.04 um by 21.84 um (1,289 um²)
+   * - die
+     - 63.84 um by 32.76 um (2,091 um²)
+   * - utilization at global placement
+     - 50.3 %
+   * - instances
+     - 34 logic cells, 17 taps, 115 fill cells (99 ``hc_fill_x2``, 16 ``hc_fill_x1``)
+   * - routed wire length
+     - 477 um (Metal2 233 um, Metal3 244 um)
+   * - violations after detailed routing
+     - 0
 
 The routed figures of ``ncl_pipe`` are not available yet, because the function cells have no layout.
 
