@@ -195,6 +195,8 @@ Bench
 
 Every hysteresis model powers up at 0. The bench holds every input low for a NULL phase of 40 ns and then requires ``ko`` high, all outputs NULL and ``hi`` high. ``ki`` stays low through the NULL phase. A generated model drives its output X for one path delay after time 0, and a register whose acknowledge is already high at that moment latches the X, whereas all-low inputs reset it. After the NULL phase any X on a port fails the bench.
 
+The block has no reset. Silicon has no power-up state like that of the models, so the state of the block after power-up is undefined until resettable variants of the gates exist.
+
 The bench then acts as sender on the input channel and as receiver on the output channel, and checks the order of each channel on its own.
 
 .. list-table::
@@ -212,7 +214,7 @@ The bench sends 16 tokens, a sequence that holds every ordered pair of the four 
 
 ``make bench`` then runs ``block/coverage.py`` on the waveform of the bench (``build/bench/tb_ncl_pipe.vcd``). For every instance whose model stores a level, it reads the stored level ``IQ`` and the inputs at the end of each time step and requires a set (``IQ`` rising), a reset (``IQ`` falling), a hold at 0 and a hold at 1. A hold is a step whose inputs neither meet the set function nor are all low, which is evaluated from the model's own next-state expression. A step with an unknown level counts as nothing. A gate that misses an event is named, and a missing or unreadable waveform, netlist or model fails the check.
 
-``make bench`` on the RTL netlist, with the models of a full ``make`` of commit baa72bd and the stand-ins, printed::
+``make bench`` on the RTL netlist at commit f0bc9c1, with the models of a full ``make`` of commit baa72bd and the stand-ins, printed::
 
    PASS: 16 handshakes on each channel, every output token the function of its input token, longest wait 17.787 ns
    PASS: coverage: every one of 20 gates set, held at 0 and at 1, and reset
