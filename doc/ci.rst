@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-``.ci/run`` is the CI job. It installs what the build uses (``.ci/install``), builds every cell and the routed test block (``make``), judges them with ``signoff run signoff/holdcell.toml``, builds and judges the probe cells, and prints ``signoff/pending``. The unit tests (``make test``) run in the background from the start, beside the build, because they run on one core and read nothing that the build writes. Their output is printed after the last step, and a failed test fails the job. Each step prints its own time in seconds and its exit code, and the job ends with the total.
+``.ci/run`` is the CI job. It installs what the build uses (``.ci/install``), builds every cell and the routed test block (``make``), runs the pipeline bench (``make bench``, described in the block chapter), judges them with ``signoff run signoff/holdcell.toml``, builds and judges the probe cells, and prints ``signoff/pending``. The unit tests (``make test``) run in the background from the start, beside the build, because they run on one core and read nothing that the build writes. Their output is printed after the last step, and a failed test fails the job. Each step prints its own time in seconds and its exit code, and the job ends with the total.
 
 ``make`` builds in this order: GDS, LEF, extraction, characterisation, Liberty and Verilog of every cell, then the block. The block (``make block``) reads every cell's LEF and GDS and the typical Liberty of the same build, so it runs after the Liberty stage. OpenROAD places and routes ``block/ncl_central.v`` with ``block/flow.tcl`` and writes its log to ``build/block/flow.log``, ``block/stream.py`` merges the cells' GDS into ``build/block/ncl_central.gds``, and ``block/picture.py`` draws ``build/block/ncl_central.png``. A missing LEF, Liberty, row template, netlist or cell GDS stops the step with a message, and an earlier block is deleted first, so that signoff never judges a stale one.
 

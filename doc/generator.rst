@@ -15,7 +15,7 @@ Placement
 
 One CP-SAT model holds every column that a finger can stand in, so that the pairing of P and N fingers is a choice of the model and one proof covers every pairing. The model chooses the columns, their order and the flip of every finger. Two neighbouring fingers of a row share their diffusion where the nets meet. The pitch between two columns is the largest of the uncontacted gate pitch and what each row needs: the contacted pitch where the shared net must be contacted, the uncontacted pitch where the net joins only those two diffusions, the stepped pitch (0.75 um) where a shared diffusion changes width, and the break pitch otherwise.
 
-The first solve minimises the cell width in whole sites. It runs with one worker, seed 1 and the conflict limit of the cell's class (see Conflict limits below), and only the verdict OPTIMAL closes a cell. It stops at the first placement that meets the width bound, which is then OPTIMAL. Any other verdict is a miss, and a width solve that ends FEASIBLE names in its reason the width that it found and the bound. A second solve holds that width and lowers the greatest number of nets that cross any gap between neighbouring columns, then the summed horizontal span of the nets, under the second limit of the class. It is hinted with the first solution, keeps the better of the two placements and never reopens the width. CP-SAT may stop somewhat past a conflict limit, up to about twice the limit in the runs seen here.
+The first solve minimises the cell width in whole sites. It runs with one worker, seed 1 and the conflict limit of the cell's class (see Conflict limits below), and only the verdict OPTIMAL closes a cell. It stops at the first placement that meets the width bound, which is then OPTIMAL. Any other verdict is a miss, and a width solve that ends FEASIBLE names in its reason the width that it found and the bound. A second solve holds that width and lowers the greatest number of nets that cross any gap between neighbouring columns, then the summed horizontal span of the nets, under the second limit of the class. It is hinted with the first solution, keeps the better of the two placements and never reopens the width. CP-SAT may stop somewhat past a conflict limit, up to about 2.2 times the limit in the runs seen here (4,294 conflicts against 2,000 for the drive-4 static 2-of-2 gate).
 
 The ``gds`` and ``probes`` stages place and route their cells on one worker process for each core of the run's CPU set. Each placement is one solver thread with seed 1 and limits by count, so the layouts do not depend on the number of workers. On 2026-12-20 the library's GDS files and ``build/cells.json`` from four workers were byte for byte those of the earlier one-worker ``make`` of the same commit, and the probe records from six workers those of the one-worker probe run of commit f12284b, apart from the seconds. The library's ``gds`` stage then took 74 s on four cores.
 
