@@ -20,7 +20,7 @@ Every cell with logic is simulated in ngspice on the netlist that ``signoff extr
 Simulator set-up
 ----------------
 
-The decks load the same model sections as signoff's own decks: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's process, the typical resistor, capacitor and HBT sections, the diode section of the process and ``sg13g2_bondpad.lib``. ngspice finds the PSP models only through OSDI, which it loads from a ``.spiceinit``. The kit's own ``.spiceinit`` (under ``libs.tech/ngspice``) names its four OSDI files through ``$PDK_ROOT`` and ``$PDK``, and this machine sets ``PDK`` to another kit, so each run folder receives its own ``.spiceinit`` with those ``osdi`` lines written out in full and ``set num_threads=1``. ``SPICE_USERINIT_DIR`` points ngspice at that folder. The options are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5`` with KLU and ngspice's own ``abstol``. signoff's timing decks take ``trtol=0.15``. On the 25 runs of A falling of ``hc_th34w22_static_x1`` at ss, ``trtol=0.5`` with a 100 ps maximum step took 6.1 s where ``trtol=0.15`` with 20 ps took 10.5 s, and moved no delay by more than 0.06 % (0.9 ps), no slew by more than 0.5 % (3.5 ps), and the energy, peak and RMS current by at most 0.1, 0.15 and 0.4 %. Over the three 2-of-2 cells and ``hc_th34w22_static_x1`` at both corners, the two settings gave every delay within 3.9 ps and every slew within 5.3 ps (about 1 %), the energies within 2.2 %, the peak currents within 0.4 % and the input capacitances within 1.7 % (builds of 2026-12-20). ``trtol=1`` was faster again but moved the inverter's delay by 0.54 ps from a run with a 1 ps step, past the 0.5 ps that the tests allow.
+The decks load the same model sections as signoff's own decks: ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's process, the typical resistor, capacitor and HBT sections, the diode section of the process and ``sg13g2_bondpad.lib``. ngspice finds the PSP models only through OSDI, which it loads from a ``.spiceinit``. The kit's own ``.spiceinit`` (under ``libs.tech/ngspice``) names its four OSDI files through ``$PDK_ROOT`` and ``$PDK``, and this machine sets ``PDK`` to another kit, so each run folder receives its own ``.spiceinit`` with those ``osdi`` lines written out in full and ``set num_threads=1``. ``SPICE_USERINIT_DIR`` points ngspice at that folder. The options are those of signoff's timing decks (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU), with ngspice's own ``abstol``, and the maximum step is 100 ps. On the 25 runs of A falling of ``hc_th34w22_static_x1`` at ss, the 100 ps step took 8.0 s where a 20 ps step took 10.5 s, and moved no delay by more than 0.02 % (0.3 ps), no slew by more than 0.25 % (3.1 ps), and the energy, peak and RMS current by at most 0.03, 0.08 and 0.18 % (runs of 2026-12-20). ``trtol=0.5`` was faster again (6.1 s), but the capacitor switched by the static TH22 then added 0.977 C·V² to the energy of A's rise, outside the 2 % that the tests allow, so it is not used.
 
 One ngspice process simulates one arc in one side state over the whole grid, as a ``.control`` loop of 25 transient runs, in its own folder ``build/characterise/CORNER/CELL/ARC/``, which holds ``deck.sp``, ``deck.log`` and one ``wrdata`` file for each run. A process pool with one worker for each core of the process's CPU set runs the decks. Every run has a maximum time step of 100 ps and a stop time for each load column, and nothing is limited by wall-clock time.
 
@@ -288,7 +288,7 @@ Run time
 Checks of the method
 --------------------
 
-``tests/test_characterise.py`` and ``tests/test_second_runs.py`` hold the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge, the falling edge must give only the charge of a short triangle of current through both devices, and each edge given the other's sense misses by C·V². A supply current that never moves after the input edge, or a window that starts at or after the last sample, is an error for the energy and for the input capacitance, never a zero. The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the delays of the 100 ps step within 0.5 ps at the four grid points of the test (the largest difference seen was 0.25 ps with ``trtol=0.5``, and 0.11 ps earlier with a 20 ps step and ``trtol=0.15``).
+``tests/test_characterise.py`` and ``tests/test_second_runs.py`` hold the second methods of the measurements. A resistor driven by a triangle that rises over T and falls over T must give a peak of V/R and an RMS of V/(R·√3) over 2T, and a tail at 1.1 % of the peak must fail while one at 0.9 % passes. A capacitor charged from the supply must give C·V² on the rising edge, the falling edge must give only the charge of a short triangle of current through both devices, and each edge given the other's sense misses by C·V². A supply current that never moves after the input edge, or a window that starts at or after the last sample, is an error for the energy and for the input capacitance, never a zero. The same capacitor, switched to the supply by input A of the static TH22 (``tests/cases/th22.spice``) while B is low and Q holds, must add C·V² to the energy of A's rise and nothing to that of its fall, each within 2 % of C·V² (0.995 and 0.989 C·V² were seen on the rise). The inverter's leakage in both states must lie within 1 % of ngspice's operating point, and the leakage of the same TH22 holding Q high with A high and B low within 5 % of its mean supply power over the last millisecond of a 20 ms transient (1.5948 against 1.5949 pW were seen), its input capacitance within 30 % of its gate area times the kit's oxide capacitance, and a 1 ps step must give the delays of the 100 ps step within 0.5 ps at the four grid points of the test (the largest difference seen was 0.11 ps with a 20 ps step; the 100 ps step passes the same test).
 
 The second runs are ngspice decks of their own, in their own folder with the kit's OSDI loads on one thread, that measure with ``.meas`` what the project reads from ``wrdata`` records. Both simulate the schematic of ``hc_inv_x1`` with X cards at the typical corner.
 

@@ -32,9 +32,11 @@ SETTLED_SHARE = 0.1
 # simulation
 MAX_STEP = 100e-12
 QUICK_SLEW = 50e-12
+# a record that ends further than this before its stop time was cut short
+STOP_SLACK = 0.2e-12
 LEAD = 0.5e-9
 LEAKAGE_HOLD = 5e-9
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 # the supply current of hc_inv_x1 at ss 3.0 V 125 C falls to 1 % of its peak about 25 ps per fF
 # after a fast input edge, so each stop time allows 2.4 times that plus a fixed lead for inner stages
@@ -677,7 +679,7 @@ def simulate(deck):
             found = read_wrdata(deck.folder / f"run{at}.txt", deck.names())
         except MeasurementError as error:
             raise CharacterisationError(deck.path, f"run {at}: {error}") from None
-        if found.time[-1] < run.stop - run.max_step / 100:
+        if found.time[-1] < run.stop - STOP_SLACK:
             raise CharacterisationError(deck.path, f"run {at} ends at {found.time[-1]:.4g} s, before its stop time")
         waves.append(found)
     return waves
@@ -1140,7 +1142,7 @@ def fo4(cell, netlist, corner, folder, kit_setup):
     ngspice(deck)
     try:
         waves = read_wrdata(record, ["a", "y", "i"])
-        if waves.time[-1] < stop - MAX_STEP / 100:
+        if waves.time[-1] < stop - STOP_SLACK:
             raise MeasurementError(f"the run ends at {waves.time[-1]:.4g} s, before its stop time")
         supply = [-i for i in waves.columns["i"]]
         early = sum(t < second for t in waves.time)

@@ -8,6 +8,6 @@ module hc_inv_x1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.177, 0.147);
+    (A => Y) = (0.178, 0.147);
   endspecify
 endmodule

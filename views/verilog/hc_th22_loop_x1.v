@@ -17,6 +17,6 @@ module hc_th22_loop_x1 (A, B, Q);
 
   specify
     (A => Q) = (0.216, 0.310);
-    (B => Q) = (0.222, 0.320);
+    (B => Q) = (0.222, 0.321);
   endspecify
 endmodule

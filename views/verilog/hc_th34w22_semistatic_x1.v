@@ -18,9 +18,9 @@ module hc_th34w22_semistatic_x1 (A, B, C, D, Q);
   assign Q = IQ;
 
   specify
-    (A => Q) = (0.315, 0.623);
-    (B => Q) = (0.351, 0.637);
+    (A => Q) = (0.315, 0.624);
+    (B => Q) = (0.351, 0.638);
     (C => Q) = (0.338, 0.605);
-    (D => Q) = (0.307, 0.562);
+    (D => Q) = (0.307, 0.563);
   endspecify
 endmodule
