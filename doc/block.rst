@@ -246,4 +246,4 @@ Tests
      - the sender applies both bits of a token at once
      - the coverage names ``s1_done`` without a hold
 
-A missing model, a garbled model and a missing netlist must each fail ``make bench``. The coverage check is also run on hand-written waveforms of one 2-of-2 gate: its whole cycle passes, and a cycle without each of the four events in turn fails and names that event.
+A missing model, a garbled model and a missing netlist must each fail ``make bench``. The coverage check is also run on waveforms of one 2-of-2 gate that the test writes itself: its whole cycle passes, and a cycle without each of the four events in turn fails and names that event.

@@ -390,7 +390,7 @@ Q is listed in ``full_strips`` of every cell, so its strips take contacts over t
 Drive 4 cells
 -------------
 
-``hc_inv_x4``, ``hc_th22_semistatic_x4`` and ``hc_th22_loop_x4`` carry four times the output stage of their X1 cells, a 4.0 um NMOS and an 8.8 um PMOS. The inverter is written by hand in ``cells/hc_inv_x4.spice``, and the two gates are generated from their entries with ``drive = 4``. The schematics hold each device at its full width. The generator folds every device wider than the X1 width of its kind (1.0 um NMOS, 2.2 um PMOS) into the fewest fingers of equal width on the 5 nm grid, so the output stage takes four fingers on each side.
+``hc_inv_x4``, ``hc_th22_semistatic_x4`` and ``hc_th22_loop_x4`` carry four times the output stage of their X1 cells, a 4.0 um NMOS and an 8.8 um PMOS. The inverter's schematic ``cells/hc_inv_x4.spice`` is kept as a source file like that of ``hc_inv_x1``, and the two gates are generated from their entries with ``drive = 4``. The schematics hold each device at its full width. The generator folds every device wider than the X1 width of its kind (1.0 um NMOS, 2.2 um PMOS) into the fewest fingers of equal width on the 5 nm grid, so the output stage takes four fingers on each side.
 
 SET and RESET follow the X1 rule of the section on sizing, 1.0 um of NMOS and 2.2 um of PMOS for each 3.2 um of gate that their node drives, rounded up to 0.05 um.
 
@@ -514,7 +514,7 @@ Before runs started in their state, the 3W22-of-4 cells could not be characteris
 Core cells
 ----------
 
-The core library holds the buffer and the two ties beside the inverter. Every device is ``sg13_hv_nmos`` or ``sg13_hv_pmos`` at the template gate length of 0.45 um, and the schematics in ``cells/`` are written by hand.
+The core library holds the buffer and the two ties beside the inverter. Every device is ``sg13_hv_nmos`` or ``sg13_hv_pmos`` at the template gate length of 0.45 um, and their schematics in ``cells/`` are source files, not generated from the gate table.
 
 .. list-table::
    :header-rows: 1

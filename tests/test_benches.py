@@ -245,22 +245,13 @@ def shorter_misses(bench_setup, cell, stacks, side, folder):
     return min(margins) < limit, margins
 
 
-# semi-static cells whose write deck is not in benches/ yet, so signoff has no row for them
-NO_ROW = {}
-
-
-def with_rows(cells):
-    return [pytest.param(cell, id=cell["name"], marks=pytest.mark.xfail(reason=NO_ROW[cell["name"]], strict=True))
-            if cell["name"] in NO_ROW else pytest.param(cell, id=cell["name"]) for cell in cells]
-
-
 def test_write_rows_share_the_search_limit():
     rows = [entry for entry in tomllib.loads(CONFIG.read_text())["spec"] if entry["name"].startswith(BENCH)]
     assert SEMISTATIC and rows
     assert {(entry["min"], entry["unit"]) for entry in rows} == {(keeper.row_limit(CONFIG), "V")}
 
 
-@pytest.mark.parametrize("cell", with_rows(SEMISTATIC))
+@pytest.mark.parametrize("cell", SEMISTATIC, ids=lambda cell: cell["name"])
 def test_every_semistatic_cell_is_searched(cell):
     # each semi-static cell has a write row of its own, at the limit that the search reads
     rows = [entry for entry in tomllib.loads(CONFIG.read_text())["spec"] if entry["name"].startswith(BENCH)]
@@ -302,7 +293,7 @@ def test_search_count_without_a_writing_stack_fails(bench_setup, tmp_path):
         keeper.search(LIBRARY, TH34W22, length, found_corners, limit, tmp_path, kit_setup, most=0)
 
 
-@pytest.mark.parametrize("cell", with_rows(SEMISTATIC))
+@pytest.mark.parametrize("cell", SEMISTATIC, ids=lambda cell: cell["name"])
 def test_search_agrees_with_the_signoff_row(cell, searched, measure):
     # a second simulation: signoff's own run of each configured deck on the committed schematic
     rows = {CELL: (BENCH, "committed", None),
